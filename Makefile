@@ -1,10 +1,20 @@
 CONFIG := signoff/batten_ladder.toml
+VENV := build/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl test system signoff clean
+.PHONY: all rtl venv test system signoff clean
 
-all: rtl
+all: rtl venv
 
 include rtl/rtl.mk
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/requirements.txt
+
+$(VENV)/requirements.txt: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	cp requirements.txt $@
 
 test: all
 	python3 -m pytest

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from common import SimulationError, environment, run_deck, vdd
+from common import IREF, SimulationError, environment, run_deck, vdd
 
 AC_POINTS_PER_DECADE = 200
 AC_START = 1.0
@@ -35,7 +35,7 @@ def circuit(code, photodiode=PHOTODIODE, supply=None, replica=False):
 
     # The reference and the drive cells hang on their own bench rail, so that the
     # supply current of vsupply is the IP's alone.
-    lines += ["* REFERENCE", "iref bench iref 1u", "rref bench iref 100meg", "cref bench iref 1p", ""]
+    lines += ["* REFERENCE", f"iref bench iref {IREF:g}", "rref bench iref 100meg", "cref bench iref 1p", ""]
 
     lines.append("* CODE AND CONTROLS")
     for bit, level in enumerate(code_bits(code)):

@@ -2,7 +2,7 @@ import math
 import shutil
 from pathlib import Path
 
-from common import SimulationError, emit, environment, figures, need, run_bench, run_deck, vdd
+from common import IREF, SimulationError, emit, environment, figures, need, run_bench, run_deck, vdd
 from filter import ac_response
 from measure import f3db_khz
 from trim import search
@@ -51,7 +51,8 @@ cpd iin 0 10p
 rpd iin 0 1g
 
 * REFERENCE
-iref vdd iref 1u
+* The reference rises with the supply, as a bench reference powered from vdd would.
+iref vdd iref pwl(0 0 {RAMP:.9g} {IREF:g})
 rref vdd iref 100meg
 cref vdd iref 1p
 

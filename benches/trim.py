@@ -4,7 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 
-from common import SimulationError, emit, environment, figures, need, run_bench, run_deck, vdd  # noqa: E402
+from common import IREF, SimulationError, emit, environment, figures, need, run_bench, run_deck, vdd  # noqa: E402
 from filter import read_table  # noqa: E402
 
 BITS = 6
@@ -37,7 +37,7 @@ def circuit(supply):
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {high}
 vground vss 0 0
-iref_source vdd iref dc 1u ac 1n
+iref_source vdd iref dc {IREF:g} ac 1n
 rref_source vdd iref 100meg
 cref_source vdd iref 1p
 
