@@ -78,8 +78,9 @@ capacitor values.
 ## Use
 
 The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog, the
-IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the
-project's sign-off tool. Only a run that ends in SIGNOFF PASS is signed off.
+IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with its `venv` module, and `signoff`, the project's
+sign-off tool. Only a run that ends in SIGNOFF PASS is signed off. Every make target first builds the
+logic and a Python environment in `build/venv` from `requirements.txt`, and runs the benches with it.
 
 Run the whole-circuit system bench at tt:
 
@@ -89,5 +90,5 @@ Run the tests:
 
     make test
 
-`.ci/run` installs what CI needs, builds the logic, runs the tests and `signoff run` on every
-configuration in `signoff/`, and prints the pending list and its own wall time.
+`.ci/run` installs what CI needs, runs `make test`, then `signoff run` on every configuration in
+`signoff/`, and prints the pending list and its own wall time.
