@@ -151,3 +151,157 @@ C_unit, the regulated memory cascodes) were reviewed again in the same way. No h
      - low
      - Reworded.
      - none needed
+
+Review of the first cut
+-----------------------
+
+The first cut was read as at a design review, and its figures were recomputed from the run's own
+data files. The revised core that came out of it was then worked through by hand, again with no
+change to any limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Noise misses at every corner (2.12 to 2.79 nA). At ss_hot the inverters' ten pMOS carry 3.87
+       of 7.84 nA2, mostly flicker of their 25.6 um2 gates, and the kit's weak-inversion pMOS gives
+       1.86 times 2qI of white noise.
+     - high
+     - NMOS inverters with rhigh degeneration, two sink units instead of 22, and a nominal branch
+       current of 0.8 uA.
+     - ``noise`` at every corner, with its groups printed
+   * - Ripple over mismatch. Sample 25 of the 30 at tt gives 1.77 dB (a dip at 84 kHz) and sample 16
+       1.41 dB, because the 25.6 um2 inverter devices mismatch by 1.25 % each. No row held ripple over
+       mismatch.
+     - high
+     - Inverter gain set by resistor matching, with rhigh at least 1 um wide.
+     - own ``ripple_mismatch`` row on the 30 samples
+   * - A degenerated pMOS inverter drains into integrator nodes only 0.2 to 0.36 V below vdd. A
+       0.15 V drop (0.23 V at code 58 with res_wcs) leaves its copies 0.04 to 0.15 V of Vsd at ss_hot
+       and ff_hot, and each 1 % of copy gain moves the edge by about 1 %.
+     - high
+     - NMOS inverters, whose copies pull from integrator nodes with 0.72 V of room.
+     - headroom of the core devices at the crossings
+   * - Raising INT5's bias does not lower the output copy's noise, and shrinking a degenerated
+       inverter's gates for speed brings its flicker back. The first budget of 1.80 nA could not be
+       reached (1.95 to 2.15 nA).
+     - high
+     - Budget redone with NMOS inverters and the branch-current lever.
+     - ``noise`` row
+   * - The calibrated edge over mismatch has a sigma of 2.1 %, twice the budget. The tree's single
+       12u/12u diodes and the replica's single sink, output pair and 5/8 pair each add 0.5 to 1.1 %.
+     - medium
+     - Each of these devices is built from four units in series-parallel, and C_R is trimmed again.
+     - ``edge_mismatch`` row
+   * - The comparison node's headroom was read at the strobe of the final code, when the node is back
+       near rest. At its peak it leaves 12 to 40 mV on the pMOS cascodes at ss_hot, and the first
+       trial at ff_cold pulls it 113 mV below rest against a 67 mV margin on the memory cascode.
+     - medium
+     - The least headroom over the whole window of the first and the final trial is printed and held.
+     - own ``node_headroom`` row at every corner
+   * - Decision noise. Scaling the replica alone leaves the sampled part near 1.1 LSB, because the
+       memory's bandwidth grows with its gm, and a repeated final trial does not fit into 150 us.
+     - medium
+     - Hold capacitance scaled with the replica's units, or a step of I_B/2 with twice the node
+       capacitance.
+     - ``decision_noise`` row
+   * - The model took gm from the integrator unit alone, but the inverters' gain and pole now depend on
+       resistors and drain loads, and each 1 % of inverter gain moves the edge by about 0.9 %.
+     - medium
+     - One inverter joins the model's block runs, its gain and pole fitted against code.
+     - ``model_edge`` row (not built yet)
+   * - A mismatch sample was two chips. The trim deck and the filter decks placed their instances in
+       different orders, so one seed drew different mismatch for the DAC and tree.
+     - low
+     - One instance preamble for every deck of a sample.
+     - ``edge_mismatch`` and ``stability_mismatch`` rows
+   * - ``make test`` on a fresh clone stopped at "No module named pytest".
+     - low
+     - Every make target builds its own environment from ``requirements.txt``.
+     - CI on a clean clone with an empty HOME
+   * - The plate array alone puts Metal5 above the kit's 60 % density limit.
+     - low
+     - The core is judged as a block without the density check. Fill belongs to the chip.
+     - the ladder_core configuration
+   * - NMOS inverters under the sinks' ``ncasc`` line have no drain room. At ss_cold that line holds
+       the drains at 0.24 V, while the rhigh drop reaches 1.73 times its nominal value (code 63,
+       res_wcs, 0 C). At gm R of 5 the cascode passes only about 22 % of I_B and the gyrators open.
+     - high
+     - The inverters get their own cascode line (``icasc``), and gm R is about 3.3 at nominal.
+     - headroom of the core devices at every corner and at the crossings
+   * - The cascoded pMOS copy that feeds an inverter diode had 0.11 to 0.23 V for its cascode against
+       0.19 V needed once gm R reaches 4, and the core had no pMOS cascode port.
+     - medium
+     - gm R about 3.3, so the drop stays under 0.19 V, and a ``pcasc`` line is added to the ports.
+     - the same headroom figures
+   * - The revised core is biased only through its own loops. A weak-inversion state with no current
+       has no gm, so from a supply ramp the states reach 1 % of their bias only after 166 to 195 us,
+       later than done, and ``bias_at_done``, averaged over one tone period, hides it.
+     - medium
+     - Each integrator gate is pre-biased during the calibration's start-up cycles.
+     - ``startup`` row (every state current at done, from a supply ramp, every corner)
+   * - At ss_hot the calibrated code runs the core at 1.25 times nominal, so at 1 uA the revised core's
+       white floor alone is 1.69 nA and leaves too little for flicker against 1.8 nA.
+     - low
+     - Nominal branch current of 0.8 uA, integrator gate area grown where the node allows.
+     - ``noise`` row
+   * - The DC gain budget over mismatch was understated. Gates of 5 to 16 um2 and 1 um wide rhigh give
+       1.0 to 1.4 % per inverter copy, 0.16 dB sigma and about 0.32 dB over 30 seeds.
+     - low
+     - Budget corrected. Gate area grows within the 40 ns lag where the margin needs it.
+     - ``dc_gain`` row on 30 seeds
+
+Review of the revised core as drawn up for building
+---------------------------------------------------
+
+Before the revised core was built, its concrete version (node table, device sizes, bias lines and
+pre-bias) was reviewed against the specification by a reviewer who had no part in it, from operating
+points of single devices with the kit's models and from hand calculation. The whole core was not
+simulated in this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The ``icasc`` rule cannot be met. Each inverter unit's drain was to sit 0.1 to 0.15 V below
+       its gate with unit and cascode saturated, which needs a Vgs of at least 8 UT (0.19 V at 0 C,
+       0.24 V at 70 C). A diode-connected 12u/0.8u unit above its rhigh drop measured 0.082 V at
+       ff_hot, 0.150 V at ff_cold, 0.178 V at tt and 0.198 V at ss_hot.
+     - high
+     - The copies' cascodes are biased from a stacked line that tracks the degenerated diode's own
+       drain, or the unit is made long (W/L of 0.25 or less), with gm R and the lag measured again.
+     - unit and cascode headroom of every inverter printed at every corner and at the crossings
+   * - The pre-bias cannot charge the gates in time. The plates go to vdd, so the gates follow the
+       supply ramp and start at Vsg = 0. A pre-bias line that sinks one I_B (0.82 uA) needs 78 to
+       100 us for the 64 to 82 pC of the four gates other than INT3, against a window of about 23 us.
+     - high
+     - The pre-bias line sinks about 16 times I_B while ``cal_start`` is high, so the gates charge in
+       about 7 us.
+     - ``startup`` row at every corner, ss_cold the worst
+   * - The noise budget's total was wrong. Its groups add to 2.99 nA2 (1.73 nA), not 2.6 nA2, which
+       leaves 8 % of power against the 1.8 nA target.
+     - medium
+     - Budget corrected to 1.73 nA, and the integrator gate-area lever is kept in reserve.
+     - ``noise`` row, groups printed at every corner
+   * - The output copy into the ADC diode was uncascoded, so its Vsd is about 0.9 V against 0.18 to
+       0.36 V on its diode. The copy reads 1.5 % high at tt and 4.6 to 13 % high at ff_hot, which is
+       0.13 dB of the DC gain window at tt.
+     - low
+     - The output copy is cascoded from ``pcasc`` like the three inverter feeders.
+     - ``dc_gain`` row on 30 seeds, DC gain printed at every corner
+
+Found sound in the same review: the node table's signs and its DC solution (every diode at I_B plus
+half the photodiode current, set by the two sinks), the cascoded feeder copies (within 0.12 % of
+their diode at ss_cold), the headroom of the integrator nodes (0.74 to 1.12 V) for the NMOS copies
+and sinks at every corner and crossing, the pre-bias switch's charge injection and leakage, the
+spread of the inverter lag across corners (1 + gm R from 3.3 to 5.3, about 0.14 dB of ripple after
+predistortion), the calibration range, THD, a supply current near 30 uA, and the start-up sequence
+of the logic.
