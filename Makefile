@@ -27,3 +27,9 @@ signoff: all
 
 clean:
 	rm -rf build spec
+
+# CORNER CROSSINGS
+# Outside CI: the shortest bench of each block at the crossings of process, supply and temperature.
+.PHONY: crossings
+crossings: all
+	python3 scripts/crossings.py

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from common import IREF, SimulationError, environment, run_deck, vdd
+from common import IREF, SimulationError, environment, figures, need, run_deck, vdd
 
 AC_POINTS_PER_DECADE = 200
 AC_START = 1.0
@@ -17,20 +17,43 @@ def code_bits(code):
     return [(int(code) >> bit) & 1 for bit in range(6)]
 
 
-def circuit(code, photodiode=PHOTODIODE, supply=None, replica=False):
-    """SPICE lines for DAC, tree and core at CODE, with the bench's photodiode, reference and ADC.
+def blocks():
+    """Instance lines of the IP's blocks, in the order that every deck of a mismatch sample uses.
+
+    The kit draws each device's mismatch in the order in which the deck instantiates it, so the
+    trim deck and the filter decks place the same blocks first and in this order, with the core
+    last and every bench element after them. A seed then gives one chip in every deck.
+    """
+    return [
+        "* DEVICE",
+        "xdac iref code0 code1 code2 code3 code4 code5 idac vdd_dac 0 bias_dac",
+        "xtree idac fast nbias ncasc rbias sbias vdd_tree 0 mirror_tree",
+        "xreplica rbias sbias ncasc reset reset_b step step_b node dummy vdd_replica 0 replica",
+        "xlatch node dummy strobe decision decision_b vdd_latch 0 strongarm",
+    ]
+
+
+def core():
+    return ["xcore iin iout nbias ncasc vdd_core 0 ladder_core"]
+
+
+def circuit(code, photodiode=PHOTODIODE, supply=None):
+    """SPICE lines for the whole IP at CODE, with the bench's photodiode, reference and ADC.
 
     PHOTODIODE is the source element between iin and 0, so that each bench picks its own
-    stimulus. With REPLICA the replica is held (memories open, no step) and the latch idles,
-    as the controller leaves them after calibration.
+    stimulus. The replica is held (memories open, no step) and the latch idles, as the
+    controller leaves them after calibration.
     """
     supply = vdd() if supply is None else supply
+    edge = 200e-12
 
     # The bias line hangs on gigaohm pseudo-resistors, so the operating point must resolve
     # currents far below the default abstol of 1 pA.
     lines = [".options abstol=1e-15", ""]
     lines += ["* SUPPLY", f"vsupply vdd 0 {supply:.6g}", f"vbench bench 0 {supply:.6g}"]
     lines += [f"vmeter_{block} vdd vdd_{block} 0" for block in BLOCKS]
+    lines.append("")
+    lines += blocks() + core()
     lines.append("")
 
     # The reference and the drive cells hang on their own bench rail, so that the
@@ -41,38 +64,26 @@ def circuit(code, photodiode=PHOTODIODE, supply=None, replica=False):
     for bit, level in enumerate(code_bits(code)):
         lines.append(f"vcode{bit} code_source{bit} 0 {level * supply:.6g}")
         lines.append(f"xcode{bit} code{bit} code_source{bit} bench 0 sg13g2_buf_1")
-    lines += ["vfast fast_source 0 0", "xfast fast fast_source bench 0 sg13g2_buf_1", ""]
+    lines += ["vfast fast_source 0 0", "xfast fast fast_source bench 0 sg13g2_buf_1"]
 
+    # The memories sample for the first microseconds and then hold, so that no gate floats.
     lines += [
+        f"vreset reset_source 0 pwl(0 {supply:.6g} 2u {supply:.6g} {2e-6 + edge:.9g} 0)",
+        "xreset reset reset_source bench 0 sg13g2_buf_1",
+        "xreset_b reset_b reset_source bench 0 sg13g2_inv_1",
+        "vstep step_source 0 0",
+        "xstep step step_source bench 0 sg13g2_buf_1",
+        "xstep_b step_b step_source bench 0 sg13g2_inv_1",
+        "vstrobe strobe_source 0 0",
+        "xstrobe strobe strobe_source bench 0 sg13g2_buf_1",
+        "* The output latch would start from its symmetric, metastable point and draw a",
+        "* crowbar current, so it is set to a held decision as the controller leaves it.",
+        f".ic v(decision)=0 v(decision_b)={supply:.6g}",
+        "",
         "* PHOTODIODE",
         photodiode,
         "cpd iin 0 10p",
         "rpd iin 0 1g",
-        "",
-        "* DEVICE",
-        "xdac iref code0 code1 code2 code3 code4 code5 idac vdd_dac 0 bias_dac",
-        "xtree idac fast nbias ncasc rbias sbias vdd_tree 0 mirror_tree",
-        "xcore iin iout nbias ncasc vdd_core 0 ladder_core",
-    ]
-    if replica:
-        # The memories sample for the first microseconds and then hold, so that no gate floats.
-        edge = 200e-12
-        lines += [
-            "xreplica rbias sbias ncasc reset reset_b step step_b node dummy vdd_replica 0 replica",
-            "xlatch node dummy strobe decision decision_b vdd_latch 0 strongarm",
-            f"vreset reset_source 0 pwl(0 {supply:.6g} 2u {supply:.6g} {2e-6 + edge:.9g} 0)",
-            "xreset reset reset_source bench 0 sg13g2_buf_1",
-            "xreset_b reset_b reset_source bench 0 sg13g2_inv_1",
-            "vstep step_source 0 0",
-            "xstep step step_source bench 0 sg13g2_buf_1",
-            "xstep_b step_b step_source bench 0 sg13g2_inv_1",
-            "vstrobe strobe_source 0 0",
-            "xstrobe strobe strobe_source bench 0 sg13g2_buf_1",
-            "* The output latch would start from its symmetric, metastable point and draw a",
-            "* crowbar current, so it is set to a held decision as the controller leaves it.",
-            f".ic v(decision)=0 v(decision_b)={supply:.6g}",
-        ]
-    lines += [
         "",
         "* ADC INPUT MIRROR",
         "vadc iout adc 0",
@@ -94,8 +105,8 @@ def read_table(path, columns):
     return table
 
 
-def ac_response(code, name=None):
-    """Frequency in Hz and gain in dB of iout over the photodiode current at CODE."""
+def ac_run(code, name=None):
+    """AC of iout over the photodiode current at CODE: frequency in Hz, gain in dB, and the bias nodes."""
     name = name or f"ac_code{int(code)}"
     folder = Path(environment()["SIGNOFF_DIR"])
     data = folder / f"{name}.txt"
@@ -104,15 +115,26 @@ def ac_response(code, name=None):
     control = f"""
 .control
 set wr_singlescale
+op
+let iref_v = v(iref)
+let rbias_v = v(rbias)
+print iref_v
+print rbias_v
 ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {AC_STOP:g}
 let gain = db(i(vadc))
 wrdata {data.name} gain
 .endc
 """
-    run_deck(name, circuit(code) + control)
+    log = run_deck(name, circuit(code) + control)
     table = read_table(data, 2)
     frequency, gain = table[:, 0], table[:, 1]
     expected = AC_POINTS_PER_DECADE * round(np.log10(AC_STOP / AC_START)) + 1
     if len(frequency) != expected:
         raise SimulationError(f"{data.name}: {len(frequency)} points, {expected} expected")
+    return frequency, gain, need(figures(log), "iref_v", "rbias_v")
+
+
+def ac_response(code, name=None):
+    """Frequency in Hz and gain in dB of iout over the photodiode current at CODE."""
+    frequency, gain, _ = ac_run(code, name)
     return frequency, gain

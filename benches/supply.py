@@ -20,7 +20,7 @@ meas tran idd_total avg i(vsupply) from={AVERAGE_FROM:g} to={STOP:g}
 print idd_total {" ".join(f"idd_{block}" for block in BLOCKS)}
 .endc
 """
-    log = run_deck("supply", circuit(code, photodiode="ipd iin 0 0", replica=True) + control)
+    log = run_deck("supply", circuit(code, photodiode="ipd iin 0 0") + control)
     values = figures(log)
     (total,) = need(values, "idd_total")
     blocks = need(values, *(f"idd_{block}" for block in BLOCKS))

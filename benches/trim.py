@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -5,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 
 from common import IREF, SimulationError, emit, environment, figures, need, run_bench, run_deck, vdd  # noqa: E402
-from filter import read_table  # noqa: E402
+from filter import BLOCKS, blocks, read_table  # noqa: E402
 
 BITS = 6
 EDGE = 1e-6  # one cycle of the 1 MHz calibration clock
@@ -17,8 +18,12 @@ STEP_RISE = 11 * EDGE
 STROBE_RISE = 15 * EDGE
 READ = 16 * EDGE
 
-NODE_DEVICES = [("output", "p"), ("output_cascode", "p"), ("memory", "n"), ("memory_cascode", "n"),
-                ("copy", "p"), ("copy_cascode", "p"), ("step", "p"), ("step_cascode", "p")]
+NODE_GROUPS = re.compile(r"^x(output|memory|copy|step)(_cascode)?\d*$")  # devices in the node's current paths
+FIRST_CODE = 2 ** (BITS - 1)
+TOP_CODE = 2 ** BITS - 1
+KIT_MOS = re.compile(r"^sg13_(lv|hv)_[np]mos$")
+SWITCH_LENGTH = 0.2e-6  # switches and logic gates run at the kit's 0.13 um, in triode by design
+RAILS = {"vdd", "vss", "0"}
 PROBE = 2e-9  # test current into the node, with the step off
 PROBE_RISE = 11.5 * EDGE
 LOOP_PROBE = 20e-9  # test current into the node while its memory samples
@@ -29,14 +34,20 @@ LOOP_FILE = "memory_loop.txt"
 def circuit(supply):
     high = f"{supply:g}"
     bits = "\n".join(f"vbit{k} bit{k} 0 {{{high}*(floor(code/{2**k})-2*floor(code/{2**(k + 1)}))}}\n"
-                     f"xbit{k} code{k} bit{k} vdd vss sg13g2_buf_1" for k in range(BITS))
+                     f"xbit{k} code{k} bit{k} vdd 0 sg13g2_buf_1" for k in range(BITS))
+    meters = "\n".join(f"vmeter_{block} vdd vdd_{block} 0" for block in BLOCKS if block != "core")
+    preamble = "\n".join(blocks())
     return f"""
-.param code=32 step_on=1 probe=0 sampling=0 strobe_on=1
+.param code={FIRST_CODE} step_on=1 probe=0 sampling=0 strobe_on=1
 .option method=gear reltol=1e-4
 
-* SUPPLY AND REFERENCE
+* SUPPLY
 vsupply vdd 0 {high}
-vground vss 0 0
+{meters}
+
+{preamble}
+
+* REFERENCE
 iref_source vdd iref dc {IREF:g} ac 1n
 rref_source vdd iref 100meg
 cref_source vdd iref 1p
@@ -49,20 +60,16 @@ vhold hold 0 pulse({high} {{{high}*sampling}} {RESET_FALL:g} 200p 200p 1 2)
 vstep step_level 0 pulse(0 {{{high}*step_on}} {STEP_RISE:g} 200p 200p 1 2)
 vstrobe strobe_level 0 pulse(0 {{{high}*strobe_on}} {STROBE_RISE:g} 200p 200p 500n 2)
 vfast fast_level 0 {high}
-xreset reset hold vdd vss sg13g2_buf_1
-xreset_b reset_b hold vdd vss sg13g2_inv_1
-xstep step step_level vdd vss sg13g2_buf_1
-xstep_b step_b step_level vdd vss sg13g2_inv_1
-xstrobe strobe strobe_level vdd vss sg13g2_buf_1
-xfast fast fast_level vdd vss sg13g2_buf_1
+xreset reset hold vdd 0 sg13g2_buf_1
+xreset_b reset_b hold vdd 0 sg13g2_inv_1
+xstep step step_level vdd 0 sg13g2_buf_1
+xstep_b step_b step_level vdd 0 sg13g2_inv_1
+xstrobe strobe strobe_level vdd 0 sg13g2_buf_1
+xfast fast fast_level vdd 0 sg13g2_buf_1
 
-* CALIBRATION BLOCKS
-xdac iref code0 code1 code2 code3 code4 code5 idac vdd vss bias_dac
-xtree idac fast nbias ncasc rbias sbias vdd vss mirror_tree
-xreplica rbias sbias ncasc reset reset_b step step_b node dummy vdd vss replica
-xlatch node dummy strobe decision decision_b vdd vss strongarm
+* LOADS AND TEST CURRENT
 cladder nbias 0 1p
-iprobe vss node pulse(0 {{probe}} {PROBE_RISE:g} 10n 10n 1 2)
+iprobe 0 node pulse(0 {{probe}} {PROBE_RISE:g} 10n 10n 1 2)
 """
 
 
@@ -92,16 +99,26 @@ echo trial_decision = $&trial_level
 let weight = weight / 2
 end
 echo trim_code = $&result
+alterparam code = $&result
+reset
+op
+let iref_v = v(iref)
+let rbias_v = v(rbias)
+print iref_v
+print rbias_v
 .endc
 """
     return circuit(supply) + control
 
 
-def search(name="trim"):
-    """Successive approximation on the replica, latch, DAC and tree; returns the code."""
+def search_bias(name="trim"):
+    """Successive approximation on the replica, latch, DAC and tree.
+
+    Returns the code and the iref and rbias node voltages at that code, which tell one chip from another.
+    """
     log = run_deck(name, search_deck(vdd()), timeout=600)
     values = figures(log)
-    [code] = need(values, "trim_code")
+    code, iref, rbias = need(values, "trim_code", "iref_v", "rbias_v")
     decisions = [float(line.split("=", 1)[1]) for line in log.splitlines() if line.startswith("trial_decision =")]
     if len(decisions) != BITS:
         raise SimulationError(f"{name}: {len(decisions)} trials ran, {BITS} expected")
@@ -111,18 +128,102 @@ def search(name="trim"):
     code = int(round(code))
     if not 0 <= code < 2 ** BITS:
         raise SimulationError(f"{name}: code {code} out of range")
-    return code
+    return code, (iref, rbias)
 
 
-def device(name, kind):
-    return f"@n.xreplica.x{name}.nsg13_lv_{kind}mos"
+def search(name="trim"):
+    return search_bias(name)[0]
 
 
-def figures_deck(supply, code):
-    below, above = (code - 1, code + 1) if 0 < code < 2 ** BITS - 1 else ((0, 1) if code == 0 else (code - 1, code))
-    saves = " ".join(f"{device(name, kind)}[vds] {device(name, kind)}[vdss]" for name, kind in NODE_DEVICES)
-    headroom = "\n".join(f"let h_{name} = abs({device(name, kind)}[vds]) - abs({device(name, kind)}[vdss])\n"
-                         f"meas tran headroom_{name} find h_{name} at={STROBE_RISE:g}" for name, kind in NODE_DEVICES)
+# NETLIST
+class Device:
+    def __init__(self, name, model, nodes, width, length):
+        self.name, self.model, self.width, self.length = name, model, width, length
+        self.drain, self.gate, self.source, self.bulk = nodes
+
+    def path(self, instance):
+        return f"@n.{instance}.{self.name}.n{self.model}"
+
+    @property
+    def short(self):
+        return self.name[1:]
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
+
+
+def spice_number(text):
+    match = NUMBER.fullmatch(text.lower())
+    if not match:
+        raise SimulationError(f"netlist: {text!r} is not a number")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def mos_devices(text, cell):
+    """The kit MOS instances of subcircuit CELL in a netlist, in their order."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    inside = found = False
+    devices = []
+    for line in lines:
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found |= inside
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or not head.startswith("x"):
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        if not positional or not KIT_MOS.match(positional[-1]):
+            continue
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if len(positional) != 5 or "w" not in parameters or "l" not in parameters:
+            raise SimulationError(f"netlist: {cell} device {words[0]} is not written as d g s b model w l")
+        devices.append(Device(head, positional[-1].lower(), [node.lower() for node in positional[:4]],
+                              spice_number(parameters["w"]), spice_number(parameters["l"])))
+    if not found:
+        raise SimulationError(f"netlist: no subcircuit {cell}")
+    if not devices:
+        raise SimulationError(f"netlist: {cell} holds no kit MOS")
+    return devices
+
+
+def saturated(devices):
+    """The devices that must stay in saturation.
+
+    Switches and logic gates at the kit's minimum length are left out, as are pseudo-resistors
+    with their gate on a rail and diodes, which saturate by construction. The source-side unit of
+    a series pair runs in triode by design and saturates with the unit above it, so a pair is
+    judged by its drain-side unit.
+    """
+    below = {(device.model, device.gate, device.source) for device in devices}
+    return [device for device in devices
+            if device.length > SWITCH_LENGTH and device.gate not in RAILS and device.gate != device.drain
+            and (device.model, device.gate, device.drain) not in below]
+
+
+def node_devices(replica):
+    judged = [device for device in saturated(replica) if NODE_GROUPS.match(device.name)]
+    if not any(device.short.startswith("memory") for device in judged):
+        raise SimulationError("netlist: the replica has no memory device on its node")
+    return judged
+
+
+def headroom(device, instance):
+    return f"abs({device.path(instance)}[vds]) - abs({device.path(instance)}[vdss])"
+
+
+def figures_deck(supply, code, node, tree, dac):
+    """The figures deck at CODE. NODE are the replica's comparison-node devices, TREE and DAC the
+    devices of mirror_tree and bias_dac that must stay in saturation."""
+    below, above = (code - 1, code + 1) if 0 < code < TOP_CODE else ((0, 1) if code == 0 else (code - 1, code))
+    saves = " ".join(f"{device.path('xreplica')}[vds] {device.path('xreplica')}[vdss]" for device in node)
 
     def window(label, value, extra=""):
         return f"""alterparam code = {value}
@@ -134,13 +235,22 @@ meas tran {label}_step find diff at={STEP_RISE:g}
 meas tran {label}_probe find diff at={PROBE_RISE:g}
 meas tran {label}_strobe find diff at={STROBE_RISE:g}
 """
+
+    def least(label):
+        return "".join(f"let h_{label}_{device.short} = {headroom(device, 'xreplica')}\n"
+                       f"meas tran {label}_headroom_{device.short} min h_{label}_{device.short} "
+                       f"from=0 to={STROBE_RISE:g}\nprint {label}_headroom_{device.short}\n" for device in node)
+
+    top = "".join(f"let top_{block}_{device.short} = {headroom(device, instance)}\nprint top_{block}_{device.short}\n"
+                  for block, instance, devices in (("tree", "xtree", tree), ("dac", "xdac", dac))
+                  for device in devices)
     return circuit(supply) + f"""
 .control
 set num_threads=1
 
-* HEADROOM AT THE DECISION
-{window('centre', code, saves)}{headroom}
-
+* NODE HEADROOM OVER THE FIRST AND THE FINAL TRIAL
+{window('first', FIRST_CODE, saves)}{least('first')}
+{window('centre', code, saves)}{least('final')}
 * ONE CODE EITHER SIDE
 {window('below', below)}{window('above', above)}
 * DRIFT WITH THE STEP OFF
@@ -167,11 +277,20 @@ alterparam strobe_on = 1
 alterparam probe = 0
 alterparam step_on = 1
 
+* TREE AND DAC AT THE TOP CODE
+alterparam code = {TOP_CODE}
+reset
+op
+{top}
 * MEMORY NOISE WHILE SAMPLING
 alterparam code = {code}
 reset
 op
-let memory_gm = {device('memory', 'n')}[gm]
+let iref_v = v(iref)
+let rbias_v = v(rbias)
+print iref_v
+print rbias_v
+let memory_gm = @n.xreplica.xmemory.nsg13_lv_nmos[gm]
 echo memory_gm = $&memory_gm
 noise v(xreplica.memory_gate) iref_source dec 20 10k 1g
 let memory_noise = onoise_total
@@ -182,14 +301,20 @@ echo lsb_codes = {above - below}
 
 
 def node_figures(code, name="trim_figures"):
-    """Headroom, drift, node capacitance, memory loop and memory noise at CODE, from one deck."""
-    folder = Path(environment()["SIGNOFF_DIR"])
+    """Headroom, drift, node capacitance, memory loop, bias nodes and memory noise at CODE, from one deck."""
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    node = node_devices(mos_devices(netlist, "replica"))
+    tree = saturated(mos_devices(netlist, "mirror_tree"))
+    dac = saturated(mos_devices(netlist, "bias_dac"))
     (folder / LOOP_FILE).unlink(missing_ok=True)
-    log = run_deck(name, figures_deck(vdd(), code), timeout=600)
-    result = node_results(figures(log))
+    log = run_deck(name, figures_deck(vdd(), code, node, tree, dac), timeout=600)
+    result, limits = node_results(figures(log), [device.short for device in node],
+                                  {"tree": [device.short for device in tree], "dac": [device.short for device in dac]})
     table = read_table(folder / LOOP_FILE, 3)
     result["memory_ringing_pct"] = max(ringing_pct(table[:, 0], table[:, column], PROBE_RISE) for column in (1, 2))
-    return result
+    return result, limits
 
 
 def ringing_pct(time, signal, start):
@@ -215,14 +340,25 @@ def ringing_pct(time, signal, start):
     return 100 * max(0.0, -float(beyond[peak:].min()))
 
 
-def node_results(values):
-    """The bench's figures from the values that the figures deck prints."""
-    names = [f"headroom_{name}" for name, _ in NODE_DEVICES]
-    headroom = dict(zip(names, need(values, *names)))
+def least(values, names):
+    """The smallest of the named values and its name; unequal values in any order."""
+    found = dict(zip(names, need(values, *names)))
+    name = min(found, key=found.get)
+    return found[name], name
+
+
+def node_results(values, node, top):
+    """The bench's figures from the values that the figures deck prints.
+
+    NODE names the comparison-node devices, TOP maps tree and dac to their devices' names.
+    """
+    if not node or not all(top.values()):
+        raise SimulationError("no devices to judge for headroom")
     centre, below, above, steps = need(values, "centre_strobe", "below_strobe", "above_strobe", "lsb_codes")
     drift_start, drift_probe, drift_end = need(values, "drift_step", "drift_probe", "drift_strobe")
     probe_start, probe_end = need(values, "probe_probe", "probe_strobe")
     gm, noise = need(values, "memory_gm", "memory_noise")
+    iref, rbias = need(values, "iref_v", "rbias_v")
 
     lsb = (below - above) / steps
     if lsb <= 0:
@@ -235,18 +371,33 @@ def node_results(values):
     # noise from .noise (switch closed, 10 kHz to 1 GHz, which holds its gm/4C band) times its gm is the
     # sampled current error. It is held from the memory opening to the strobe, on node and dummy alike.
     held = gm * noise * (STROBE_RISE - RESET_FALL)
-    result = {f"{name}_mv": 1e3 * value for name, value in headroom.items()}
+    result = {}
+    for trial in ("first", "final"):
+        for name in node:
+            (result[f"{trial}_headroom_{name}_mv"],) = [1e3 * value for value in need(values, f"{trial}_headroom_{name}")]
+    worst, where = least(values, [f"{trial}_headroom_{name}" for trial in ("first", "final") for name in node])
+    memory = [f"{trial}_headroom_{name}" for trial in ("first", "final") for name in node if name.startswith("memory")
+              and not name.startswith("memory_cascode")]
+    result.update(node_headroom_mv=1e3 * worst, memory_headroom_mv=1e3 * least(values, memory)[0])
+    limits = {"node": where}
+    for block, names in top.items():
+        value, name = least(values, [f"top_{block}_{device}" for device in names])
+        result[f"{block}_headroom_mv"] = 1e3 * value
+        limits[block] = name
     result.update(lsb_mv=1e3 * lsb, node_pf=1e12 * node_cap, centre_mv=1e3 * centre,
                   drift_lsb=(drift_end - drift_start) / lsb,
-                  decision_noise_lsb=2 ** 0.5 * held / (node_cap * lsb))
-    return result
+                  decision_noise_lsb=2 ** 0.5 * held / (node_cap * lsb), iref_v=iref, rbias_v=rbias)
+    return result, limits
 
 
 def main():
     code = search()
     emit("code", code)
-    for name, value in node_figures(code).items():
+    result, limits = node_figures(code)
+    for name, value in result.items():
         emit(name, value)
+    for block, name in limits.items():
+        print(f"least {block} headroom: {name}")
 
 
 if __name__ == "__main__":

@@ -92,6 +92,65 @@ Calibration blocks
 - **rbias slowed by the core's line.** With nbias hung on the replica's diode, rbias settled with a
   3 us time constant. The core has its own diode in the tree.
 
+- **A mismatch sample was two chips.** The kit draws each device's mismatch (``agauss`` on Vth,
+  mobility, W and L) in the order in which the deck instantiates it, from the ``.option seed`` that
+  signoff writes for each sample (sample N gets seed N). The trim deck placed its code buffers before
+  the blocks and the filter decks placed the core first, so one seed gave the DAC and tree different
+  devices in the two decks (iref read 0.299574 V against 0.299198 V in sample 1). Every deck of a sample
+  now starts with the same instances, DAC, tree, replica and latch, with the core last and every bench
+  element after them. The filter decks therefore hold the replica as the controller leaves it. In
+  ``signoff sim signoff/batten_ladder.toml ac --corner tt --samples 2`` sample 1 reads iref
+  0.29939763 V and rbias 0.6991928 V in both the trim and the AC deck, and sample 2 0.29928495 V and
+  0.7012860 V. The ac bench fails when the two decks differ by more than 10 uV on either node.
+- **Single devices in the replica's matched pairs.** A device with fingers (ng) or m is one mismatch
+  draw, so the replica's sink, its diode and output copy, and its step source and 5/8 copy each
+  added 0.5 to 1.1 % to the calibrated edge over mismatch (2.1 % sigma over 30 samples). Each is now
+  two strings of two of the old device, which keeps W/L at four times the area. The extra gate area
+  on the replica's node moved the search from code 27 to 42 at tt, so C_R was retrimmed to four full
+  plates and a 64 um trim plate. It is trimmed for the present core, on which the edge at tt is
+  102.42 kHz at code 26 and 103.26 kHz at code 27, so 103 kHz lies at code 26.7. The search now
+  crosses at code 27.4 and ends at 27. The edge over the 30 samples at tt
+  (``signoff sim signoff/batten_ladder.toml ac --corner tt --samples 30``) now spreads from 98.3 to
+  106.1 kHz with a sigma of 1.84 %, against 2.1 % before. The tree's two single diodes are still one
+  draw each.
+- **Headroom was read at the strobe of the final code**, when the node is back near rest. The trim
+  bench now prints the least vds - vdsat of every comparison-node device over the whole first trial
+  (code 32) and the whole final trial. A series pair is judged by its drain-side unit, which reads
+  lower than the pair in weak inversion. The first window run showed three faults (schematic, trim
+  deck of this netlist before the fixes below):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Device
+       - Least vds - vdsat
+       - Cause
+     * - ff_cold
+       - memory cascode, first trial
+       - -16 mV
+       - code 32 is far too fast there and pulls the node down
+     * - ss_hot
+       - output and copy cascodes, final trial
+       - 33 to 35 mV
+       - the node's peak one time constant after the step
+     * - ff_hot
+       - memory, both trials
+       - -59 mV
+       - standing, its drain sits at the amplifier's Vgs
+
+  The node and dummy capacitors were doubled to 1.2 pF, which halves the swing, and the cascode bias
+  device was lengthened to 5.5 um to give the four-unit sources their series drop. The first trial at
+  ff_cold then leaves 26 mV on the memory cascode and ss_hot 66 mV on the pMOS cascodes. The LSB at
+  the node falls to 1.6 to 2.0 mV, so the latch offset of about 0.6 mV is now 0.3 to 0.4 LSB.
+
+  The memory at ff_hot stays 61 mV inside the kit's vdsat and is open. The long lv NMOS has a Vth
+  of only 0.13 V there, so Vgs less the vdsat of memory and cascode leaves 44 mV in all. The
+  amplifier's Vgs also falls by 21 mV from ff_cold to ff_hot, while the memory's vdsat rises by 67 mV.
+  A larger amplifier Vgs would need at least 61 mV more at ff_hot and at most 26 mV more at ff_cold,
+  so no amplifier size meets both. The drain is regulated in sampling and hold alike, so the memory
+  holds its current, and the node stays above 1 GOhm.
+
 Tools
 -----
 

@@ -6,48 +6,125 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from common import SimulationError  # noqa: E402
-from trim import NODE_DEVICES, PROBE, PROBE_RISE, RESET_FALL, STROBE_RISE, node_results, ringing_pct  # noqa: E402
+from trim import PROBE, PROBE_RISE, RESET_FALL, STROBE_RISE, mos_devices, node_devices, node_results, ringing_pct, saturated  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+NODE = ["output2", "memory", "memory_cascode"]
+TOP = {"tree": ["copy", "sink"], "dac": ["base"]}
 
 
 def values(**changes):
-    result = {f"headroom_{name}": 0.1 for name, _ in NODE_DEVICES}
+    result = {f"{trial}_headroom_{name}": 0.1 for trial in ("first", "final") for name in NODE}
+    result.update({f"top_{block}_{name}": 0.2 for block, names in TOP.items() for name in names})
     result.update(centre_strobe=0.001, below_strobe=0.004, above_strobe=-0.002, lsb_codes=2,
                   drift_step=0.0, drift_probe=0.0, drift_strobe=0.0003,
                   probe_probe=0.0, probe_strobe=PROBE * (STROBE_RISE - PROBE_RISE) / 0.5e-12,
-                  memory_gm=10e-6, memory_noise=1e-6)
+                  memory_gm=10e-6, memory_noise=1e-6, iref_v=0.3, rbias_v=0.7)
     result.update(changes)
     return result
 
 
+def results(**changes):
+    return node_results(values(**changes), NODE, TOP)
+
+
 def test_lsb_and_drift():
-    result = node_results(values())
+    result, _ = results()
     assert result["lsb_mv"] == pytest.approx(3.0)
     assert result["drift_lsb"] == pytest.approx(0.1)
-    assert result["headroom_memory_mv"] == pytest.approx(100.0)
+    assert result["final_headroom_memory_mv"] == pytest.approx(100.0)
 
 
 def test_node_capacitance_nets_out_the_drift():
-    result = node_results(values())
+    result, _ = results()
     expected = PROBE * (STROBE_RISE - PROBE_RISE) / (PROBE * (STROBE_RISE - PROBE_RISE) / 0.5e-12 - 0.0003)
     assert result["node_pf"] == pytest.approx(1e12 * expected)
 
 
 def test_decision_noise_counts_node_and_dummy():
-    result = node_results(values())
+    result, _ = results()
     held = 10e-6 * 1e-6 * (STROBE_RISE - RESET_FALL)
     assert result["decision_noise_lsb"] == pytest.approx(2 ** 0.5 * held / (result["node_pf"] * 1e-12 * 3e-3))
 
 
+def test_least_headroom_over_both_trials_either_order():
+    result, limits = results(first_headroom_output2=0.02, final_headroom_memory_cascode=0.05)
+    assert result["node_headroom_mv"] == pytest.approx(20.0)
+    assert limits["node"] == "first_headroom_output2"
+    result, limits = results(first_headroom_output2=0.05, final_headroom_memory_cascode=-0.03)
+    assert result["node_headroom_mv"] == pytest.approx(-30.0)
+    assert limits["node"] == "final_headroom_memory_cascode"
+
+
+def test_memory_headroom_leaves_out_its_cascode():
+    result, _ = results(first_headroom_memory_cascode=-0.05, final_headroom_memory=0.04)
+    assert result["memory_headroom_mv"] == pytest.approx(40.0)
+
+
+def test_tree_and_dac_headroom_either_order():
+    result, limits = results(top_tree_copy=0.12, top_tree_sink=0.09, top_dac_base=0.011)
+    assert result["tree_headroom_mv"] == pytest.approx(90.0)
+    assert limits["tree"] == "top_tree_sink"
+    assert result["dac_headroom_mv"] == pytest.approx(11.0)
+    result, limits = results(top_tree_copy=0.09, top_tree_sink=0.12)
+    assert limits["tree"] == "top_tree_copy"
+
+
 def test_node_rising_with_code_fails():
     with pytest.raises(SimulationError):
-        node_results(values(below_strobe=-0.002, above_strobe=0.004))
+        results(below_strobe=-0.002, above_strobe=0.004)
 
 
 def test_missing_value_fails():
     broken = values()
     del broken["memory_gm"]
     with pytest.raises(SimulationError):
-        node_results(broken)
+        node_results(broken, NODE, TOP)
+
+
+def test_missing_headroom_fails():
+    broken = values()
+    del broken["final_headroom_output2"]
+    with pytest.raises(SimulationError):
+        node_results(broken, NODE, TOP)
+
+
+# NETLIST
+
+def netlist():
+    return (CASES / "replica_units.spice").read_text()
+
+
+def test_devices_read_with_units_and_continuations():
+    devices = {device.name: device for device in mos_devices(netlist(), "replica")}
+    assert devices["xsink1"].model == "sg13_hv_nmos"
+    assert devices["xsink1"].length == pytest.approx(12e-6)
+    assert devices["xmemory"].width == pytest.approx(1e-6)
+    assert (devices["xmemory"].drain, devices["xmemory"].gate) == ("memory_drain", "memory_gate")
+    assert "cwire_node" not in devices and "xnode" not in devices
+
+
+def test_saturated_leaves_out_switches_rails_diodes_and_source_units():
+    names = {device.name for device in saturated(mos_devices(netlist(), "replica"))}
+    assert {"xoutput2", "xoutput4", "xsink1", "xsink3", "xmemory", "xmemory_cascode"} <= names
+    assert not names & {"xoutput1", "xoutput3", "xsink2", "xsink4", "xdiode2", "xswitch", "xlong", "xdiode1"}
+
+
+def test_node_devices_by_group():
+    names = [device.short for device in node_devices(mos_devices(netlist(), "replica"))]
+    assert names == ["output2", "output4", "output_cascode", "memory", "memory_cascode"]
+
+
+def test_missing_cell_fails():
+    with pytest.raises(SimulationError):
+        mos_devices(netlist(), "mirror_tree")
+
+
+def test_garbled_device_fails():
+    with pytest.raises(SimulationError):
+        mos_devices(netlist().replace("w=1u l=16u", "w=1u"), "replica")
+    with pytest.raises(SimulationError):
+        mos_devices(netlist().replace("l=16u", "l=sixteen"), "replica")
 
 
 TIME = np.linspace(0, 20e-6, 401)
