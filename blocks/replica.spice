@@ -1,8 +1,9 @@
 .subckt replica rbias sbias ncasc reset reset_b step step_b node dummy vdd vss
 
 * REPLICA INTEGRATOR
-* C_R is 0.93 C_unit and not the linear 1.029, because the weak-inversion replica slows as its
-* current falls through the quarter step. The value was trimmed once at tt for code 27.
+* C_R is trimmed at tt so that the search ends at code 27 on the present core, where the edge is 103.26 kHz.
+* It lies well below the linear 1.029 C_unit, because the weak-inversion replica slows as its current falls
+* through the half step, and the four-unit diode and output copy add their gate capacitance.
 * The diode and its output copy are each two strings of two filter units, the unit's W/L at four times
 * its area, because the crossing multiplies their ratio error by 2.2. Each unit is its own mismatch draw.
 xdiode1 diode_mid1 integ vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; filter's pMOS unit, so the replica tracks gm/C
@@ -13,7 +14,7 @@ xcr1 integ vdd cap_cmim w=70u l=70u  ; 7.35 pF
 xcr2 integ vdd cap_cmim w=70u l=70u  ; 7.35 pF
 xcr3 integ vdd cap_cmim w=70u l=70u  ; 7.35 pF
 xcr4 integ vdd cap_cmim w=70u l=70u  ; 7.35 pF
-xcrtrim integ vdd cap_cmim w=64u l=64u  ; trim, C_R lands the search on code 27 at tt
+xcrtrim integ vdd cap_cmim w=27u l=27u  ; 1.09 pF trim plate
 
 * The step enters below the sink's cascode, where the drain sits at 0.23 to 0.33 V, so the cascoded pMOS step
 * source keeps its headroom at every corner and the replica's branch is the core's own.
@@ -30,22 +31,22 @@ xpbias pcascode pcascode vdd vdd sg13_lv_pmos w=2.5u l=5.5u ng=1 as=0.85p ad=0.8
 
 * FALLING STEP
 * Step source and copy are each two strings of two devices, because fingers share one mismatch draw.
-xstep1 step_mid1 sbias vdd vdd sg13_lv_pmos w=32u l=20u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u  ; 16 fingers of 2u/20u, I_B/4 for the string pair
-xstep2 step_source sbias step_mid1 vdd sg13_lv_pmos w=32u l=20u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-xstep3 step_mid2 sbias vdd vdd sg13_lv_pmos w=32u l=20u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-xstep4 step_source sbias step_mid2 vdd sg13_lv_pmos w=32u l=20u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-xstep_cascode step_out pcascode step_source vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; same density as every pMOS cascode
+xstep1 step_mid1 sbias vdd vdd sg13_lv_pmos w=64u l=20u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u  ; 32 fingers of 2u/20u, I_B/2 for the string pair
+xstep2 step_source sbias step_mid1 vdd sg13_lv_pmos w=64u l=20u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u
+xstep3 step_mid2 sbias vdd vdd sg13_lv_pmos w=64u l=20u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u
+xstep4 step_source sbias step_mid2 vdd sg13_lv_pmos w=64u l=20u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u
+xstep_cascode step_out pcascode step_source vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; same density as every pMOS cascode
 xstep_on_n step_out step sink_top vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum steering gate
 xstep_on_p step_out step_b sink_top vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; cancels the NMOS gate feedthrough
 xstep_off_n step_out step_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; dumps the step while idle
 xstep_off_p step_out step vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; same
 
 * FIVE-EIGHTHS COPY
-xcopy1 copy_mid1 sbias vdd vdd sg13_lv_pmos w=20u l=20u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u  ; 10 fingers, 5/8 of the step
-xcopy2 copy_source sbias copy_mid1 vdd sg13_lv_pmos w=20u l=20u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-xcopy3 copy_mid2 sbias vdd vdd sg13_lv_pmos w=20u l=20u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-xcopy4 copy_source sbias copy_mid2 vdd sg13_lv_pmos w=20u l=20u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-xcopy_cascode copy_out pcascode copy_source vdd sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; 10/16 of the step cascode, equal drain voltages
+xcopy1 copy_mid1 sbias vdd vdd sg13_lv_pmos w=40u l=20u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u  ; 20 fingers, 5/8 of the step
+xcopy2 copy_source sbias copy_mid1 vdd sg13_lv_pmos w=40u l=20u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
+xcopy3 copy_mid2 sbias vdd vdd sg13_lv_pmos w=40u l=20u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
+xcopy4 copy_source sbias copy_mid2 vdd sg13_lv_pmos w=40u l=20u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
+xcopy_cascode copy_out pcascode copy_source vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; 10/16 of the step cascode, equal drain voltages
 xcopy_on_n copy_out step node vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum steering gate
 xcopy_on_p copy_out step_b node vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; cancels the NMOS gate feedthrough
 xcopy_off_n copy_out step_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; dumps the copy while idle
@@ -67,7 +68,7 @@ xmemory_half memory_gate reset_b memory_gate vss sg13_lv_nmos w=0.25u l=0.13u ng
 * The memory gate carries 7.35 pF. A larger one lowers the sampled noise, but at 9.7 pF the memory still
 * trailed the replica's recovery from the previous step by half an LSB after 14 reset cycles.
 xhold memory_gate vss cap_cmim w=70u l=70u  ; 7.35 pF, settles to 0.2 LSB in 14 cycles
-xnode node vss cap_cmim w=28u l=28u  ; 1.2 pF, so the node peaks below its pMOS cascodes' edge at ss_hot
+xnode node vss cap_cmim w=40u l=40u  ; 2.4 pF, twice the step's 1.2 pF, so the node peaks below its pMOS cascodes' edge at ss_hot
 
 * DUMMY NODE
 xtwin twin twin vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; the replica diode without C_R or step
@@ -82,7 +83,7 @@ xdummy_load dummy_regulate sbias vdd vdd sg13_lv_pmos w=8u l=20u ng=4 as=2.12p a
 xdummy_switch dummy reset dummy_gate vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as the node's
 xdummy_half dummy_gate reset_b dummy_gate vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u  ; as the node's
 xdummy_hold dummy_gate vss cap_cmim w=70u l=70u  ; as the node's
-xdummy_cap dummy vss cap_cmim w=28u l=28u  ; as the node's
+xdummy_cap dummy vss cap_cmim w=40u l=40u  ; as the node's
 * A shorted gate pair matches the feedthrough of the copy's steering gates on the node.
 xdummy_on_n dummy step dummy vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as the node's
 xdummy_on_p dummy step_b dummy vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as the node's

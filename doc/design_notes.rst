@@ -151,6 +151,83 @@ Calibration blocks
   so no amplifier size meets both. The drain is regulated in sampling and hold alike, so the memory
   holds its current, and the node stays above 1 GOhm.
 
+- **Decision noise above 1 LSB.** The trim bench's .noise estimate of the noise that the memories
+  sample and hold read 1.53 to 1.82 LSB over the five corners. A larger node capacitance alone does
+  not help, because the LSB at the node falls with it. The step was raised from I_B/4 to I_B/2 (step
+  source and 5/8 copy at twice the width, cascodes alike), and the node and dummy capacitors to 2.4 pF,
+  so the swing and the headroom stay as they were while the signal per code doubles. C_R was
+  retrimmed to four plates and a 1.09 pF trim plate for code 27 at tt. The runs, all
+  ``signoff sim signoff/batten_ladder.toml trim`` on the schematic:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Netlist
+       - Decision noise, LSB rms
+       - Least node headroom
+       - Memory loop swing back
+     * - step I_B/4, node 1.2 pF
+       - 1.53 (ff_cold) to 1.82 (ss_hot)
+       - -61 mV (ff_hot), 26 mV elsewhere
+       - 0.003 %
+     * - step I_B/2, node 2.4 pF
+       - 0.79 (ff_cold) to 0.95 (ss_hot), 0.84 at tt
+       - -61 mV (ff_hot), 23 mV elsewhere
+       - 1.08 % (ss_hot)
+
+  The estimate covers the sampled part only. The node's own shot noise integrated over the window
+  scales alike and is not in the figure. The extra step current costs about 0.4 uA. The whole-circuit
+  code against the trim search was not rerun with this netlist.
+
+
+Corner crossings
+----------------
+
+``make crossings`` runs trim and ac at four crossings that CI does not run, and the system bench at
+ff_hot_low. The corners are defined in ``scripts/crossings.toml``, outside ``signoff/``. The figures
+below come from that target on the schematic with the step of I_B/4 and the 1.2 pF node, before the
+decision-noise change, which was not rerun there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Edge
+     - Ripple
+     - Least node headroom
+     - DAC headroom at code 63
+   * - ss_cold_high (ss, 1.3 V, 0 C, slow passives)
+     - 25
+     - 102.07 kHz
+     - 1.00 dB
+     - 32 mV
+     - 97 mV
+   * - ff_hot_low (ff, 1.1 V, 70 C, fast passives)
+     - 29
+     - 103.82 kHz
+     - 1.09 dB
+     - -61 mV (memory)
+     - -38 mV (cell5)
+   * - ss_hot_fast_passives (ss, 1.1 V, 70 C)
+     - 33
+     - 104.31 kHz
+     - 1.01 dB
+     - 38 mV
+     - 11 mV (cell5)
+   * - ff_cold_slow_passives (ff, 1.3 V, 0 C)
+     - 25
+     - 102.18 kHz
+     - 1.03 dB
+     - 28 mV
+     - 43 mV
+
+Attenuation at 300 kHz was 63.8 to 64.9 dB. At ff_hot_low the whole circuit calibrated in 143.5 us
+to code 29, equal to the trim search, with an edge of 103.82 kHz, a tone gain of -6.885 dB and the
+bias at done 0.04 % from its settled value. Every row held there except those on the pending list
+(decision noise, and the start-up row, whose figure the system bench does not print yet). The memory
+at ff_hot_low is 61 mV inside its vdsat, as at ff_hot, and the DAC's cell5 38 mV.
+
 Tools
 -----
 
