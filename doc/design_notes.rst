@@ -92,6 +92,142 @@ Calibration blocks
 - **rbias slowed by the core's line.** With nbias hung on the replica's diode, rbias settled with a
   3 us time constant. The core has its own diode in the tree.
 
+- **A mismatch sample was two chips.** The kit draws each device's mismatch (``agauss`` on Vth,
+  mobility, W and L) in the order in which the deck instantiates it, from the ``.option seed`` that
+  signoff writes for each sample (sample N gets seed N). The trim deck placed its code buffers before
+  the blocks and the filter decks placed the core first, so one seed gave the DAC and tree different
+  devices in the two decks (iref read 0.299574 V against 0.299198 V in sample 1). Every deck of a sample
+  now starts with the same instances, DAC, tree, replica and latch, with the core last and every bench
+  element after them. The filter decks therefore hold the replica as the controller leaves it. In
+  ``signoff sim signoff/batten_ladder.toml ac --corner tt --samples 2`` sample 1 reads iref
+  0.29939763 V and rbias 0.6991928 V in both the trim and the AC deck, and sample 2 0.29928495 V and
+  0.7012860 V. The ac bench fails when the two decks differ by more than 10 uV on either node.
+- **Single devices in the replica's matched pairs.** A device with fingers (ng) or m is one mismatch
+  draw, so the replica's sink, its diode and output copy, and its step source and 5/8 copy each
+  added 0.5 to 1.1 % to the calibrated edge over mismatch (2.1 % sigma over 30 samples). Each is now
+  two strings of two of the old device, which keeps W/L at four times the area. The extra gate area
+  on the replica's node moved the search from code 27 to 42 at tt, so C_R was retrimmed to four full
+  plates and a 64 um trim plate. It is trimmed for the present core, on which the edge at tt is
+  102.42 kHz at code 26 and 103.26 kHz at code 27, so 103 kHz lies at code 26.7. The search now
+  crosses at code 27.4 and ends at 27. The edge over the 30 samples at tt
+  (``signoff sim signoff/batten_ladder.toml ac --corner tt --samples 30``) now spreads from 98.3 to
+  106.1 kHz with a sigma of 1.84 %, against 2.1 % before. The tree's two single diodes are still one
+  draw each.
+- **Headroom was read at the strobe of the final code**, when the node is back near rest. The trim
+  bench now prints the least vds - vdsat of every comparison-node device over the whole first trial
+  (code 32) and the whole final trial. A series pair is judged by its drain-side unit, which reads
+  lower than the pair in weak inversion. The first window run showed three faults (schematic, trim
+  deck of this netlist before the fixes below):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Device
+       - Least vds - vdsat
+       - Cause
+     * - ff_cold
+       - memory cascode, first trial
+       - -16 mV
+       - code 32 is far too fast there and pulls the node down
+     * - ss_hot
+       - output and copy cascodes, final trial
+       - 33 to 35 mV
+       - the node's peak one time constant after the step
+     * - ff_hot
+       - memory, both trials
+       - -59 mV
+       - standing, its drain sits at the amplifier's Vgs
+
+  The node and dummy capacitors were doubled to 1.2 pF, which halves the swing, and the cascode bias
+  device was lengthened to 5.5 um to give the four-unit sources their series drop. The first trial at
+  ff_cold then leaves 26 mV on the memory cascode and ss_hot 66 mV on the pMOS cascodes. The LSB at
+  the node falls to 1.6 to 2.0 mV, so the latch offset of about 0.6 mV is now 0.3 to 0.4 LSB.
+
+  The memory at ff_hot stays 61 mV inside the kit's vdsat and is open. The long lv NMOS has a Vth
+  of only 0.13 V there, so Vgs less the vdsat of memory and cascode leaves 44 mV in all. The
+  amplifier's Vgs also falls by 21 mV from ff_cold to ff_hot, while the memory's vdsat rises by 67 mV.
+  A larger amplifier Vgs would need at least 61 mV more at ff_hot and at most 26 mV more at ff_cold,
+  so no amplifier size meets both. The drain is regulated in sampling and hold alike, so the memory
+  holds its current, and the node stays above 1 GOhm.
+
+- **Decision noise above 1 LSB.** The trim bench's .noise estimate of the noise that the memories
+  sample and hold read 1.53 to 1.82 LSB over the five corners. A larger node capacitance alone does
+  not help, because the LSB at the node falls with it. The step was raised from I_B/4 to I_B/2 (step
+  source and 5/8 copy at twice the width, cascodes alike), and the node and dummy capacitors to 2.4 pF,
+  so the swing and the headroom stay as they were while the signal per code doubles. C_R was
+  retrimmed to four plates and a 1.09 pF trim plate for code 27 at tt. The runs, all
+  ``signoff sim signoff/batten_ladder.toml trim`` on the schematic:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Netlist
+       - Decision noise, LSB rms
+       - Least node headroom
+       - Memory loop swing back
+     * - step I_B/4, node 1.2 pF
+       - 1.53 (ff_cold) to 1.82 (ss_hot)
+       - -61 mV (ff_hot), 26 mV elsewhere
+       - 0.003 %
+     * - step I_B/2, node 2.4 pF
+       - 0.79 (ff_cold) to 0.95 (ss_hot), 0.84 at tt
+       - -61 mV (ff_hot), 23 mV elsewhere
+       - 1.08 % (ss_hot)
+
+  The estimate covers the sampled part only. The node's own shot noise integrated over the window
+  scales alike and is not in the figure. The extra step current costs about 0.4 uA. The whole-circuit
+  code against the trim search was not rerun with this netlist.
+
+
+Corner crossings
+----------------
+
+``make crossings`` runs trim and ac at four crossings that CI does not run, and the system bench at
+ff_hot_low. The corners are defined in ``scripts/crossings.toml``, outside ``signoff/``. The figures
+below come from that target on the schematic with the step of I_B/4 and the 1.2 pF node, before the
+decision-noise change, which was not rerun there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Edge
+     - Ripple
+     - Least node headroom
+     - DAC headroom at code 63
+   * - ss_cold_high (ss, 1.3 V, 0 C, slow passives)
+     - 25
+     - 102.07 kHz
+     - 1.00 dB
+     - 32 mV
+     - 97 mV
+   * - ff_hot_low (ff, 1.1 V, 70 C, fast passives)
+     - 29
+     - 103.82 kHz
+     - 1.09 dB
+     - -61 mV (memory)
+     - -38 mV (cell5)
+   * - ss_hot_fast_passives (ss, 1.1 V, 70 C)
+     - 33
+     - 104.31 kHz
+     - 1.01 dB
+     - 38 mV
+     - 11 mV (cell5)
+   * - ff_cold_slow_passives (ff, 1.3 V, 0 C)
+     - 25
+     - 102.18 kHz
+     - 1.03 dB
+     - 28 mV
+     - 43 mV
+
+Attenuation at 300 kHz was 63.8 to 64.9 dB. At ff_hot_low the whole circuit calibrated in 143.5 us
+to code 29, equal to the trim search, with an edge of 103.82 kHz, a tone gain of -6.885 dB and the
+bias at done 0.04 % from its settled value. Every row held there except those on the pending list
+(decision noise, and the start-up row, whose figure the system bench does not print yet). The memory
+at ff_hot_low is 61 mV inside its vdsat, as at ff_hot, and the DAC's cell5 38 mV.
+
 Tools
 -----
 
