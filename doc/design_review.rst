@@ -305,3 +305,53 @@ and sinks at every corner and crossing, the pre-bias switch's charge injection a
 spread of the inverter lag across corners (1 + gm R from 3.3 to 5.3, about 0.14 dB of ripple after
 predistortion), the calibration range, THD, a supply current near 30 uA, and the start-up sequence
 of the logic.
+
+Review of the replica change
+----------------------------
+
+The step was raised to I_B/2 with 2.4 pF on node and dummy, to bring the decision noise under one
+LSB, and the replica's matched devices were built from four units. A reviewer who had no part in the
+change worked it through at 1 uA with plain ngspice decks of the changed netlist and reproduced the
+builder's trim figures at ss_hot (LSB 1.53 mV, node 2.73 pF).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The decision-noise estimate of 0.79 to 0.95 LSB counts only what the memories sample. The
+       node's own noise over the 5 us window adds 0.75 LSB at ss_hot (from 30 kHz up), so the total
+       is 1.27 LSB there.
+     - high
+     - The estimate carries both terms, with its lower frequency limit stated, and the design is sized
+       for the total.
+     - ``decision_noise`` row at every corner, both terms printed
+   * - The dummy node is noisier than the comparison node, because its twin diode has no C_R. Counted
+       apart, the sampled part at ss_hot is 1.03 LSB and not 0.95.
+     - medium
+     - Each memory is estimated on its own node.
+     - ``decision_noise`` row
+   * - The change was not checked at 0.8 uA. With C_R unchanged, ss_hot sets every trial and ends at
+       code 63. Scaled by 0.8, ss_hot ends at 61 of 63, where the LSB is 1.25 mV and the total 1.38 LSB.
+     - high
+     - C_R retrimmed at 0.8 uA on the revised core, ss_hot checked against code 63.
+     - ``trim`` and ``system`` codes at every corner and at the crossings, ``edge`` row
+   * - The trim bench starts every trial from an operating point, so recovery in the 14 reset cycles
+       is never tested. At ss_hot a trial at 56 after one at 32 reads 0.63 LSB off a trial from rest.
+     - medium
+     - A two-trial case in the trim bench, and the node brought back to rest before its memory samples.
+     - ``trim`` recovery figure, ``trim_agrees`` at every corner
+   * - The mismatch run, the whole-circuit run and the crossings came from the quarter-step netlist.
+     - medium
+     - All three rerun on the final netlists.
+     - ``edge_mismatch``, ``system`` at every corner, the crossings run
+
+Found sound in the same review: the node swing and its headroom (34 mV least at ss_hot over the first
+and final trials), the series strings of the step, copy and output (34 to 59 mV on their drain-side
+units), the one-for-one match of node and dummy in capacitors, switches, memories and feedthrough,
+the supply cost of about 0.4 I_B, the recovery at the final code alone (-0.11 LSB), and the 1 LSB
+limit itself once it covers the total noise of both nodes. The memory device's 61 mV short of
+saturation at ff_hot is older than the change and not made worse by it.
