@@ -11,12 +11,17 @@ from filter import BLOCKS, blocks, read_table  # noqa: E402
 BITS = 6
 EDGE = 1e-6  # one cycle of the 1 MHz calibration clock
 
-# Every trial starts from the operating point at its own code, so the reset length only sets the run time
-# here. The logic's longer reset is for the replica's recovery from the previous trial's step.
+# A trial follows the logic: the memories open at RESET_FALL, the step comes one cycle later and the strobe
+# four after that, and at TRIAL_END the step and strobe fall, reset closes and the code changes. The search
+# starts every trial from the operating point at its own code, so the reset length only sets its run time.
 RESET_FALL = 10 * EDGE
 STEP_RISE = 11 * EDGE
 STROBE_RISE = 15 * EDGE
-READ = 16 * EDGE
+TRIAL_END = 16 * EDGE
+READ = 15.8 * EDGE
+SECOND = 20 * EDGE  # a second trial after the logic's 14 reset cycles
+WINDOW = STROBE_RISE - RESET_FALL  # memory opening to strobe
+RAMP = 200e-12
 
 NODE_GROUPS = re.compile(r"^x(output|memory|copy|step)(_cascode)?\d*$")  # devices in the node's current paths
 FIRST_CODE = 2 ** (BITS - 1)
@@ -30,15 +35,46 @@ LOOP_PROBE = 20e-9  # test current into the node while its memory samples
 LOOP_END = 30 * EDGE
 LOOP_FILE = "memory_loop.txt"
 
+# Noise runs: output, input source, spectrum. The memory gates are read while they sample. A current source
+# into node or dummy refers their noise to a short-circuit current, which the node integrates once open.
+SAMPLED = [("memory", "v(xreplica.memory_gate)", "iref_source", "onoise"),
+           ("dummy_memory", "v(xreplica.dummy_gate)", "iref_source", "onoise")]
+NODES = [("node", "v(node)", "iprobe", "inoise"), ("dummy", "v(dummy)", "iprobe_dummy", "inoise")]
+NOISE_START = 1e3
+NOISE_STOP = 1e9
+NOISE_FILE = "noise_{}.txt"
+
+# Noise slower than the window is learnt by the memory before it opens, and the node integrates only its change
+# since then, which falls off as f squared below 1/(2 pi T). Both terms are counted from there and added in
+# power. That overstates the band just above the limit, where the held and the integrated parts still cancel.
+NOISE_LOW = 1 / (2 * np.pi * WINDOW)
+
+
+def levels(*points):
+    """A PWL source through (time, level) points, each level held until the next time."""
+    text = [f"0 {{{points[0][1]}}}"]
+    for (time, level), (_, before) in zip(points[1:], points):
+        text.append(f"{time:.9g} {{{before}}} {time + RAMP:.9g} {{{level}}}")
+    return "pwl(" + " ".join(text) + ")"
+
 
 def circuit(supply):
     high = f"{supply:g}"
-    bits = "\n".join(f"vbit{k} bit{k} 0 {{{high}*(floor(code/{2**k})-2*floor(code/{2**(k + 1)}))}}\n"
-                     f"xbit{k} code{k} bit{k} vdd 0 sg13g2_buf_1" for k in range(BITS))
+    bit = "(floor({code}/{weight})-2*floor({code}/{double}))"
+    bits = "\n".join(
+        f"vbit{k} bit{k} 0 "
+        + levels((0, high + "*" + bit.format(code="code", weight=2 ** k, double=2 ** (k + 1))),
+                 (TRIAL_END, high + "*" + bit.format(code="code2", weight=2 ** k, double=2 ** (k + 1))))
+        + f"\nxbit{k} code{k} bit{k} vdd 0 sg13g2_buf_1" for k in range(BITS))
     meters = "\n".join(f"vmeter_{block} vdd vdd_{block} 0" for block in BLOCKS if block != "core")
     preamble = "\n".join(blocks())
+    step, strobe, open_ = f"{high}*step_on", f"{high}*strobe_on", f"{high}*sampling"
+    hold = levels((0, high), (RESET_FALL, open_), (TRIAL_END, high), (SECOND + RESET_FALL, open_))
+    stepping = levels((0, f"{step}*steady"), (STEP_RISE, step), (TRIAL_END, 0), (SECOND + STEP_RISE, step))
+    strobing = levels((0, 0), (STROBE_RISE, strobe), (TRIAL_END, 0), (SECOND + STROBE_RISE, strobe),
+                      (SECOND + TRIAL_END, 0))
     return f"""
-.param code={FIRST_CODE} step_on=1 probe=0 sampling=0 strobe_on=1
+.param code={FIRST_CODE} code2={FIRST_CODE} step_on=1 probe=0 sampling=0 strobe_on=1 steady=0
 .option method=gear reltol=1e-4
 
 * SUPPLY
@@ -56,9 +92,9 @@ cref_source vdd iref 1p
 {bits}
 
 * TRIAL CONTROLS
-vhold hold 0 pulse({high} {{{high}*sampling}} {RESET_FALL:g} 200p 200p 1 2)
-vstep step_level 0 pulse(0 {{{high}*step_on}} {STEP_RISE:g} 200p 200p 1 2)
-vstrobe strobe_level 0 pulse(0 {{{high}*strobe_on}} {STROBE_RISE:g} 200p 200p 500n 2)
+vhold hold 0 {hold}
+vstep step_level 0 {stepping}
+vstrobe strobe_level 0 {strobing}
 vfast fast_level 0 {high}
 xreset reset hold vdd 0 sg13g2_buf_1
 xreset_b reset_b hold vdd 0 sg13g2_inv_1
@@ -67,9 +103,10 @@ xstep_b step_b step_level vdd 0 sg13g2_inv_1
 xstrobe strobe strobe_level vdd 0 sg13g2_buf_1
 xfast fast fast_level vdd 0 sg13g2_buf_1
 
-* LOADS AND TEST CURRENT
+* LOADS AND TEST CURRENTS
 cladder nbias 0 1p
-iprobe 0 node pulse(0 {{probe}} {PROBE_RISE:g} 10n 10n 1 2)
+iprobe 0 node pulse(0 {{probe}} {PROBE_RISE:g} 10n 10n 1 2) ac 1
+iprobe_dummy 0 dummy dc 0 ac 1
 """
 
 
@@ -78,7 +115,7 @@ def trial_commands(label, value):
     return f"""alterparam code = $&{value}
 reset
 save decision node dummy
-tran 10n {READ + 0.2e-6:g}
+tran 10n {READ + 0.1e-6:g}
 meas tran {label}_level find v(decision) at={READ:g}
 """
 
@@ -219,6 +256,11 @@ def headroom(device, instance):
     return f"abs({device.path(instance)}[vds]) - abs({device.path(instance)}[vdss])"
 
 
+def noise_runs(runs, suffix=""):
+    return "".join(f"noise {output} {source} dec 20 {NOISE_START:g} {NOISE_STOP:g}\nsetplot previous\n"
+                   f"wrdata {NOISE_FILE.format(name + suffix)} {kind}_spectrum\n" for name, output, source, kind in runs)
+
+
 def figures_deck(supply, code, node, tree, dac):
     """The figures deck at CODE. NODE are the replica's comparison-node devices, TREE and DAC the
     devices of mirror_tree and bias_dac that must stay in saturation."""
@@ -234,6 +276,16 @@ let diff = v(node) - v(dummy)
 meas tran {label}_step find diff at={STEP_RISE:g}
 meas tran {label}_probe find diff at={PROBE_RISE:g}
 meas tran {label}_strobe find diff at={STROBE_RISE:g}
+"""
+
+    def recovery(label, previous):
+        return f"""alterparam code = {previous}
+alterparam code2 = {code}
+reset
+save node dummy
+tran 10n {SECOND + STROBE_RISE + 0.1e-6:g}
+let diff = v(node) - v(dummy)
+meas tran recovery_{label} find diff at={SECOND + STROBE_RISE:g}
 """
 
     def least(label):
@@ -253,6 +305,9 @@ set num_threads=1
 {window('centre', code, saves)}{least('final')}
 * ONE CODE EITHER SIDE
 {window('below', below)}{window('above', above)}
+* RECOVERY FROM A PREVIOUS TRIAL
+{recovery('first', FIRST_CODE)}{recovery('repeat', code)}
+
 * DRIFT WITH THE STEP OFF
 alterparam step_on = 0
 {window('drift', code)}
@@ -282,7 +337,7 @@ alterparam code = {TOP_CODE}
 reset
 op
 {top}
-* MEMORY NOISE WHILE SAMPLING
+* NOISE WITH THE MEMORIES SAMPLING
 alterparam code = {code}
 reset
 op
@@ -292,29 +347,104 @@ print iref_v
 print rbias_v
 let memory_gm = @n.xreplica.xmemory.nsg13_lv_nmos[gm]
 echo memory_gm = $&memory_gm
-noise v(xreplica.memory_gate) iref_source dec 20 10k 1g
-let memory_noise = onoise_total
-echo memory_noise = $&memory_noise
+let dummy_memory_gm = @n.xreplica.xdummy_memory.nsg13_lv_nmos[gm]
+echo dummy_memory_gm = $&dummy_memory_gm
+{noise_runs(SAMPLED + NODES)}
+* NODE NOISE WITH THE STEP ON
+alterparam steady = 1
+reset
+{noise_runs(NODES, "_step")}alterparam steady = 0
 echo lsb_codes = {above - below}
 .endc
 """
 
 
 def node_figures(code, name="trim_figures"):
-    """Headroom, drift, node capacitance, memory loop, bias nodes and memory noise at CODE, from one deck."""
+    """Headroom, drift, node capacitance, recovery, memory loop, bias nodes and decision noise at CODE."""
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     node = node_devices(mos_devices(netlist, "replica"))
     tree = saturated(mos_devices(netlist, "mirror_tree"))
     dac = saturated(mos_devices(netlist, "bias_dac"))
-    (folder / LOOP_FILE).unlink(missing_ok=True)
+    names = [run[0] for run in SAMPLED + NODES] + [run[0] + "_step" for run in NODES]
+    for path in [LOOP_FILE] + [NOISE_FILE.format(name) for name in names]:
+        (folder / path).unlink(missing_ok=True)
     log = run_deck(name, figures_deck(vdd(), code, node, tree, dac), timeout=600)
-    result, limits = node_results(figures(log), [device.short for device in node],
+    values = figures(log)
+    result, limits = node_results(values, [device.short for device in node],
                                   {"tree": [device.short for device in tree], "dac": [device.short for device in dac]})
     table = read_table(folder / LOOP_FILE, 3)
     result["memory_ringing_pct"] = max(ringing_pct(table[:, 0], table[:, column], PROBE_RISE) for column in (1, 2))
+    spectra = {name: spectrum(folder / NOISE_FILE.format(name)) for name in names}
+    gm = dict(zip(("memory", "dummy_memory"), need(values, "memory_gm", "dummy_memory_gm")))
+    result.update(decision_noise(spectra, gm, 1e-12 * result["node_pf"], 1e-3 * result["lsb_mv"]))
     return result, limits
+
+
+# DECISION NOISE
+# An estimate from .noise, because ngspice devices are silent in transient.
+def spectrum(path):
+    """Frequency and noise density of a noise run, checked for a usable record."""
+    table = read_table(path, 2)
+    frequency, density = table[:, 0], table[:, 1]
+    if len(frequency) < 10 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise SimulationError(f"{path.name}: frequencies are not a rising record")
+    if np.any(density <= 0):
+        raise SimulationError(f"{path.name}: noise density not positive")
+    return frequency, density
+
+
+def resample(frequency, density, low, step):
+    """Density on a linear grid from LOW to the record's top, interpolated in log-log."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if not frequency[0] <= low < frequency[-1]:
+        raise SimulationError(f"lower limit {low:.3g} Hz outside the record")
+    grid = np.arange(low, frequency[-1], step)
+    return grid, np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
+
+
+def band_power(frequency, density, low):
+    """Integral of the density squared from LOW to the top of the record."""
+    if not frequency[0] <= low < frequency[-1]:
+        raise SimulationError(f"lower limit {low:.3g} Hz outside the record")
+    grid = np.geomspace(low, frequency[-1], 2000)
+    values = np.exp(2 * np.interp(np.log(grid), np.log(frequency), np.log(density)))
+    return float(np.trapezoid(values, grid))
+
+
+def window_power(frequency, density, window, low):
+    """Charge variance of a noise current integrated over WINDOW, from LOW up.
+
+    The weight (sin(pi f T) / (pi f))^2 swings once every 1/T, so the density is resampled finely enough
+    to follow it.
+    """
+    grid, values = resample(frequency, density, low, 1 / (40 * window))
+    weight = (np.sin(np.pi * grid * window) / (np.pi * grid)) ** 2
+    return float(np.trapezoid(values ** 2 * weight, grid))
+
+
+def decision_noise(spectra, gm, node_cap, lsb):
+    """Both terms of the decision noise in LSB rms, for each node and in total.
+
+    SPECTRA maps each noise run to its frequency and density, GM the two memories' gm. A held current error
+    integrates over the window, and the node's own short-circuit current noise is taken in the state (step
+    off or on) that gives more. Node and dummy share the node's capacitance, since their parts match.
+    """
+    if node_cap <= 0 or lsb <= 0:
+        raise SimulationError("decision noise needs a positive node capacitance and LSB")
+    volts = lsb * node_cap
+    result = {}
+    for node, memory in (("node", "memory"), ("dummy", "dummy_memory")):
+        held = gm[memory] * band_power(*spectra[memory], NOISE_LOW) ** 0.5
+        result[f"noise_sampled_{node}_lsb"] = held * WINDOW / volts
+        charge = max(window_power(*spectra[name], WINDOW, NOISE_LOW) for name in (node, node + "_step"))
+        result[f"noise_window_{node}_lsb"] = charge ** 0.5 / volts
+    for term in ("sampled", "window"):
+        result[f"noise_{term}_lsb"] = (result[f"noise_{term}_node_lsb"] ** 2 + result[f"noise_{term}_dummy_lsb"] ** 2) ** 0.5
+    result["decision_noise_lsb"] = (result["noise_sampled_lsb"] ** 2 + result["noise_window_lsb"] ** 2) ** 0.5
+    return result
 
 
 def ringing_pct(time, signal, start):
@@ -357,7 +487,7 @@ def node_results(values, node, top):
     centre, below, above, steps = need(values, "centre_strobe", "below_strobe", "above_strobe", "lsb_codes")
     drift_start, drift_probe, drift_end = need(values, "drift_step", "drift_probe", "drift_strobe")
     probe_start, probe_end = need(values, "probe_probe", "probe_strobe")
-    gm, noise = need(values, "memory_gm", "memory_noise")
+    first, repeat = need(values, "recovery_first", "recovery_repeat")
     iref, rbias = need(values, "iref_v", "rbias_v")
 
     lsb = (below - above) / steps
@@ -367,10 +497,6 @@ def node_results(values, node, top):
     if node_cap <= 0:
         raise SimulationError("the test current gave no node capacitance")
 
-    # The decision noise is an estimate, because ngspice devices are silent in transient. The memory's gate
-    # noise from .noise (switch closed, 10 kHz to 1 GHz, which holds its gm/4C band) times its gm is the
-    # sampled current error. It is held from the memory opening to the strobe, on node and dummy alike.
-    held = gm * noise * (STROBE_RISE - RESET_FALL)
     result = {}
     for trial in ("first", "final"):
         for name in node:
@@ -386,8 +512,17 @@ def node_results(values, node, top):
         limits[block] = name
     result.update(lsb_mv=1e3 * lsb, node_pf=1e12 * node_cap, centre_mv=1e3 * centre,
                   drift_lsb=(drift_end - drift_start) / lsb,
-                  decision_noise_lsb=2 ** 0.5 * held / (node_cap * lsb), iref_v=iref, rbias_v=rbias)
+                  iref_v=iref, rbias_v=rbias)
+    result.update(recovery(first, repeat, centre, lsb))
     return result, limits
+
+
+def recovery(first, repeat, single, lsb):
+    """Error at the strobe after a previous trial (code 32, or the same code) against one from the operating
+    point, in LSB, and the larger in magnitude."""
+    result = {"recovery_first_lsb": (first - single) / lsb, "recovery_repeat_lsb": (repeat - single) / lsb}
+    result["recovery_lsb"] = max(abs(value) for value in result.values())
+    return result
 
 
 def main():

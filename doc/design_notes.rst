@@ -179,6 +179,135 @@ Calibration blocks
   scales alike and is not in the figure. The extra step current costs about 0.4 uA. The whole-circuit
   code against the trim search was not rerun with this netlist.
 
+- **Decision noise counted in full.** The figure above left out the noise that each node integrates
+  while it is open, and it counted the dummy as a copy of the node, although the dummy's twin diode had
+  no capacitor and passed its own and its sink's noise unfiltered. The trim bench now gives four parts,
+  each from .noise, so the row is an estimate:
+
+  * the held current error of each memory, its gm times the gate noise while it samples,
+    held for the 5 us from the memory opening to the strobe;
+  * the short-circuit current noise of node and dummy (a current source into each as the input of
+    .noise) weighted by (sin(pi f T) / (pi f))^2 over the same window, with the step off and on, and
+    the larger of the two taken.
+
+  Both are counted from 1/(2 pi T) = 31.8 kHz and added in power. Slower noise is learnt by the memory
+  before it opens and cancels in what the node integrates. Node and dummy share the node's measured
+  capacitance. We then made two attempts at the 1 LSB row, all at an iref of 0.8 uA and run with
+  ``signoff sim signoff/batten_ladder.toml trim`` on the schematic:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Netlist
+       - Corner, code
+       - Held (node, dummy)
+       - Integrated (node, dummy)
+       - Total, LSB rms
+     * - step I_B/2, 2.4 pF node, C_R for 1 uA
+       - tt, 55
+       - 0.66, 0.79
+       - 0.54, 0.61
+       - 1.31
+     * - 14.7 pF on the twin's gate, C_R of three plates and a 34 um trim plate
+       - tt, 29
+       - 0.56, 0.61
+       - 0.49, 0.52
+       - 1.09
+     * -
+       - ss_hot, 58
+       - 0.60, 0.65
+       - 0.55, 0.59
+       - 1.20
+     * - replica and both nodes at 2 I_B, hold and node capacitors doubled, 29.4 pF on the twin,
+         C_R of six plates and a 33 um trim plate
+       - tt, 25
+       - 0.44, 0.48
+       - 0.40, 0.42
+       - 0.87
+     * -
+       - ss_hot, 53
+       - 0.49, 0.53
+       - 0.45, 0.48
+       - 0.97
+     * -
+       - ss_cold, 24
+       - 0.66 (combined)
+       - 0.58 (combined)
+       - 0.88
+     * -
+       - ff_cold, 7
+       - 0.62 (combined)
+       - 0.52 (combined)
+       - 0.81
+     * -
+       - ff_hot, 26
+       - 0.64 (combined)
+       - 0.60 (combined)
+       - 0.88
+
+  The first row is the previous netlist, whose search at 0.8 uA ran to code 55 at tt and 63 at
+  ss_hot, so it is not a trimmed figure. The third netlist is the present one. It adds about 4 uA of
+  supply at tt (another I_B in the replica, its output copy, the twin and the dummy, and half an I_B in
+  the step and its copy) and 64 pF of cap_cmim (114 pF in all). The finger width mattered here: the doubled cascodes were
+  first drawn as single 32 um fingers, which carry less current per width in the kit's model, and the
+  output pair then sat 37 mV inside its vdsat at tt (code 41). Two 16 um fingers restored it.
+
+- **Recovery from the previous trial.** The trim bench started every trial from the operating point, so
+  the 14 reset cycles were never tested. It now runs two trials with the logic's timing (strobe for the
+  whole cycle before reset, the code changed as reset closes) and prints the error at the second strobe
+  against a single trial at the same code, once after code 32 and once after the same code. On the
+  present netlist (runs as in the table above):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - After code 32
+       - After the same code
+     * - tt
+       - 0.62 LSB
+       - 0.66 LSB
+     * - ss_hot
+       - 0.55 LSB
+       - 0.59 LSB
+     * - ss_cold
+       - 0.43 LSB
+       - 0.41 LSB
+     * - ff_cold
+       - 0.42 LSB
+       - 0.33 LSB
+     * - ff_hot
+       - 0.99 LSB
+       - 1.09 LSB
+
+  The node always reads high, so the error is mostly a common offset of the trials after the first.
+  A plain ngspice run of the previous netlist at tt (code 55 twice) shows the cause. The replica's gate
+  is back within 1 uV when the memory opens, but the memory gate is still 55 uV low, which is 0.27 nA.
+  Once reset closes the memory follows the replica's output back from about 55 % of its current, with
+  a time constant (2 us) close to the replica's own (1.64 us), and two such poles in a row settle as
+  (1 + t/tau) exp(-t/tau). The latch's kickback at the end of the strobe (node down 36 mV, dummy up
+  18 mV) and the charge sharing with the hold capacitor settle within a few microseconds, so returning
+  the node to rest before reset would mend only a small part (not tried). A faster memory loop raises the held noise, since
+  both scale with gm/C, and the replica itself leaves about 0.1 LSB after 14 cycles. The fix needs a
+  phase that the controller does not give (the replica helped back during the first reset cycles), or
+  more reset cycles, which the 150 us does not allow. This is open.
+
+- **Memory headroom at ff_hot.** The memory stays 56 mV inside its vdsat at ff_hot on the present
+  netlist. An operating point of the previous netlist at ff_hot and code 54 shows why no resizing
+  mends it. In sampling the node sits at the memory's Vgs (0.497 V), and memory and cascode must share
+  it, but the memory's vdsat (0.322 V, at a Vth of 0.126 V) and the cascode's (0.130 V) leave only
+  45 mV between them. A narrower memory raises Vgs and vdsat almost alike (vdsat is 0.87 of the
+  overdrive), and a wider one lowers both. A source resistor lifts the node and the drain together.
+  The node must therefore rest above the memory's gate while it samples, for example through a level
+  shift in the sampling path, and the pMOS cascodes have about 115 mV to give at ss_hot. This was not
+  tried and stays open.
+
+- **C_R at 0.8 uA.** With C_R trimmed for 1 uA the search at 0.8 uA ran to code 55 at tt and to 63 at
+  ss_hot. The present C_R (six plates and a 33 um trim plate, 45.7 pF for the doubled replica) ends the
+  search at code 25 at tt, 24 at ss_cold, 53 at ss_hot, 7 at ff_cold and 26 at ff_hot, which leaves 10 codes at the top and 7 at
+  the bottom. It was trimmed on the first cut of the mirror tree and the core, so it moves by about a
+  plate when the revised ones land.
+
 
 Corner crossings
 ----------------

@@ -6,7 +6,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from common import SimulationError  # noqa: E402
-from trim import PROBE, PROBE_RISE, RESET_FALL, STROBE_RISE, mos_devices, node_devices, node_results, ringing_pct, saturated  # noqa: E402
+from scipy.special import sici  # noqa: E402
+from trim import (NOISE_LOW, PROBE, PROBE_RISE, STROBE_RISE, WINDOW, band_power, decision_noise, mos_devices,  # noqa: E402
+                  node_devices, node_results, ringing_pct, saturated, spectrum, window_power)
 
 CASES = Path(__file__).resolve().parent / "cases"
 NODE = ["output2", "memory", "memory_cascode"]
@@ -19,7 +21,7 @@ def values(**changes):
     result.update(centre_strobe=0.001, below_strobe=0.004, above_strobe=-0.002, lsb_codes=2,
                   drift_step=0.0, drift_probe=0.0, drift_strobe=0.0003,
                   probe_probe=0.0, probe_strobe=PROBE * (STROBE_RISE - PROBE_RISE) / 0.5e-12,
-                  memory_gm=10e-6, memory_noise=1e-6, iref_v=0.3, rbias_v=0.7)
+                  recovery_first=0.0013, recovery_repeat=0.0007, iref_v=0.3, rbias_v=0.7)
     result.update(changes)
     return result
 
@@ -41,10 +43,21 @@ def test_node_capacitance_nets_out_the_drift():
     assert result["node_pf"] == pytest.approx(1e12 * expected)
 
 
-def test_decision_noise_counts_node_and_dummy():
+def test_recovery_against_a_trial_from_the_operating_point():
     result, _ = results()
-    held = 10e-6 * 1e-6 * (STROBE_RISE - RESET_FALL)
-    assert result["decision_noise_lsb"] == pytest.approx(2 ** 0.5 * held / (result["node_pf"] * 1e-12 * 3e-3))
+    assert result["recovery_first_lsb"] == pytest.approx(0.1)
+    assert result["recovery_repeat_lsb"] == pytest.approx(-0.1)
+    result, _ = results(recovery_first=0.0004, recovery_repeat=-0.0017)
+    assert result["recovery_lsb"] == pytest.approx(0.9)
+    result, _ = results(recovery_first=-0.0017, recovery_repeat=0.0004)
+    assert result["recovery_lsb"] == pytest.approx(0.9)
+
+
+def test_missing_recovery_fails():
+    broken = values()
+    del broken["recovery_repeat"]
+    with pytest.raises(SimulationError):
+        node_results(broken, NODE, TOP)
 
 
 def test_least_headroom_over_both_trials_either_order():
@@ -77,7 +90,7 @@ def test_node_rising_with_code_fails():
 
 def test_missing_value_fails():
     broken = values()
-    del broken["memory_gm"]
+    del broken["drift_probe"]
     with pytest.raises(SimulationError):
         node_results(broken, NODE, TOP)
 
@@ -170,3 +183,84 @@ def test_no_response_fails():
 def test_record_without_points_before_the_step_fails():
     with pytest.raises(SimulationError):
         ringing_pct(TIME[TIME >= START], response(0.3)[TIME >= START], START)
+
+
+# DECISION NOISE
+FREQUENCY = np.geomspace(1e3, 1e9, 121)
+WHITE = 1e-13  # A/rtHz
+
+
+def flat(level, frequency=FREQUENCY):
+    return frequency, np.full_like(frequency, level)
+
+
+def test_band_power_of_a_white_density():
+    assert band_power(*flat(1e-6), 1e5) == pytest.approx(1e-12 * (1e9 - 1e5), rel=1e-3)
+
+
+def test_window_power_of_a_white_current():
+    # (T / pi) times the integral of sin^2(x) / x^2 from pi f_low T up, which is pi/2 - Si(2a) + sin^2(a)/a.
+    a = np.pi * NOISE_LOW * WINDOW
+    expected = WHITE ** 2 * WINDOW / np.pi * (np.pi / 2 - sici(2 * a)[0] + np.sin(a) ** 2 / a)
+    assert window_power(*flat(WHITE), WINDOW, NOISE_LOW) == pytest.approx(expected, rel=0.01)
+
+
+def test_window_power_follows_the_density():
+    frequency, density = flat(WHITE)
+    corner = np.where(frequency < 1e5, 3 * WHITE, WHITE)
+    low = window_power(frequency, density, WINDOW, NOISE_LOW)
+    assert window_power(frequency, corner, WINDOW, NOISE_LOW) > 4 * low
+
+
+def spectra(node=WHITE, dummy=WHITE, node_step=WHITE, dummy_step=WHITE, gate=1e-7):
+    result = {name: flat(level) for name, level in
+              dict(node=node, dummy=dummy, node_step=node_step, dummy_step=dummy_step).items()}
+    result.update(memory=flat(gate), dummy_memory=flat(gate))
+    return result
+
+
+GM = {"memory": 5e-6, "dummy_memory": 5e-6}
+
+
+def test_decision_noise_terms():
+    node_cap, lsb = 2.5e-12, 1.4e-3
+    result = decision_noise(spectra(), GM, node_cap, lsb)
+    held = 5e-6 * 1e-7 * (1e9 - NOISE_LOW) ** 0.5 * WINDOW / (node_cap * lsb)
+    assert result["noise_sampled_node_lsb"] == pytest.approx(held, rel=1e-3)
+    window = window_power(*flat(WHITE), WINDOW, NOISE_LOW) ** 0.5 / (node_cap * lsb)
+    assert result["noise_window_dummy_lsb"] == pytest.approx(window, rel=1e-6)
+    assert result["decision_noise_lsb"] == pytest.approx((2 * (held ** 2 + window ** 2)) ** 0.5, rel=1e-3)
+
+
+def test_decision_noise_counts_the_dummy_apart():
+    result = decision_noise(spectra(dummy=2 * WHITE, dummy_step=2 * WHITE), GM, 2.5e-12, 1.4e-3)
+    assert result["noise_window_dummy_lsb"] == pytest.approx(2 * result["noise_window_node_lsb"])
+    gm = {"memory": 5e-6, "dummy_memory": 10e-6}
+    result = decision_noise(spectra(), gm, 2.5e-12, 1.4e-3)
+    assert result["noise_sampled_dummy_lsb"] == pytest.approx(2 * result["noise_sampled_node_lsb"])
+
+
+def test_decision_noise_takes_the_noisier_step_state_either_order():
+    base = decision_noise(spectra(), GM, 2.5e-12, 1.4e-3)["noise_window_node_lsb"]
+    for levels in ({"node": 2 * WHITE}, {"node_step": 2 * WHITE}):
+        result = decision_noise(spectra(**levels), GM, 2.5e-12, 1.4e-3)
+        assert result["noise_window_node_lsb"] == pytest.approx(2 * base)
+
+
+def test_decision_noise_missing_run_fails():
+    broken = spectra()
+    del broken["dummy_step"]
+    with pytest.raises(KeyError):
+        decision_noise(broken, GM, 2.5e-12, 1.4e-3)
+
+
+def test_record_above_the_lower_limit_fails():
+    with pytest.raises(SimulationError):
+        window_power(*flat(WHITE, np.geomspace(1e5, 1e9, 81)), WINDOW, NOISE_LOW)
+
+
+def test_garbled_spectrum_fails():
+    with pytest.raises(SimulationError):
+        spectrum(CASES / "noise_garbled.txt")
+    with pytest.raises(SimulationError):
+        spectrum(CASES / "noise_missing.txt")
