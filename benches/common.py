@@ -7,7 +7,7 @@ from pathlib import Path
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|no such command|unable to open|undefined parameter|"
                    r"too (few|many) parameters", re.I | re.M)
-IREF = 1e-6  # reference current from the bench
+IREF = 0.8e-6  # reference current from the bench
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 

@@ -41,7 +41,8 @@ def circuit(code, photodiode=PHOTODIODE, supply=None, replica=False):
     for bit, level in enumerate(code_bits(code)):
         lines.append(f"vcode{bit} code_source{bit} 0 {level * supply:.6g}")
         lines.append(f"xcode{bit} code{bit} code_source{bit} bench 0 sg13g2_buf_1")
-    lines += ["vfast fast_source 0 0", "xfast fast fast_source bench 0 sg13g2_buf_1", ""]
+    lines += ["vfast fast_source 0 0", "xfast fast fast_source bench 0 sg13g2_buf_1",
+              f"vstart start_source 0 {supply:.6g}", "xstart start_b start_source bench 0 sg13g2_buf_1", ""]
 
     lines += [
         "* PHOTODIODE",
@@ -51,8 +52,8 @@ def circuit(code, photodiode=PHOTODIODE, supply=None, replica=False):
         "",
         "* DEVICE",
         "xdac iref code0 code1 code2 code3 code4 code5 idac vdd_dac 0 bias_dac",
-        "xtree idac fast nbias ncasc rbias sbias vdd_tree 0 mirror_tree",
-        "xcore iin iout nbias ncasc vdd_core 0 ladder_core",
+        "xtree idac fast start_b nbias ncasc icasc pcasc pstart rbias sbias vdd_tree 0 mirror_tree",
+        "xcore iin iout nbias ncasc icasc pcasc pstart start_b vdd_core 0 ladder_core",
     ]
     if replica:
         # The memories sample for the first microseconds and then hold, so that no gate floats.

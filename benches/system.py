@@ -5,6 +5,7 @@ from pathlib import Path
 from common import IREF, SimulationError, emit, environment, figures, need, run_bench, run_deck, vdd
 from filter import ac_response
 from measure import f3db_khz
+from noise import core_devices
 from trim import search
 
 ROOT = Path.cwd()
@@ -18,6 +19,7 @@ TONE_PEAK = 50e-9
 TONE_FREQUENCY = 20e3
 SETTLE = 40e-6                    # filter settling after done before the tone is read
 CODE_PINS = [f"code{bit}" for bit in range(6)]
+GATES = ["iin", "int2", "int3", "int4", "int5"]  # INT1 to INT5 as the core names them
 
 
 def prepare_logic():
@@ -89,16 +91,65 @@ def read_code(values, supply, suffix=""):
     return code
 
 
+# START-UP
+# The five integrator diodes are found by connectivity (gate and drain on the state's node, source on
+# vdd), because the drawn core arrives with renumbered devices. Each diode's current when done rises is
+# compared with its value one tone period later, at the same phase of the tone, so that the tone
+# cancels and only the settling of the bias is left.
+
+def integrator_diodes(netlist_text):
+    """Instance of the pMOS diode on each integrator gate, in the order of GATES."""
+    found = {gate: [] for gate in GATES}
+    for name, (model, nets) in core_devices(netlist_text).items():
+        if model != "sg13_lv_pmos" or len(nets) != 4:
+            continue
+        drain, gate, source = nets[:3]
+        if gate in found and {drain, source} == {gate, "vdd"}:
+            found[gate].append(name)
+    wrong = [f"{gate} ({len(names)})" for gate, names in found.items() if len(names) != 1]
+    if wrong:
+        raise SimulationError(f"not exactly one integrator diode on {', '.join(wrong)}")
+    return [found[gate][0] for gate in GATES]
+
+
+def startup_error_pct(at_done, settled):
+    """Largest error of the diode currents at done against their settled values, in %."""
+    if len(at_done) != len(GATES) or len(settled) != len(GATES):
+        raise SimulationError(f"{len(at_done)} and {len(settled)} diode currents, {len(GATES)} expected")
+    if any(value == 0 for value in settled):
+        raise SimulationError("a settled integrator diode current is zero")
+    return max(100 * abs(done - end) / abs(end) for done, end in zip(at_done, settled))
+
+
+def startup_commands(diodes, supply):
+    lines = ["let t_settled = t_done + {:.9g}".format(1 / TONE_FREQUENCY),
+             f"meas tran t_prebias when v(xdut.start_b)={supply / 2:.9g} rise=1"]
+    for index, (gate, diode) in enumerate(zip(GATES, diodes), 1):
+        node = gate if gate == "iin" else f"xdut.xcore.{gate}"
+        lines += [f"let diode{index} = @n.xdut.xcore.{diode}.nsg13_lv_pmos[ids]",
+                  f"meas tran diode{index}_done find diode{index} at=$&t_done",
+                  f"meas tran diode{index}_settled find diode{index} at=$&t_settled",
+                  f"meas tran gate{index}_prebias find v({node}) at=$&t_prebias"]
+    return "\n".join(lines)
+
+
+def startup_saves(diodes):
+    return " ".join([f"@n.xdut.xcore.{diode}.nsg13_lv_pmos[ids]" for diode in diodes]
+                    + ["v(xdut.start_b)"] + [f"v({gate if gate == 'iin' else 'xdut.xcore.' + gate})" for gate in GATES])
+
+
 def main():
     supply = vdd()
     prepare_logic()
+    diodes = integrator_diodes(Path(environment()["SIGNOFF_NETLIST"]).read_text())
     window = STOP - 1 / TONE_FREQUENCY
     control = f"""
 .control
-save v(rst_n) v(done) {" ".join(f"v({pin})" for pin in CODE_PINS)} i(vadc)
+save v(rst_n) v(done) {" ".join(f"v({pin})" for pin in CODE_PINS)} i(vadc) {startup_saves(diodes)}
 tran 20n {STOP:.9g} 0 200n
 meas tran t_release when v(rst_n)={supply / 2:.9g} rise=1
 meas tran t_done when v(done)={supply / 2:.9g} rise=1
+{startup_commands(diodes, supply)}
 {code_measures(STOP - 1e-6)}
 let omega = 2*pi*{TONE_FREQUENCY:.9g}
 let tone_sin = i(vadc)*sin(omega*time)
@@ -128,6 +179,11 @@ print i_end
     emit("code", code)
     emit("tone_gain_db", 20 * math.log10(amplitude / TONE_PEAK))
     emit("bias_settle_pct", 100 * (i_done - i_end) / i_end)
+    at_done = need(values, *(f"diode{index}_done" for index in range(1, 6)))
+    settled = need(values, *(f"diode{index}_settled" for index in range(1, 6)))
+    emit("startup_pct", startup_error_pct(at_done, settled))
+    for gate, level in zip(GATES, need(values, *(f"gate{index}_prebias" for index in range(1, 6)))):
+        emit(f"prebias_vsg_{gate}_mv", 1e3 * (supply - level))
     emit("f3db_khz", f3db_khz(*ac_response(code)))
     emit("code_delta", abs(code - search()))
 

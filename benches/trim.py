@@ -55,10 +55,12 @@ xstep step step_level vdd vss sg13g2_buf_1
 xstep_b step_b step_level vdd vss sg13g2_inv_1
 xstrobe strobe strobe_level vdd vss sg13g2_buf_1
 xfast fast fast_level vdd vss sg13g2_buf_1
+vstart start_level 0 {high}
+xstart start_b start_level vdd vss sg13g2_buf_1
 
 * CALIBRATION BLOCKS
 xdac iref code0 code1 code2 code3 code4 code5 idac vdd vss bias_dac
-xtree idac fast nbias ncasc rbias sbias vdd vss mirror_tree
+xtree idac fast start_b nbias ncasc icasc pcasc pstart rbias sbias vdd vss mirror_tree
 xreplica rbias sbias ncasc reset reset_b step step_b node dummy vdd vss replica
 xlatch node dummy strobe decision decision_b vdd vss strongarm
 cladder nbias 0 1p

@@ -2,9 +2,9 @@
 + vdd vss
 
 * FILTER AND BIAS
-xcore iin iout nbias ncasc vdd vss ladder_core
+xcore iin iout nbias ncasc icasc pcasc pstart start_b vdd vss ladder_core
 xdac iref dac0 dac1 dac2 dac3 dac4 dac5 idac vdd vss bias_dac
-xtree idac fast nbias ncasc rbias sbias vdd vss mirror_tree
+xtree idac fast start_b nbias ncasc icasc pcasc pstart rbias sbias vdd vss mirror_tree
 xreplica rbias sbias ncasc reset reset_b step step_b node dummy vdd vss replica
 xlatch node dummy strobe decision decision_b vdd vss strongarm
 
@@ -15,12 +15,12 @@ abridge_in [clk rst_n recal decision] [logic_clk logic_rst_n logic_recal logic_d
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 alogic [logic_clk logic_rst_n logic_recal logic_decision]
 + [logic_code5 logic_code4 logic_code3 logic_code2 logic_code1 logic_code0 logic_done logic_limit
-+ logic_hold logic_step logic_strobe logic_fast] cal_logic
++ logic_hold logic_step logic_strobe logic_fast logic_start] cal_logic
 .model cal_logic d_cosim simulation="ivlng" sim_args=["cal_sar.vvp"] delay=200p  ; clock to output of the flops
 abridge_out [logic_code5 logic_code4 logic_code3 logic_code2 logic_code1 logic_code0 logic_done logic_limit
-+ logic_hold logic_step logic_strobe logic_fast]
++ logic_hold logic_step logic_strobe logic_fast logic_start]
 + [cell_code5 cell_code4 cell_code3 cell_code2 cell_code1 cell_code0 cell_done cell_limit
-+ cell_hold cell_step cell_strobe cell_fast] logic_out
++ cell_hold cell_step cell_strobe cell_fast cell_start] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * CODE TO DAC
@@ -38,6 +38,9 @@ xstep step cell_step vdd vss sg13g2_buf_1
 xstep_b step_b cell_step vdd vss sg13g2_inv_1
 xstrobe strobe cell_strobe vdd vss sg13g2_buf_1
 xfast fast cell_fast vdd vss sg13g2_buf_1
+
+* CORE PRE-BIAS
+xstart_b start_b cell_start vdd vss sg13g2_inv_1
 
 * OUTPUT PINS
 xpin0 code0 cell_code0 vdd vss sg13g2_buf_1

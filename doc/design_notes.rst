@@ -54,8 +54,153 @@ Filter core
        - signoff run
        - 2.79 nA
 
-  None of these was a change aimed at noise. Running the inverters at half the branch current gave
-  2.45 nA in a plain ngspice run with an ideal bias line, which is not enough on its own.
+     * - revised core: NMOS inverters, two sinks, I_B of 0.8 uA
+       - ``signoff sim ... noise --corner ss_hot``
+       - 1.62 nA
+
+  None of the first three was a change aimed at noise. Running the inverters at half the branch current
+  gave 2.45 nA in a plain ngspice run with an ideal bias line, which is not enough on its own. The
+  revised core below meets the row.
+
+Revised filter core
+-------------------
+
+We rebuilt the core with NMOS inverters (a degenerated unit under its own cascode line ``icasc``), the
+pMOS copies into the inverter diodes and the output copy cascoded from ``pcasc``, two sink units at
+INT3 and a branch current of 0.8 uA. Figures are from plain ngspice decks on the schematic unless a
+``signoff sim`` run is named.
+
+- **A weak-inversion inverter unit has no room for its cascode.** A diode whose gate sits on its
+  cascode's drain needs Vgs for both devices. The sg13_lv_nmos unit of W/L 10 to 15 has a Vgs of
+  0.08 V at ff_hot (0.6 uA, source at the rhigh drop), so its unit sat 0.1 V into triode and the
+  inverter gain read 1.46. Tying the diode's gate to its own drain instead kept every device
+  saturated but lost 4 % of gain at every corner, because the diode's drain moves with the signal
+  and the kit's lv NMOS has a gm/gds of only 24 at that Vds. The unit is now 1u/4u (W/L 0.25),
+  whose Vgs is 0.28 V at ff_hot and code 0, under a 4u/2u cascode, with 136 kOhm of rhigh (1u by
+  92u). The icasc diode is four cascodes wide, which sets the diode cascode's Vds near 0.06 V and
+  its copies' unit drains 5 to 25 mV above the diode's. gm R is 1.3 at tt (gm/ID 12), and the drop is
+  0.19 V at ss_cold, code 63.
+- **Inverter lag and gain.** Measured on one inverter with its pMOS cascoded feed, its real copies
+  and 30 fF of wiring, at the calibrated current of each corner (AC gain at 10 kHz, lag from the phase
+  at 100 kHz):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - INV2, INV4 (two copies)
+       - INV3 (three copies)
+       - Copy over input
+     * - tt
+       - 23.8 ns
+       - 27.8 ns
+       - 0.998
+     * - ss_cold
+       - 25.8 ns
+       - 29.8 ns
+       - 0.998
+     * - ss_hot
+       - 25.7 ns
+       - 29.8 ns
+       - 0.997
+     * - ff_cold
+       - 21.8 ns
+       - 25.7 ns
+       - 0.999
+     * - ff_hot
+       - 22.9 ns
+       - 27.1 ns
+       - 1.001
+     * - ff, 1.1 V, 70 C, code 0
+       - 25.3 ns
+       - 30.0 ns
+       - 1.003
+
+  ``scripts/synth.py`` takes the tt values. Inside the core at tt the inverter passes 0.994 of its
+  input, because the diode's unit drain still moves by the signal over the cascode's gm.
+- **DC gain of -6.21 dB.** The inverters (0.994) and the pMOS copies lose about 2 % along the ladder
+  at every corner. A 20u/20u device beside the output copy adds it back. The DC gain is now -5.99 to
+  -6.06 dB at the calibrated codes of the five corners. A narrow 3.2u/2u device did the same at tt
+  but tracked the corners by 1.7 %.
+- **pcasc sink out of headroom.** At ss_cold, code 63, the pcasc stack leaves its line at 0.26 V.
+  An inverter unit copy with its resistor and cascode sat in triode there and the stack ran 10 %
+  short. The sink is a plain 10u/1u mirror, which is saturated from 0.12 V.
+- **A wider pcasc diode raised its Vsg.** Widening the 16u/2u single-finger diode to 32u or 64u, or
+  narrowing it to 8u, raised the copies' Vsd, against the square law. The diode stays at 16u/2u
+  against 8u/2u cascodes. A cascoded copy's Vsd is then 0.16 V (ff_hot, code 0) to 0.33 V (ss_cold,
+  code 63), against 0.18 and 0.36 V on its diode.
+- **Pre-bias too slow from one diode.** Four integrator gates other than INT3 hold about 230 pF, which
+  one diode at I_DAC charges in 80 to 100 us. pstart is now sixteen unit diodes with a sink of 16
+  I_DAC that is on only while ``cal_start`` is high. When the pre-bias opens, 17.5 us after reset
+  release, the gates sit at 279 to 281 mV of Vsg at tt and 330 to 347 mV at ss_cold, and startup_pct
+  is 0.27 % (``signoff sim ... system --corner tt``) and 0.26 % (``--corner ss_cold``).
+
+- **THD three times the estimate.** At the calibrated codes the 50 nA tone gives 0.75 % at tt (code
+  26) and 0.91 % at ff_cold (code 5), and 1.83 % at 100 nA at ff_cold, against about 0.24 % and
+  0.5 % expected. The inverters pass the second harmonic unchanged. It grows along the ladder, from
+  0.23 % of the fundamental in INT1's diode current to 0.75 % in INT5's (tt). The likely cause is
+  that the new node table takes every state with the same polarity against its bias, so the
+  log-domain second harmonics of neighbouring integrators add where the first cut's table, with V3
+  inverted, let them partly cancel. This was not checked on the first cut. It is open: the row at
+  50 nA holds with 9 % margin at ff_cold, and the 100 nA stretch row misses.
+- **Input noise.** ``signoff sim ... noise --corner ss_hot`` gives 1.62 nA and ``--corner tt`` 1.54 nA,
+  both at the codes that the present replica reaches (63 and 58, above the calibrated ones). At ss_hot
+  the groups are, in nA2: integrator pMOS 1.97, inverters with their resistors 0.28, sinks 0.03, tree
+  0.17, DAC 0.004 and ADC diode 0.15. The largest devices are the cascoded copies into INV4 (0.62 nA)
+  and the output copy (0.58 nA). A plain run at ss_hot and code 57 gives 1.61 nA.
+
+Headroom (Vds less the kit's vdsat, smallest of each group) from the operating point of the DAC, tree
+and core at a fixed code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ss_cold, code 63
+     - ff_hot, code 0
+     - ff, 1.1 V, 70 C, code 0
+   * - integrator pMOS diodes and copies
+     - 0.26 V
+     - 0.065 V
+     - 0.064 V
+   * - cascoded pMOS copies (unit)
+     - 0.24 V
+     - 0.087 V
+     - 0.077 V
+   * - pMOS cascodes into the inverter diodes
+     - 0.022 V (Vsd 0.14 V)
+     - 0.62 V
+     - 0.43 V
+   * - inverter diode units
+     - 0.22 V
+     - 0.043 V
+     - 0.043 V
+   * - inverter copy units
+     - 0.22 V
+     - 0.072 V
+     - 0.067 V
+   * - inverter diode cascodes
+     - -0.050 V (Vds 0.064 V)
+     - -0.073 V (Vds 0.061 V)
+     - -0.073 V (Vds 0.061 V)
+   * - inverter copy cascodes
+     - 0.061 V
+     - 0.68 V
+     - 0.49 V
+   * - sink units
+     - 0.080 V
+     - 0.093 V
+     - 0.087 V
+   * - tree copy into icasc
+     - -0.011 V
+     - 0.55 V
+     - 0.35 V
+
+An inverter copy's unit drain sits 8 mV (ss_cold, code 63) to 28 mV (ff_hot, code 0) above its diode's,
+at a Vds of 0.22 V or more. The kit's vdsat is 4 to 5 UT in weak inversion, so the plan's 0.1 V over
+vdsat is not reached by the diode cascodes (inside a diode, by design), the pMOS cascodes at ss_cold and
+code 63, the sinks and the tree's icasc copy, which then carries 0.9 % less current. Every device
+carries its branch current.
 
 Calibration blocks
 ------------------

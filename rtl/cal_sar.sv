@@ -18,7 +18,8 @@ module cal_sar #(
     output logic       cal_hold,
     output logic       cal_step,
     output logic       cal_strobe,
-    output logic       cal_fast
+    output logic       cal_fast,
+    output logic       cal_start  // core pre-bias, high until the first trial
 );
 
     // The step starts one cycle after the memories open and the strobe follows four cycles later.
@@ -72,6 +73,7 @@ module cal_sar #(
             cal_step   <= 1'b0;
             cal_strobe <= 1'b0;
             cal_fast   <= 1'b1;
+            cal_start  <= 1'b1;
         end else if (restart) begin
             state      <= STARTUP;
             count      <= '0;
@@ -83,12 +85,14 @@ module cal_sar #(
             cal_step   <= 1'b0;
             cal_strobe <= 1'b0;
             cal_fast   <= 1'b1;
+            cal_start  <= 1'b1;
         end else begin
             case (state)
                 STARTUP: begin
                     if (count == STARTUP_CYCLES - 1) begin
-                        state <= TRIAL;
-                        count <= '0;
+                        state     <= TRIAL;
+                        count     <= '0;
+                        cal_start <= 1'b0;
                     end else begin
                         count <= count + 1'b1;
                     end

@@ -4,7 +4,7 @@
 
 module cal_sar_cosim (
     input  logic [3:0]  in_bits,   // clk rst_n recal decision
-    output logic [11:0] out_bits   // code[5:0] done cal_limit cal_hold cal_step cal_strobe cal_fast
+    output logic [12:0] out_bits   // code[5:0] done cal_limit cal_hold cal_step cal_strobe cal_fast cal_start
 );
 
     logic [5:0] code;
@@ -14,6 +14,7 @@ module cal_sar_cosim (
     logic       cal_step;
     logic       cal_strobe;
     logic       cal_fast;
+    logic       cal_start;
 
     cal_sar controller (
         .clk        (in_bits[3]),
@@ -26,9 +27,10 @@ module cal_sar_cosim (
         .cal_hold   (cal_hold),
         .cal_step   (cal_step),
         .cal_strobe (cal_strobe),
-        .cal_fast   (cal_fast)
+        .cal_fast   (cal_fast),
+        .cal_start  (cal_start)
     );
 
-    assign out_bits = {code, done, cal_limit, cal_hold, cal_step, cal_strobe, cal_fast};
+    assign out_bits = {code, done, cal_limit, cal_hold, cal_step, cal_strobe, cal_fast, cal_start};
 
 endmodule

@@ -13,12 +13,21 @@ FIT_BAND_HZ = (1.0, 300e3)
 RIPPLE_BAND_HZ = (1.0, 90e3)
 
 # DESIGN VALUES
-# Inverter time constants measured at tt on the INV2, INV3 and INV4 nodes of the netlist,
-# C_unit trimmed for a 103 kHz edge with the sinks at 0.983 uA (code 27), and each node's
-# own gate, drain and wiring load.
-LAG_NS = (17.6, 10.7, 17.6)
-UNIT_PF = 47.2
-NODE_PF = (1.87, 2.01, 3.66, 2.01, 2.74)
+# Inverter time constants measured at tt on the built NMOS inverter with its real loads (INV2 and INV4
+# with two copies, INV3 with three), and each node's own gate, drain and wiring load. C_unit puts the
+# core's 103 kHz edge at code 26 at tt, 57 at ss_hot and 5 at ff_cold, inside the DAC range by 5 to 6
+# codes at both ends.
+LAG_NS = (23.8, 27.8, 23.8)
+UNIT_PF = 37.6
+NODE_PF = (1.8, 2.6, 1.8, 2.6, 3.7)
+
+# CAPACITOR PLATES
+# cap_cmim is 1.5 fF/um2 and 40 aF/um of edge. Every capacitor is whole unit plates and at most one
+# smaller square trim plate.
+PLATE_UM = 67.3
+AREA_FF_UM2 = 1.5
+EDGE_FF_UM = 0.04
+TRIM_MIN_UM = 7.0
 
 
 # PROTOTYPE
@@ -56,10 +65,11 @@ def chebyshev(s, order=ORDER, ripple_db=RIPPLE_DB):
 # CURRENT-MODE LADDER
 
 def ladder(g, s, lag=(0.0, 0.0, 0.0)):
-    """Output over input of the five lossy integrators with lagging inverters.
+    """Output over input of the five lossy integrators with lagging NMOS inverters.
 
     s and lag are in units of the filter time unit, lag is (INV2, INV3, INV4).
-    State signs follow the node table: y1 = V1, y2 = -I2, y3 = -V3, y4 = I4, y5 = V5.
+    States are the diode currents y = (V1, -I2, V3, I4, V5). pMOS copies source into a node and
+    the inverters' NMOS copies sink from it, so each row reads (1 + g x) y = pulled - pushed.
     """
     s = np.atleast_1d(np.asarray(s, dtype=complex))
     out = np.empty_like(s)
@@ -67,9 +77,9 @@ def ladder(g, s, lag=(0.0, 0.0, 0.0)):
         inv2, inv3, inv4 = (1 / (1 + x * t) for t in lag)
         matrix = np.array([
             [1 + g[0] * x, -inv2, 0, 0, 0],
-            [1, 1 + g[1] * x - inv2, 1, 0, 0],
-            [0, -inv2, 1 + g[2] * x - inv3, -inv4, 0],
-            [0, 0, 1, 1 + g[3] * x - inv4, 1],
+            [1, 1 + g[1] * x - inv2, -inv3, 0, 0],
+            [0, 1, 1 + g[2] * x - inv3, 1, 0],
+            [0, 0, -inv3, 1 + g[3] * x - inv4, 1],
             [0, 0, 0, -inv4, 1 + g[4] * x],
         ])
         state = np.linalg.solve(matrix, np.array([1, 0, 0, 0, 0], dtype=complex))
@@ -149,6 +159,35 @@ def capacitors_pf(g, unit_pf, node_pf):
     return values
 
 
+def plate_pf(side_um):
+    return (AREA_FF_UM2 * side_um ** 2 + EDGE_FF_UM * 4 * side_um) / 1e3
+
+
+def trim_side_um(value_pf):
+    """Side of the square plate of VALUE_PF, from the area and edge terms."""
+    a, b, c = AREA_FF_UM2, 4 * EDGE_FF_UM, -value_pf * 1e3
+    return (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+
+
+def plates(value_pf, side_um=PLATE_UM):
+    """Whole unit plates and the side of one trim plate (0 for none) that make VALUE_PF.
+
+    A remainder smaller than the smallest plate is dropped when below half of it and rounded up
+    to it otherwise.
+    """
+    if value_pf <= 0:
+        raise ValueError(f"capacitor of {value_pf:.3f} pF cannot be placed")
+    unit = plate_pf(side_um)
+    count = int(value_pf // unit)
+    rest = value_pf - count * unit
+    smallest = plate_pf(TRIM_MIN_UM)
+    if rest < smallest / 2:
+        return count, 0.0
+    if rest < smallest:
+        return count, TRIM_MIN_UM
+    return count, round(trim_side_um(rest), 2)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Chebyshev ladder values and capacitors of the filter core")
     parser.add_argument("--lag-ns", type=float, nargs=3, default=LAG_NS,
@@ -177,7 +216,11 @@ def main():
     print(f"ripple_predistorted_db = {ripple_db(shaped, lag):.4f}")
     print(f"edge_predistorted_khz = {edge_hz(shaped, lag) / 1e3:.3f}")
     for index, value in enumerate(capacitors_pf(shaped, args.unit_pf, args.node_pf), 1):
+        count, trim = plates(value)
         print(f"c{index}_pf = {value:.3f}")
+        print(f"c{index}_plates = {count}")
+        print(f"c{index}_trim_um = {trim:.2f}")
+    print(f"plate_pf = {plate_pf(PLATE_UM):.4f}")
 
 
 if __name__ == "__main__":

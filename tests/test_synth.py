@@ -52,3 +52,50 @@ def test_predistortion_at_a_large_lag():
 def test_capacitors_less_photodiode_and_node():
     values = synth.capacitors_pf([2.0, 1.0, 3.0, 1.0, 2.0], 50.0, [1.0, 2.0, 3.0, 4.0, 5.0])
     assert values == pytest.approx([100 - 1 - 10, 48, 147, 46, 95])
+
+
+def test_zero_lag_ladder_is_the_lc_ladder():
+    # Node table solved by hand at one frequency: (1 + g x) y = pulled - pushed on each node.
+    g = synth.prototype()[:5]
+    x = 0.7j
+    y = np.linalg.solve(np.array([
+        [1 + g[0] * x, -1, 0, 0, 0],
+        [1, g[1] * x, -1, 0, 0],
+        [0, 1, g[2] * x, 1, 0],
+        [0, 0, -1, g[3] * x, 1],
+        [0, 0, 0, -1, 1 + g[4] * x],
+    ]), np.array([1, 0, 0, 0, 0], dtype=complex))
+    assert synth.ladder(g, x)[0] == pytest.approx(y[4], rel=1e-9)
+
+
+def test_each_inverter_lag_raises_ripple():
+    g = synth.prototype()[:5]
+    for lag in ((0.03, 0.0, 0.0), (0.0, 0.03, 0.0), (0.0, 0.0, 0.03)):
+        assert synth.ripple_db(g, lag) > 1.05
+
+
+def test_plate_value():
+    assert synth.plate_pf(100.0) == pytest.approx(15.0 + 0.016)
+    assert synth.trim_side_um(synth.plate_pf(42.0)) == pytest.approx(42.0)
+
+
+def test_plates_whole_and_trim():
+    unit = synth.plate_pf(synth.PLATE_UM)
+    assert synth.plates(3 * unit) == (3, 0.0)
+    count, trim = synth.plates(3 * unit + synth.plate_pf(30.0))
+    assert (count, trim) == (3, pytest.approx(30.0, abs=0.01))
+    assert synth.plates(unit / 2)[0] == 0
+
+
+def test_plates_round_a_sliver():
+    unit = synth.plate_pf(synth.PLATE_UM)
+    small = synth.plate_pf(synth.TRIM_MIN_UM)
+    assert synth.plates(2 * unit + 0.3 * small) == (2, 0.0)
+    assert synth.plates(2 * unit + 0.7 * small) == (2, synth.TRIM_MIN_UM)
+
+
+def test_plates_reject_a_negative_capacitor():
+    with pytest.raises(ValueError):
+        synth.plates(-1.0)
+    with pytest.raises(ValueError):
+        synth.plates(0.0)

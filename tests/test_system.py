@@ -5,7 +5,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from common import SimulationError  # noqa: E402
-from system import read_code  # noqa: E402
+from system import integrator_diodes, read_code, startup_error_pct  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def levels(code, supply, suffix=""):
@@ -40,3 +42,39 @@ def test_missing_pin_fails():
     del values["code5_level"]
     with pytest.raises(SimulationError):
         read_code(values, 1.2)
+
+
+# START-UP
+
+def test_diodes_found_by_connectivity():
+    netlist = (CASES / "core_extracted.spice").read_text()
+    assert integrator_diodes(netlist) == ["x0", "x1", "x2", "x3", "x4"]
+
+
+def test_a_missing_or_doubled_diode_fails():
+    netlist = (CASES / "core_extracted.spice").read_text()
+    with pytest.raises(SimulationError, match="int5"):
+        integrator_diodes(netlist.replace("X4 int5 int5 vdd", "X4 int5 int4 vdd"))
+    with pytest.raises(SimulationError, match="int3"):
+        integrator_diodes(netlist.replace("X13 int3 vdd cap_cmim w=67.3u l=67.3u",
+                                          "X13 vdd int3 int3 vdd sg13_lv_pmos w=160u l=2u"))
+
+
+def test_startup_error_known_answer():
+    settled = [8e-7, 8e-7, 8e-7, 8e-7, 8e-7]
+    assert startup_error_pct([8e-7] * 5, settled) == 0
+    assert startup_error_pct([8e-7, 8e-7, 7.6e-7, 8e-7, 8e-7], settled) == pytest.approx(5.0)
+
+
+def test_startup_error_takes_the_worst_either_way():
+    settled = [1e-6] * 5
+    assert startup_error_pct([0.98e-6, 1.03e-6, 1e-6, 1e-6, 1e-6], settled) == pytest.approx(3.0)
+    assert startup_error_pct([1.03e-6, 0.98e-6, 1e-6, 1e-6, 1e-6], settled) == pytest.approx(3.0)
+    assert startup_error_pct([1e-6, 1e-6, 1e-6, 1e-6, 0.97e-6], settled) == pytest.approx(3.0)
+
+
+def test_startup_error_needs_five_currents():
+    with pytest.raises(SimulationError):
+        startup_error_pct([1e-6] * 4, [1e-6] * 5)
+    with pytest.raises(SimulationError):
+        startup_error_pct([1e-6] * 5, [1e-6, 1e-6, 0.0, 1e-6, 1e-6])
