@@ -138,11 +138,15 @@ INT3 and a branch current of 0.8 uA. Figures are from plain ngspice decks on the
 - **THD three times the estimate.** At the calibrated codes the 50 nA tone gives 0.75 % at tt (code
   26) and 0.91 % at ff_cold (code 5), and 1.83 % at 100 nA at ff_cold, against about 0.24 % and
   0.5 % expected. The inverters pass the second harmonic unchanged. It grows along the ladder, from
-  0.23 % of the fundamental in INT1's diode current to 0.75 % in INT5's (tt). The likely cause is
-  that the new node table takes every state with the same polarity against its bias, so the
-  log-domain second harmonics of neighbouring integrators add where the first cut's table, with V3
-  inverted, let them partly cancel. This was not checked on the first cut. It is open: the row at
-  50 nA holds with 9 % margin at ff_cold, and the 100 nA stretch row misses.
+  0.23 % of the fundamental in INT1's diode current to 0.75 % in INT5's (tt). The cause is the sign
+  with which the node table takes each state. A weak-inversion diode with its capacitor scales its
+  time constant by 1/(1 + y/I_B), so a state taken as -V3 instead of V3 flips the sign of its second
+  harmonic. ``log_domain_thd_pct`` in ``scripts/synth.py`` integrates the ideal ladder with this law:
+  at 50 nA on 0.78 uA the present table x = (V1, -I2, V3, I4, V5) gives 0.68 % at the output and the
+  first cut's (V1, -I2, -V3, I4, V5) gives 0.15 %, close to both transistor figures. The first cut's
+  signs with NMOS inverters need INV2 and INV4 to feed INT3 beside INV3's dummy term, two sinks each
+  at INT2 and INT4 and a pMOS source of 2 I_B at INT3. This is open: the row at 50 nA holds with 9 %
+  margin at ff_cold, and the 100 nA stretch row misses.
 - **Input noise.** ``signoff sim ... noise --corner ss_hot`` gives 1.62 nA and ``--corner tt`` 1.54 nA,
   both at the codes that the present replica reaches (63 and 58, above the calibrated ones). At ss_hot
   the groups are, in nA2: integrator pMOS 1.97, inverters with their resistors 0.28, sinks 0.03, tree

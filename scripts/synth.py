@@ -3,7 +3,7 @@ import argparse
 import math
 
 import numpy as np
-from scipy import optimize, signal
+from scipy import integrate, optimize, signal
 
 ORDER = 5
 RIPPLE_DB = 1.0
@@ -150,6 +150,41 @@ def predistort(lag, g=None):
     good.sort(key=lambda values: (round(float(np.linalg.norm(values / g - 1)), 6),
                                   values[1] > values[3]))
     return [float(value) for value in good[0]]
+
+
+# LOG-DOMAIN DISTORTION
+
+def log_domain_thd_pct(signs, modulation, frequency_hz=20e3, g=None, periods=40):
+    """THD in % of each state of the ideal ladder built from weak-inversion diodes.
+
+    A diode with a capacitor on its gate follows tau dY/dt = Y/I_B (P - Y), so in units of I_B and of
+    the time unit each state obeys g_j dx_j/dt = (1 + s_j x_j) f_j(x), where f_j is the LC ladder's
+    right-hand side and s_j the sign with which the node table takes state j. MODULATION is the input
+    peak over I_B. The distortion therefore depends on the signs, not on the linear response.
+    """
+    g = np.array(g or prototype()[:ORDER])
+    signs = np.array(signs, dtype=float)
+    omega = 2 * math.pi * frequency_hz * time_unit_s()
+
+    def slope(t, x):
+        v1, i2, v3, i4, v5 = x
+        drive = modulation * math.sin(omega * t)
+        lc = np.array([drive - v1 - i2, v1 - v3, i2 - i4, v3 - v5, i4 - v5])
+        return (1 + signs * x) * lc / g
+
+    period = 2 * math.pi / omega
+    stop = periods * period
+    solution = integrate.solve_ivp(slope, (0, stop), np.zeros(ORDER), max_step=period / 200,
+                                   rtol=1e-10, atol=1e-12, dense_output=True)
+    if not solution.success:
+        raise RuntimeError(f"log-domain model: {solution.message}")
+    samples = solution.sol(stop - 4 * period + np.arange(256) * 4 * period / 256)
+    result = []
+    for state in samples:
+        spectrum = np.abs(np.fft.rfft(state - state.mean()))
+        harmonics = math.sqrt(sum(spectrum[4 * order] ** 2 for order in range(2, 8)))
+        result.append(100 * harmonics / spectrum[4])
+    return result
 
 
 def capacitors_pf(g, unit_pf, node_pf):

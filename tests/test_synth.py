@@ -99,3 +99,18 @@ def test_plates_reject_a_negative_capacitor():
         synth.plates(-1.0)
     with pytest.raises(ValueError):
         synth.plates(0.0)
+
+
+def test_log_domain_distortion_follows_the_state_signs():
+    # Node table of the core, x = (V1, -I2, V3, I4, V5), against the first cut's (V1, -I2, -V3, I4, V5),
+    # for a 50 nA tone on 0.78 uA of bias.
+    present = synth.log_domain_thd_pct((1, -1, 1, 1, 1), 0.064)
+    first_cut = synth.log_domain_thd_pct((1, -1, -1, 1, 1), 0.064)
+    assert present[4] == pytest.approx(0.68, abs=0.02)
+    assert first_cut[4] == pytest.approx(0.15, abs=0.02)
+
+
+def test_log_domain_distortion_scales_with_the_tone():
+    small = synth.log_domain_thd_pct((1, -1, 1, 1, 1), 0.032)[4]
+    large = synth.log_domain_thd_pct((1, -1, 1, 1, 1), 0.064)[4]
+    assert large / small == pytest.approx(2.0, rel=0.05)
