@@ -120,7 +120,7 @@ xinv4_to_int5_r inv4_to_int5_source vss vss rhigh w=1u l=92u  ; same
 
 * START-UP PRE-BIAS
 * Switches on while start_b is low, so each gate starts at the pstart level and not at vdd.
-xstart_int1 iin start_b pstart vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xstart_int1 iin start_b pstart vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum switch, its charge is lost on 37 pF or more
 xstart_int2 int2 start_b pstart vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xstart_int3 int3 start_b pstart vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xstart_int4 int4 start_b pstart vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

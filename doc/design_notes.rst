@@ -121,7 +121,9 @@ INT3 and a branch current of 0.8 uA. Figures are from plain ngspice decks on the
 - **DC gain of -6.21 dB.** The inverters (0.994) and the pMOS copies lose about 2 % along the ladder
   at every corner. A 20u/20u device beside the output copy adds it back. The DC gain is now -5.99 to
   -6.06 dB at the calibrated codes of the five corners. A narrow 3.2u/2u device did the same at tt
-  but tracked the corners by 1.7 %.
+  but tracked the corners by 1.7 %. Over the 30 mismatch samples of ``signoff sim ... ac --corner tt``
+  the DC gain spans -6.21 to -5.84 dB (sigma 0.087 dB) and the ripple 0.92 to 1.08 dB, at the codes of
+  the present replica (54 to 62).
 - **pcasc sink out of headroom.** At ss_cold, code 63, the pcasc stack leaves its line at 0.26 V.
   An inverter unit copy with its resistor and cascode sat in triode there and the stack ran 10 %
   short. The sink is a plain 10u/1u mirror, which is saturated from 0.12 V.
