@@ -78,11 +78,11 @@ INT3 and a branch current of 0.8 uA. Figures are from plain ngspice decks on the
   and the kit's lv NMOS has a gm/gds of only 24 at that Vds. The unit is now 1u/4u (W/L 0.25),
   whose Vgs is 0.28 V at ff_hot and code 0, under a 4u/2u cascode, with 136 kOhm of rhigh (1u by
   92u). The icasc diode is four cascodes wide, which sets the diode cascode's Vds near 0.06 V and
-  its copies' unit drains 5 to 25 mV above the diode's. gm R is 1.3 at tt (gm/ID 12), and the drop is
+  its copies' unit drains 5 to 28 mV above the diode's. gm R is 1.3 at tt (gm/ID 12), and the drop is
   0.19 V at ss_cold, code 63.
 - **Inverter lag and gain.** Measured on one inverter with its pMOS cascoded feed, its real copies
-  and 30 fF of wiring, at the calibrated current of each corner (AC gain at 10 kHz, lag from the phase
-  at 100 kHz):
+  and 30 fF of wiring, at the current expected after calibration (0.78, 0.80, 1.0, 0.64 and 0.78 uA from
+  tt to ff_hot, 0.6 uA at the crossing; AC gain at 10 kHz, lag from the phase at 100 kHz):
 
   .. list-table::
      :header-rows: 1
@@ -129,14 +129,13 @@ INT3 and a branch current of 0.8 uA. Figures are from plain ngspice decks on the
   short. The sink is a plain 10u/1u mirror, which is saturated from 0.12 V.
 - **A wider pcasc diode raised its Vsg.** Widening the 16u/2u single-finger diode to 32u or 64u, or
   narrowing it to 8u, raised the copies' Vsd, against the square law. The diode stays at 16u/2u
-  against 8u/2u cascodes. A cascoded copy's Vsd is then 0.16 V (ff_hot, code 0) to 0.33 V (ss_cold,
+  against 8u/2u cascodes. A cascoded copy's Vsd is then 0.21 V (ff_hot, code 0) to 0.33 V (ss_cold,
   code 63), against 0.18 and 0.36 V on its diode.
 - **Pre-bias too slow from one diode.** Four integrator gates other than INT3 hold about 230 pF, which
   one diode at I_DAC charges in 80 to 100 us. pstart is now sixteen unit diodes with a sink of 16
   I_DAC that is on only while ``cal_start`` is high. When the pre-bias opens, 17.5 us after reset
   release, the gates sit at 279 to 281 mV of Vsg at tt and 330 to 347 mV at ss_cold, and startup_pct
   is 0.27 % (``signoff sim ... system --corner tt``) and 0.26 % (``--corner ss_cold``).
-
 - **THD three times the estimate.** At the calibrated codes the 50 nA tone gives 0.75 % at tt (code
   26) and 0.91 % at ff_cold (code 5), and 1.83 % at 100 nA at ff_cold, against about 0.24 % and
   0.5 % expected. The inverters pass the second harmonic unchanged. It grows along the ladder, from
@@ -150,7 +149,8 @@ INT3 and a branch current of 0.8 uA. Figures are from plain ngspice decks on the
   at INT2 and INT4 and a pMOS source of 2 I_B at INT3. This is open: the row at 50 nA holds with 9 %
   margin at ff_cold, and the 100 nA stretch row misses.
 - **Input noise.** ``signoff sim ... noise --corner ss_hot`` gives 1.62 nA and ``--corner tt`` 1.54 nA,
-  both at the codes that the present replica reaches (63 and 58, above the calibrated ones). At ss_hot
+  both at the codes that the replica reaches while its C_R is still sized for a 1 uA reference (63 and
+  58, above the calibrated ones). At ss_hot
   the groups are, in nA2: integrator pMOS 1.97, inverters with their resistors 0.28, sinks 0.03, tree
   0.17, DAC 0.004 and ADC diode 0.15. The largest devices are the cascoded copies into INV4 (0.62 nA)
   and the output copy (0.58 nA). A plain run at ss_hot and code 57 gives 1.61 nA.
