@@ -27,14 +27,14 @@ def blocks():
     return [
         "* DEVICE",
         "xdac iref code0 code1 code2 code3 code4 code5 idac vdd_dac 0 bias_dac",
-        "xtree idac fast nbias ncasc rbias sbias vdd_tree 0 mirror_tree",
+        "xtree idac fast start_b nbias ncasc icasc pcasc pstart rbias sbias vdd_tree 0 mirror_tree",
         "xreplica rbias sbias ncasc reset reset_b step step_b node dummy vdd_replica 0 replica",
         "xlatch node dummy strobe decision decision_b vdd_latch 0 strongarm",
     ]
 
 
 def core():
-    return ["xcore iin iout nbias ncasc vdd_core 0 ladder_core"]
+    return ["xcore iin iout nbias ncasc icasc pcasc pstart start_b vdd_core 0 ladder_core"]
 
 
 def circuit(code, photodiode=PHOTODIODE, supply=None):
@@ -64,7 +64,8 @@ def circuit(code, photodiode=PHOTODIODE, supply=None):
     for bit, level in enumerate(code_bits(code)):
         lines.append(f"vcode{bit} code_source{bit} 0 {level * supply:.6g}")
         lines.append(f"xcode{bit} code{bit} code_source{bit} bench 0 sg13g2_buf_1")
-    lines += ["vfast fast_source 0 0", "xfast fast fast_source bench 0 sg13g2_buf_1"]
+    lines += ["vfast fast_source 0 0", "xfast fast fast_source bench 0 sg13g2_buf_1",
+              f"vstart start_source 0 {supply:.6g}", "xstart start_b start_source bench 0 sg13g2_buf_1"]
 
     # The memories sample for the first microseconds and then hold, so that no gate floats.
     lines += [

@@ -102,6 +102,8 @@ xstep step step_level vdd 0 sg13g2_buf_1
 xstep_b step_b step_level vdd 0 sg13g2_inv_1
 xstrobe strobe strobe_level vdd 0 sg13g2_buf_1
 xfast fast fast_level vdd 0 sg13g2_buf_1
+vstart start_level 0 {high}
+xstart start_b start_level vdd 0 sg13g2_buf_1
 
 * LOADS AND TEST CURRENTS
 cladder nbias 0 1p
