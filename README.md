@@ -8,8 +8,10 @@ edge holds over process, supply (1.1 to 1.3 V) and temperature (0 to 70 C).
 
 The ladder is the lossy-integrator synthesis of a doubly terminated LC ladder. Each of the five
 integrators is a weak-inversion sg13_lv pMOS mirror with a cap_cmim capacitor on its gate node, biased
-near 1 uA, and the two inductor states become gyrators through small current inverters. A 6-bit
-binary-weighted NMOS DAC sets every branch current from 0.75 to 1.3 times nominal. A replica
+near 0.8 uA, and the two inductor states become gyrators through three NMOS current inverters with
+rhigh degeneration. Two thick-oxide sinks at the centre node set every branch through the ladder's
+own DC solution, and each integrator gate is pre-biased during the calibration's start-up cycles. A
+6-bit binary-weighted NMOS DAC sets every branch current from 0.75 to 1.3 times nominal. A replica
 integrator, stepped once a trial and compared with a StrongARM latch, steers a successive-approximation
 search in SystemVerilog.
 
@@ -63,13 +65,13 @@ rows are not measured. Every open item is listed in `signoff/pending`, which CI 
 
 | File | Block | Ports |
 |---|---|---|
-| `blocks/ladder_core.spice` | filter core | iin iout nbias ncasc vdd vss |
+| `blocks/ladder_core.spice` | filter core | iin iout nbias ncasc icasc pcasc pstart start_b vdd vss |
 | `blocks/bias_dac.spice` | 6-bit DAC | iref code0 .. code5 idac vdd vss |
-| `blocks/mirror_tree.spice` | bias distribution | idac fast nbias ncasc rbias sbias vdd vss |
+| `blocks/mirror_tree.spice` | bias distribution | idac fast start_b nbias ncasc icasc pcasc pstart rbias sbias vdd vss |
 | `blocks/replica.spice` | replica, step, 5/8 copy, current memories | rbias sbias ncasc reset reset_b step step_b node dummy vdd vss |
 | `blocks/strongarm.spice` | latch with output latch | inp inn clk out out_b vdd vss |
 | `blocks/batten_ladder.spice` | top level with the logic | iin iout iref clk rst_n recal code0 .. code5 done cal_limit vdd vss |
-| `rtl/cal_sar.sv` | calibration controller | clk rst_n recal decision, code[5:0] done cal_limit cal_hold cal_step cal_strobe cal_fast |
+| `rtl/cal_sar.sv` | calibration controller | clk rst_n recal decision, code[5:0] done cal_limit cal_hold cal_step cal_strobe cal_fast cal_start |
 
 The design decisions and the failures met on the way are in `doc/design_notes.rst`, and the review of
 the plan in `doc/design_review.rst`. `scripts/synth.py` computes the Chebyshev prototype and the
