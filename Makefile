@@ -2,7 +2,7 @@ CONFIG := signoff/batten_ladder.toml
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl venv test system signoff clean
+.PHONY: all rtl venv test system signoff clean layout
 
 all: rtl venv
 
@@ -27,3 +27,15 @@ signoff: all
 
 clean:
 	rm -rf build spec
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ladder_core.gds
+
+build/layout/ladder_core.gds: layout/ladder_core.tcl scripts/rhigh_marks.py
+	rm -f $@
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ladder_core.tcl < /dev/null > magic.log 2>&1
+	test -f $@ || (tail -20 build/layout/magic.log; false)
+	$${PYTHON_EXE:-python3} scripts/rhigh_marks.py $@

@@ -1,0 +1,802 @@
+# Run from build/layout by `make layout`.  Distances are in um.
+
+# DEVICE SIZES
+set integrator_unit {w 20 l 2 fingers 8}       ;# sg13_lv_pmos 160u/2u ng=8
+set pmos_cascode {w 8 l 2 fingers 2}           ;# sg13_lv_pmos 16u/2u on pcasc
+set prebias_switch {w 0.5 l 0.13 fingers 1}    ;# sg13_lv_pmos from pstart
+set inverter_unit {w 5 l 0.8 fingers 2}        ;# sg13_lv_nmos, source on rhigh
+set inverter_cascode {w 4 l 1 fingers 1}       ;# sg13_lv_nmos on icasc
+set inverter_resistor {w 1 l 95}               ;# rhigh, drawn as two series halves
+set sink_unit {w 12 l 12 fingers 2}            ;# sg13_hv_nmos on nbias
+set sink_cascode {w 4 l 1 fingers 1}           ;# sg13_lv_nmos on ncasc
+
+# CAPACITORS
+# Whole unit plates and the trim plate side (0 for none) of C1 to C5.
+set plate_side 67.3
+set plates {
+    iin  10 0
+    int2  5 0
+    int3 17 0
+    int4  7 0
+    int5 11 0
+}
+set array_columns 7
+set array_rows 9
+set edge_dummy 20.0                            ;# width of the dummy ring plates
+
+# TOPOLOGY
+# pMOS mirrors: gate node and the drain of every unit, diode first.
+set pmos_mirrors {
+    iin  {iin int2}
+    int2 {int2 int3 int2_copy}
+    int3 {int3 int3_copy}
+    int4 {int4 int3 int4_copy}
+    int5 {int5 int4 iout}
+}
+# Cascodes between a copy and the inverter diode it feeds.
+set pmos_cascodes {
+    int2_copy inv2
+    int3_copy inv3
+    int4_copy inv4
+}
+set prebias_nodes {iin int2 int3 int4 int5}
+# NMOS inverters: diode node and the output of every unit, diode first.
+set inverters {
+    inv2 {inv2 iin int2}
+    inv3 {inv3 int2 int3 int4}
+    inv4 {inv4 int4 int5}
+}
+set sink_node int3
+set sink_count 2
+
+set nodes {iin int2 int3 int4 int5}
+set ports {iin iout nbias ncasc icasc pcasc pstart start_b vdd vss}
+
+# PITCHES
+set track_pitch 0.9
+set guard_y 1.0
+set trunk_pitch 1.0
+set row_gap 3.0
+set plate_gap_x 1.5
+set island_channel 5.4
+set line_offset 3.0
+set line_pitch 1.5
+
+# HELPERS
+
+proc um {v} { return [format "%.3fum" $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via {layer x y {hw 0.2} {hh 0.2}} {
+    rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+}
+
+proc port_label {name layer x y} {
+    box values [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
+    label $name c $layer
+    port make
+}
+
+proc where {path} {
+    goto $path
+    return [lrange [box values] 0 1]
+}
+
+proc bbox_of {inst} {
+    select cell $inst
+    set b [box values]
+    select clear
+    return $b
+}
+
+proc uniq {items} {
+    set out {}
+    foreach item $items {
+        if {[lsearch -exact $out $item] < 0} { lappend out $item }
+    }
+    return $out
+}
+
+# Common-centroid order of units that have `count` slots each: forward and
+# backward passes alternate, so every unit's mean slot is the row centre
+# when count is even.
+proc centroid_order {units count} {
+    set order {}
+    for {set pass 0} {$pass < $count} {incr pass} {
+        if {$pass % 2} { set seq [lreverse $units] } else { set seq $units }
+        lappend order {*}$seq
+    }
+    return $order
+}
+
+# MOS ROW
+# One generator call per row, with a guard ring and gate contacts on top
+# only, so that strips run down to the tracks on metal2.  strips holds the
+# net of every diffusion strip (shared) or the drain and source of every
+# finger (separate).  A finger whose gate is the tie net is a dummy.
+proc mos_row {row kind w l gates strips x y tie {shared 1}} {
+    global rows guard_y
+    set nf [llength $gates]
+    box values [um $x] [um $y] [um $x] [um $y]
+    # Short gates get no via on their contact: its metal2 would sit too
+    # close to the strips, so the contact is raised on metal1 first.
+    set raised [expr {$l < 0.5}]
+    magic::gencell sg13g2::$kind $row w $w l $l nf $nf guard 1 botc 0 \
+        doverlap $shared set_y_to_guard $guard_y viagate [expr {$raised ? 0 : 100}]
+    set bb [bbox_of $row]
+    set pins {}
+    if {$nf > 1} { set suffix 0 } else { set suffix "" }
+    if {$shared} {
+        set d0 [where $row/D$suffix]
+        if {$nf > 1} { set s1 [where $row/S1] } else { set s1 [where $row/S] }
+        set pitch [expr {[lindex $s1 0] - [lindex $d0 0]}]
+        set ymid [lindex $d0 1]
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend pins [list [expr {[lindex $d0 0] + $k * $pitch}] [lindex $strips $k]]
+        }
+    } else {
+        set k 0
+        foreach {drain source} $strips {
+            if {$nf > 1} { set suffix $k }
+            set d [where $row/D$suffix]
+            set s [where $row/S$suffix]
+            lappend pins [list [lindex $d 0] $drain] [list [lindex $s 0] $source]
+            set ymid [lindex $d 1]
+            incr k
+        }
+    }
+    set gate_x {}
+    for {set k 0} {$k < $nf} {incr k} {
+        if {$nf > 1} { set g [where $row/G$k] } else { set g [where $row/G] }
+        lappend gate_x [lindex $g 0]
+        set gate_y [lindex $g 1]
+    }
+    dict set rows $row [dict create bbox $bb ymid $ymid w $w pins $pins \
+        gate_x $gate_x gate_y $gate_y gates $gates tie $tie raised $raised]
+    row_wire $row
+}
+
+# One metal3 track per net below the ring, the gate bus on top.
+proc row_wire {row} {
+    global rows track_pitch
+    set r [dict get $rows $row]
+    lassign [dict get $r bbox] left bottom
+    set ymid [dict get $r ymid]
+    set w [dict get $r w]
+    set tie [dict get $r tie]
+    set pins [dict get $r pins]
+    set ringx [expr {$left + 0.46}]
+    set ringy [expr {$bottom + 0.46}]
+    set nets [list $tie]
+    foreach pin $pins { lappend nets [lindex $pin 1] }
+    set tracks {}
+    set i 0
+    foreach net [uniq $nets] {
+        set ty [expr {$ringy - 1.4 - $i * $track_pitch}]
+        set xs {}
+        foreach pin $pins {
+            lassign $pin x pnet
+            if {$pnet ne $net} continue
+            rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.25}] [expr {$x + 0.1}] $ymid
+            via via2 $x $ty 0.1 0.2
+            lappend xs $x
+        }
+        if {$net eq $tie} {
+            # guard ring, left of the ring so that strip 0 keeps its spacing
+            set gx [expr {$ringx - 0.9}]
+            rect metal1 [expr {$ringx - 0.55}] [expr {$ymid - 0.4}] [expr {$ringx + 0.1}] [expr {$ymid + 0.4}]
+            via via1 [expr {$ringx - 0.3}] $ymid 0.1 0.3
+            rect metal2 [expr {$gx - 0.1}] [expr {$ymid - 0.3}] [expr {$ringx - 0.2}] [expr {$ymid + 0.3}]
+            rect metal2 [expr {$gx - 0.1}] [expr {$ty - 0.25}] [expr {$gx + 0.1}] $ymid
+            via via2 $gx $ty 0.1 0.2
+            lappend xs $gx
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        rect metal3 $x1 [expr {$ty - 0.22}] $x2 [expr {$ty + 0.22}]
+        lappend tracks [list $net $ty $x1 $x2]
+        incr i
+    }
+
+    # dummy gates to their outer strip on metal2
+    set gy [dict get $r gate_y]
+    set gx [dict get $r gate_x]
+    set gates [dict get $r gates]
+    set strip_top [expr {$ymid + $w / 2.0 - 0.1}]
+    set centre [expr {([lindex $gx 0] + [lindex $gx end]) / 2.0}]
+    if {[dict get $r raised]} {
+        set by [expr {$gy + 0.55}]
+        foreach x $gx {
+            rect metal1 [expr {$x - 0.13}] $gy [expr {$x + 0.13}] [expr {$gy + 0.75}]
+            via via1 $x $by 0.1 0.1
+            rect metal2 [expr {$x - 0.15}] [expr {$by - 0.25}] [expr {$x + 0.15}] [expr {$by + 0.25}]
+        }
+    } else {
+        set by $gy
+    }
+    set xs {}
+    set gate_net ""
+    foreach x $gx net $gates {
+        if {$net eq $tie} {
+            set outer ""
+            foreach pin $pins {
+                if {[lindex $pin 1] ne $tie || abs([lindex $pin 0] - $x) > 1.5 * abs([lindex $gx 1] - [lindex $gx 0])} continue
+                set d [expr {abs([lindex $pin 0] - $centre)}]
+                if {$outer eq "" || $d > $farthest} { set outer [lindex $pin 0]; set farthest $d }
+            }
+            set half [expr {[dict get $r raised] ? 0.25 : 0.145}]
+            rect metal2 [expr {$outer - 0.1}] $strip_top [expr {$outer + 0.1}] [expr {$by + $half}]
+            rect metal2 $outer [expr {$by - $half}] $x [expr {$by + $half}]
+        } else {
+            set gate_net $net
+            via via2 $x $by 0.1 0.1
+            lappend xs $x
+        }
+    }
+    if {$gate_net ne ""} {
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        rect metal3 $x1 [expr {$by - 0.22}] $x2 [expr {$by + 0.22}]
+        lappend tracks [list $gate_net $by $x1 $x2]
+    }
+    dict set rows $row tracks $tracks
+    dict set rows $row bottom [expr {$ringy - 1.4 - ($i - 1) * $track_pitch - 0.6}]
+}
+
+# RESISTOR ROW
+# Segments side by side; ends holds the top and bottom net of each.  Top
+# ends get tracks above the row, bottom ends below it.
+proc resistor_row {row w l ends x y pitch} {
+    global rows track_pitch
+    set top_pins {}
+    set bottom_pins {}
+    set k 0
+    foreach end $ends {
+        set name ${row}_$k
+        set sx [expr {$x + $k * $pitch}]
+        box values [um $sx] [um $y] [um $sx] [um $y]
+        magic::gencell sg13g2::rhigh $name w $w l $l bar 0 guard 0
+        lappend top_pins [list {*}[where $name/R1] [lindex $end 0]]
+        lappend bottom_pins [list {*}[where $name/R2] [lindex $end 1]]
+        incr k
+    }
+    set tracks {}
+    foreach {pins side} [list $top_pins 1 $bottom_pins -1] {
+        set nets {}
+        foreach pin $pins { lappend nets [lindex $pin 2] }
+        set i 0
+        foreach net [uniq $nets] {
+            set xs {}
+            foreach pin $pins {
+                lassign $pin px py pnet
+                if {$pnet ne $net} continue
+                set ty [expr {$py + $side * (1.2 + $i * $track_pitch)}]
+                rect metal2 [expr {$px - 0.2}] $py [expr {$px + 0.2}] [expr {$ty + $side * 0.25}]
+                via via2 $px $ty 0.2 0.2
+                lappend xs $px
+            }
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+            rect metal3 $x1 [expr {$ty - 0.22}] $x2 [expr {$ty + 0.22}]
+            lappend tracks [list $net $ty $x1 $x2]
+            incr i
+        }
+        if {$side > 0} { set top [expr {$ty + 0.6}] } else { set bottom [expr {$ty - 0.6}] }
+    }
+    dict set rows $row [dict create tracks $tracks top $top bottom $bottom]
+}
+
+# TRUNKS
+# A track reaches its metal4 trunk or node line through via3 at x.
+proc tap_track {row net x} {
+    global rows
+    set found 0
+    set tracks {}
+    foreach track [dict get $rows $row tracks] {
+        lassign $track tnet ty x1 x2
+        if {$tnet eq $net} {
+            set x1 [expr {min($x1, $x - 0.3)}]
+            set x2 [expr {max($x2, $x + 0.3)}]
+            rect metal3 $x1 [expr {$ty - 0.22}] $x2 [expr {$ty + 0.22}]
+            via via3 $x $ty 0.2 0.2
+            trunk_span $x $ty
+            set found 1
+        }
+        lappend tracks [list $tnet $ty $x1 $x2]
+    }
+    if {!$found} { error "row $row has no track for $net" }
+    dict set rows $row tracks $tracks
+}
+
+proc trunk_span {x y} {
+    global trunks
+    if {[dict exists $trunks $x]} {
+        lassign [dict get $trunks $x] y1 y2
+        dict set trunks $x [list [expr {min($y, $y1)}] [expr {max($y, $y2)}]]
+    } else {
+        dict set trunks $x [list $y $y]
+    }
+}
+
+proc row_nets {row} {
+    global rows
+    set nets {}
+    foreach track [dict get $rows $row tracks] { lappend nets [lindex $track 0] }
+    return [uniq $nets]
+}
+
+# MIM UNIT
+# The bottom plate (Metal5) is vdd.  The top plate (TopMetal1) leaves by a
+# tab onto a Metal5 island in the channel under its cell, which drops to
+# the metal4 line of its net.
+proc mim_plate {name w l x y cell_bottom line_x vdd_x} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::cap_cmim $name w $w l $l wmax 75 lmax 75
+    lassign [bbox_of $name] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set tab [expr {min(3.0, ($x2 - $x1) / 2.0 - 2.0)}]
+    set island_top [expr {$cell_bottom - 1.2}]
+    set island_bottom [expr {$island_top - 3.0}]
+    set island_y [expr {($island_top + $island_bottom) / 2.0}]
+    rect metal6 [expr {$cx - $tab}] [expr {$island_bottom + 0.4}] [expr {$cx + $tab}] [expr {$y1 + 2.0}]
+    rect metal5 [expr {min($cx - $tab - 0.5, $line_x - 0.5)}] $island_bottom \
+        [expr {max($cx + $tab + 0.5, $line_x + 0.5)}] $island_top
+    rect via5 [expr {$cx - $tab + 0.5}] [expr {$island_bottom + 0.6}] [expr {$cx + $tab - 0.5}] [expr {$island_top - 0.4}]
+    via via4 $line_x $island_y
+    trunk_span $line_x $island_y
+    set plate_y [expr {($y1 + $y2) / 2.0}]
+    via via4 $vdd_x $plate_y
+    trunk_span $vdd_x $plate_y
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# PLATE MAP
+# Cells have integer coordinates about the array centre.  Point-symmetric
+# pairs of cells keep a capacitor's centroid at the centre.  An odd count
+# takes the centre cell or one of two complementary zero-sum triples.
+proc plate_map {columns rows plates} {
+    set a [expr {($columns - 1) / 2}]
+    set b [expr {($rows - 1) / 2}]
+    set pairs {}
+    for {set j 0} {$j <= $b} {incr j} {
+        for {set i [expr {-$a}]} {$i <= $a} {incr i} {
+            if {$j == 0 && $i <= 0} continue
+            lappend pairs [list [expr {$i * $i + $j * $j}] $i $j]
+        }
+    }
+    set pairs [lsort -integer -index 0 [lsort -integer -index 1 $pairs]]
+    set free {}
+    foreach pair $pairs { lappend free [lrange $pair 1 2] }
+
+    set map [dict create]
+    set odd {}
+    set need [dict create]
+    foreach {net whole trim} $plates {
+        dict set need $net $whole
+        if {$whole % 2} { lappend odd $net }
+    }
+    if {[llength $odd] % 2} {
+        dict set map "0 0" [lindex $odd 0]
+        dict incr need [lindex $odd 0] -1
+        set odd [lrange $odd 1 end]
+    }
+    set spare {}
+    if {![dict exists $map "0 0"]} { lappend spare {0 0} }
+    foreach {first second} $odd {
+        set triple [zero_triple $free]
+        foreach cell $triple {
+            lassign $cell i j
+            dict set map $cell $first
+            dict set map [list [expr {-$i}] [expr {-$j}]] $second
+            set free [drop_pair $free $cell]
+        }
+        dict incr need $first -3
+        dict incr need $second -3
+    }
+
+    # deal the pairs, inner first, to whichever capacitor is furthest behind
+    set total [dict create]
+    dict for {net count} $need { dict set total $net [expr {max($count, 1)}] }
+    foreach cell $free {
+        set best ""
+        dict for {net count} $need {
+            if {$count <= 0} continue
+            set behind [expr {double($count) / [dict get $total $net]}]
+            if {$best eq "" || $behind > $most} { set best $net; set most $behind }
+        }
+        lassign $cell i j
+        set mirror [list [expr {-$i}] [expr {-$j}]]
+        if {$best eq ""} {
+            lappend spare $cell $mirror
+            continue
+        }
+        dict set map $cell $best
+        dict set map $mirror $best
+        dict incr need $best -2
+    }
+    dict for {net count} $need {
+        if {$count != 0} { error "plate map: $net is $count plates short" }
+    }
+
+    # trim plates in the spare cells nearest the centre
+    set spare [lsort -command {apply {{p q} {
+        expr {[lindex $p 0]**2 + [lindex $p 1]**2 - [lindex $q 0]**2 - [lindex $q 1]**2}
+    }}} $spare]
+    foreach {net whole trim} $plates {
+        if {$trim == 0} continue
+        if {![llength $spare]} { error "plate map: no cell left for the trim of $net" }
+        dict set map [lindex $spare 0] "$net trim"
+        set spare [lrange $spare 1 end]
+    }
+    foreach cell $spare { dict set map $cell dummy }
+    return $map
+}
+
+proc drop_pair {free cell} {
+    lassign $cell i j
+    set out {}
+    foreach f $free {
+        lassign $f fi fj
+        if {($fi == $i && $fj == $j) || ($fi == -$i && $fj == -$j)} continue
+        lappend out $f
+    }
+    return $out
+}
+
+proc zero_triple {free} {
+    set cells {}
+    foreach f $free {
+        lassign $f i j
+        lappend cells $f [list [expr {-$i}] [expr {-$j}]]
+    }
+    foreach p $cells {
+        foreach q $cells {
+            lassign $p pi pj
+            lassign $q qi qj
+            if {($pi == $qi && $pj == $qj) || ($pi == -$qi && $pj == -$qj)} continue
+            set r [list [expr {-$pi - $qi}] [expr {-$pj - $qj}]]
+            lassign $r ri rj
+            if {$ri == 0 && $rj == 0} continue
+            if {($ri == $pi && $rj == $pj) || ($ri == -$pi && $rj == -$pj)} continue
+            if {($ri == $qi && $rj == $qj) || ($ri == -$qi && $rj == -$qj)} continue
+            if {[lsearch -exact $cells $r] >= 0} { return [list $p $q $r] }
+        }
+    }
+    error "plate map: no zero-sum triple left"
+}
+
+# START
+snap internal
+load ladder_core -force
+set rows [dict create]
+set trunks [dict create]
+
+# ARRAY GEOMETRY
+set plate_m5 [expr {$plate_side + 1.2}]
+set pitch_x [expr {$plate_m5 + $plate_gap_x}]
+set pitch_y [expr {$plate_m5 + $island_channel}]
+set dummy_m5 [expr {$edge_dummy + 1.2}]
+set array_x0 [expr {$dummy_m5 + $plate_gap_x}]
+set array_y0 [expr {$dummy_m5 + $island_channel}]
+set array_x1 [expr {$array_x0 + $array_columns * $pitch_x - $plate_gap_x}]
+set array_y1 [expr {$array_y0 + $array_rows * $pitch_y - $island_channel}]
+set core_x1 [expr {$array_x1 + $plate_gap_x + $dummy_m5}]
+set core_y1 [expr {$array_y1 + $island_channel + $dummy_m5}]
+set core_y0 [expr {-$island_channel}]
+
+# Metal4 lines under every plate column: one per node and one for vdd.
+set lines [dict create]
+set line_x {}
+for {set c 0} {$c < $array_columns} {incr c} {
+    set x [expr {$array_x0 + $c * $pitch_x + $line_offset}]
+    foreach net [concat $nodes vdd] {
+        dict lappend lines $net $x
+        lappend line_x $x
+        set x [expr {$x + $line_pitch}]
+    }
+}
+set edge_line_left [expr {$dummy_m5 / 2.0}]
+set edge_line_right [expr {$core_x1 - $dummy_m5 / 2.0}]
+dict lappend lines vdd $edge_line_left $edge_line_right
+lappend line_x $edge_line_left $edge_line_right
+
+proc line_of {net column} {
+    global lines nodes
+    return [lindex [dict get $lines $net] $column]
+}
+
+# TRANSISTOR BLOCK
+# Rows are stacked under the plate array with their trunks on the left.
+# Trunks keep clear of the metal4 lines.
+set trunk_x0 [expr {$array_x0 + 1.0}]
+set rows_x0 [expr {$array_x0 + 2 * $pitch_x + 14.0}]
+set y [expr {$array_y1 - 30.0}]
+
+proc next_trunk {} {
+    global trunk_next line_x trunk_pitch
+    while 1 {
+        set x $trunk_next
+        set trunk_next [expr {$trunk_next + $trunk_pitch}]
+        set clear 1
+        foreach lx $line_x {
+            if {abs($lx - $x) < 1.0} { set clear 0; break }
+        }
+        if {$clear} { return $x }
+    }
+}
+set trunk_next $trunk_x0
+
+proc place_mos {row kind dev gates strips tie shared} {
+    global y rows row_gap rows_x0
+    set w [dict get $dev w]
+    mos_row $row $kind $w [dict get $dev l] $gates $strips $rows_x0 [expr {$y - $w - 3.0}] $tie $shared
+    set y [expr {[dict get $rows $row bottom] - $row_gap}]
+}
+
+# pMOS mirrors: pairs of fingers share a drain, dummies at both ends
+set w [dict get $integrator_unit w]
+foreach {gate drains} $pmos_mirrors {
+    set units {}
+    set index 0
+    foreach drain $drains { lappend units $index; incr index }
+    set order [centroid_order $units [expr {[dict get $integrator_unit fingers] / 2}]]
+    set gates [list vdd]
+    set strips [list vdd vdd]
+    foreach unit $order {
+        lappend gates $gate $gate
+        lappend strips [lindex $drains $unit] vdd
+    }
+    lappend gates vdd
+    lappend strips vdd
+    place_mos mirror_$gate sg13_lv_pmos $integrator_unit $gates $strips vdd 1
+}
+
+# pMOS cascodes: separate diffusion, one finger each per pass
+set gates [list vdd]
+set strips [list vdd vdd]
+foreach unit [centroid_order [dict keys $pmos_cascodes] [dict get $pmos_cascode fingers]] {
+    lappend gates pcasc
+    lappend strips [dict get $pmos_cascodes $unit] $unit
+}
+lappend gates vdd
+lappend strips vdd vdd
+place_mos pmos_cascodes sg13_lv_pmos $pmos_cascode $gates $strips vdd 0
+
+# pre-bias switches
+set gates [list vdd]
+set strips [list vdd vdd]
+foreach node $prebias_nodes {
+    lappend gates start_b
+    lappend strips $node pstart
+}
+lappend gates vdd
+lappend strips vdd vdd
+place_mos prebias sg13_lv_pmos $prebias_switch $gates $strips vdd 0
+
+# NMOS inverters: cascode row, unit row and resistor row for each
+set r_len [expr {[dict get $inverter_resistor l] / 2.0}]
+foreach {diode outputs} $inverters {
+    set units {}
+    set index 0
+    foreach out $outputs { lappend units $index; incr index }
+
+    set gates [list vss]
+    set strips [list vss vss]
+    foreach unit [centroid_order $units [dict get $inverter_cascode fingers]] {
+        lappend gates icasc
+        lappend strips [lindex $outputs $unit] ${diode}_x$unit
+    }
+    lappend gates vss
+    lappend strips vss vss
+    place_mos ${diode}_cascodes sg13_lv_nmos $inverter_cascode $gates $strips vss 0
+
+    set gates [list vss]
+    set strips [list vss vss]
+    foreach unit [centroid_order $units [dict get $inverter_unit fingers]] {
+        lappend gates $diode
+        lappend strips ${diode}_x$unit ${diode}_r$unit
+    }
+    lappend gates vss
+    lappend strips vss vss
+    place_mos ${diode}_units sg13_lv_nmos $inverter_unit $gates $strips vss 0
+
+    # two series halves: the first from the unit's source, the second to vss
+    set ends [list {vss vss}]
+    set seen [dict create]
+    foreach unit [centroid_order $units 2] {
+        if {[dict exists $seen $unit]} {
+            lappend ends [list vss ${diode}_m$unit]
+        } else {
+            lappend ends [list ${diode}_r$unit ${diode}_m$unit]
+            dict set seen $unit 1
+        }
+    }
+    lappend ends {vss vss}
+    resistor_row ${diode}_resistors [dict get $inverter_resistor w] $r_len $ends $rows_x0 \
+        [expr {$y - $r_len - 6.0}] 2.5
+    set y [expr {[dict get $rows ${diode}_resistors bottom] - $row_gap}]
+}
+
+# sinks on int3
+set units {}
+for {set k 0} {$k < $sink_count} {incr k} { lappend units $k }
+set gates [list vss]
+set strips [list vss vss]
+foreach unit [centroid_order $units [dict get $sink_cascode fingers]] {
+    lappend gates ncasc
+    lappend strips $sink_node sink_y$unit
+}
+lappend gates vss
+lappend strips vss vss
+place_mos sink_cascodes sg13_lv_nmos $sink_cascode $gates $strips vss 0
+
+set sink_finger [dict create w [expr {double([dict get $sink_unit w]) / [dict get $sink_unit fingers]}] l [dict get $sink_unit l]]
+set gates [list vss]
+set strips [list vss vss]
+foreach unit [centroid_order $units [dict get $sink_unit fingers]] {
+    lappend gates nbias
+    lappend strips sink_y$unit vss
+}
+lappend gates vss
+lappend strips vss vss
+place_mos sinks sg13_hv_nmos $sink_finger $gates $strips vss 0
+set block_y0 $y
+
+# CONNECTIONS
+# Node and vdd tracks drop onto the nearest metal4 line of their net, every
+# other net that spans rows or leaves the core gets a trunk of its own.
+set net_rows [dict create]
+dict for {row info} $rows {
+    foreach net [row_nets $row] { dict lappend net_rows $net $row }
+}
+set trunk_of [dict create]
+dict for {net members} $net_rows {
+    if {[dict exists $lines $net]} {
+        foreach row $members {
+            set xs {}
+            foreach track [dict get $rows $row tracks] {
+                if {[lindex $track 0] eq $net} { set xs [lrange $track 2 3]; break }
+            }
+            set mid [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
+            set best ""
+            foreach lx [dict get $lines $net] {
+                if {$best eq "" || abs($lx - $mid) < abs($best - $mid)} { set best $lx }
+            }
+            tap_track $row $net $best
+        }
+        continue
+    }
+    if {[llength $members] < 2 && [lsearch -exact $ports $net] < 0} continue
+    set x [next_trunk]
+    dict set trunk_of $net $x
+    foreach row $members { tap_track $row $net $x }
+}
+
+# PLATE ARRAY
+set map [plate_map $array_columns $array_rows $plates]
+set a [expr {($array_columns - 1) / 2}]
+set b [expr {($array_rows - 1) / 2}]
+set centroid [dict create]
+set index 0
+dict for {cell net} $map {
+    lassign $cell i j
+    set column [expr {$i + $a}]
+    set x [expr {$array_x0 + $column * $pitch_x}]
+    set cell_bottom [expr {$array_y0 + ($j + $b) * $pitch_y}]
+    set side $plate_side
+    set kind [lindex $net 1]
+    set net [lindex $net 0]
+    if {$kind eq "trim"} {
+        foreach {pnet whole trim} $plates { if {$pnet eq $net} { set side $trim } }
+    }
+    set inset [expr {($plate_side - $side) / 2.0}]
+    if {$net eq "dummy"} { set line [line_of vdd $column] } else { set line [line_of $net $column] }
+    mim_plate plate_$index $side $side [expr {$x + $inset}] [expr {$cell_bottom + $inset}] \
+        $cell_bottom $line [line_of vdd $column]
+    if {$net ne "dummy"} {
+        set area [expr {$side * $side}]
+        dict lappend centroid $net [list [expr {$area * $i}] [expr {$area * $j}] $area]
+    }
+    incr index
+}
+
+# dummy ring: narrow plates, both plates on vdd
+for {set j -1} {$j <= $array_rows} {incr j} {
+    foreach {column x line} [list left 0 $edge_line_left right [expr {$array_x1 + $plate_gap_x}] $edge_line_right] {
+        if {$j < 0} {
+            set cy 0.0
+            set h $edge_dummy
+        } elseif {$j == $array_rows} {
+            set cy [expr {$array_y1 + $island_channel}]
+            set h $edge_dummy
+        } else {
+            set cy [expr {$array_y0 + $j * $pitch_y}]
+            set h $plate_side
+        }
+        mim_plate plate_$index $edge_dummy $h $x $cy $cy $line $line
+        incr index
+    }
+}
+for {set c 0} {$c < $array_columns} {incr c} {
+    set x [expr {$array_x0 + $c * $pitch_x}]
+    foreach cy [list 0.0 [expr {$array_y1 + $island_channel}]] {
+        mim_plate plate_$index $plate_side $edge_dummy $x $cy $cy [line_of vdd $c] [line_of vdd $c]
+        incr index
+    }
+}
+
+# centroid of every capacitor, in cells from the array centre
+foreach {net whole trim} $plates {
+    set sx 0.0
+    set sy 0.0
+    set sa 0.0
+    foreach entry [dict get $centroid $net] {
+        lassign $entry ax ay area
+        set sx [expr {$sx + $ax}]
+        set sy [expr {$sy + $ay}]
+        set sa [expr {$sa + $area}]
+    }
+    puts [format "centroid %s: %.4f %.4f cells" $net [expr {$sx / $sa}] [expr {$sy / $sa}]]
+}
+
+# Bottom plates of a row are bridged across the column gaps on Metal5.
+set bridge_h 10.0
+for {set j -1} {$j <= $array_rows} {incr j} {
+    if {$j < 0} {
+        set cy [expr {$dummy_m5 / 2.0}]
+    } elseif {$j == $array_rows} {
+        set cy [expr {$array_y1 + $island_channel + $dummy_m5 / 2.0}]
+    } else {
+        set cy [expr {$array_y0 + $j * $pitch_y + $plate_m5 / 2.0}]
+    }
+    for {set c 0} {$c <= $array_columns} {incr c} {
+        set x [expr {$array_x0 + $c * $pitch_x - $plate_gap_x}]
+        rect metal5 [expr {$x - 0.5}] [expr {$cy - $bridge_h / 2}] [expr {$x + $plate_gap_x + 0.5}] [expr {$cy + $bridge_h / 2}]
+    }
+}
+
+# LINES, TRUNKS AND PORTS
+# The node lines of all columns meet on metal3 links under the array.
+set link_y [expr {$core_y0 - 1.0}]
+foreach net $nodes {
+    set xs [dict get $lines $net]
+    rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$link_y - 0.22}] [expr {[lindex $xs end] + 0.3}] [expr {$link_y + 0.22}]
+    foreach x $xs {
+        via via3 $x $link_y
+        trunk_span $x $link_y
+    }
+    set link_y [expr {$link_y - $track_pitch}]
+}
+set bottom_y [expr {$link_y - 1.0}]
+dict for {net xs} $lines {
+    foreach x $xs {
+        trunk_span $x $bottom_y
+        trunk_span $x $core_y1
+    }
+}
+foreach net $ports {
+    if {[dict exists $trunk_of $net]} { trunk_span [dict get $trunk_of $net] $bottom_y }
+}
+dict for {x span} $trunks {
+    lassign $span y1 y2
+    rect metal4 [expr {$x - 0.22}] [expr {$y1 - 0.3}] [expr {$x + 0.22}] [expr {$y2 + 0.3}]
+}
+foreach net $ports {
+    if {[dict exists $trunk_of $net]} {
+        set x [dict get $trunk_of $net]
+    } else {
+        set x [lindex [dict get $lines $net] 0]
+    }
+    port_label $net metal4 $x [expr {$bottom_y - 0.1}]
+}
+
+select top cell
+puts [format "core: %.1f x %.1f um" $core_x1 [expr {$core_y1 - $bottom_y}]]
+gds write ladder_core.gds
+quit -noprompt
