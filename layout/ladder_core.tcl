@@ -512,17 +512,17 @@ proc line_of {net column} {
 }
 
 # TRANSISTOR BLOCK
-# Rows are stacked under the plate array with their trunks on the left.
-# Trunks keep clear of the metal4 lines.
-set trunk_x0 [expr {$array_x0 + 1.0}]
+# Rows are stacked under the plate array, their trunks packed leftwards
+# from the rows and clear of the metal4 lines.
 set rows_x0 [expr {$array_x0 + 2 * $pitch_x + 14.0}]
+set trunk_x0 [expr {$rows_x0 - 2.0}]
 set y [expr {$array_y1 - 30.0}]
 
 proc next_trunk {} {
     global trunk_next line_x trunk_pitch
     while 1 {
         set x $trunk_next
-        set trunk_next [expr {$trunk_next + $trunk_pitch}]
+        set trunk_next [expr {$trunk_next - $trunk_pitch}]
         set clear 1
         foreach lx $line_x {
             if {abs($lx - $x) < 1.0} { set clear 0; break }
@@ -729,6 +729,21 @@ for {set c 0} {$c < $array_columns} {incr c} {
         mim_plate plate_$index $plate_side $edge_dummy $x $cy $cy [line_of vdd $c] [line_of vdd $c]
         incr index
     }
+}
+
+# plate map, top row first
+set symbol [dict create dummy .]
+set k 1
+foreach {net whole trim} $plates { dict set symbol $net $k; incr k }
+for {set j $b} {$j >= -$b} {incr j -1} {
+    set line "plates"
+    for {set i [expr {-$a}]} {$i <= $a} {incr i} {
+        set entry [dict get $map [list $i $j]]
+        set mark [dict get $symbol [lindex $entry 0]]
+        if {[lindex $entry 1] eq "trim"} { set mark t$mark }
+        append line [format " %3s" $mark]
+    }
+    puts $line
 }
 
 # centroid of every capacitor, in cells from the array centre
