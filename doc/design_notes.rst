@@ -92,6 +92,31 @@ Calibration blocks
 - **rbias slowed by the core's line.** With nbias hung on the replica's diode, rbias settled with a
   3 us time constant. The core has its own diode in the tree.
 
+Drawn core
+----------
+
+Failures met while the Magic script of the core was brought to a clean DRC and LVS. Each was
+found by ``signoff extract`` or ``signoff run signoff/ladder_core.toml --only drc`` on the
+script's own GDS.
+
+- **Plates clamped to 30 um.** The kit's Magic generator for cap_cmim limits w and l to 30 um and
+  only prints a warning. The script passes ``wmax 75 lmax 75``, which is the kit's largest MIM
+  (5625 um2), so that a unit plate of 67.3 um is drawn as asked.
+- **rhigh was no device.** Magic writes the rhigh body without EXTBlock (111/0) and nSD (7/0), so
+  the extraction saw a bare poly wire. ``scripts/rhigh_marks.py`` copies the pSD shape of every rhigh
+  body onto both layers after Magic has written the GDS, and ``make layout`` runs it.
+- **pSD too close to the gate ends.** With gate contacts on top only, the generator pulls its guard
+  ring up to the open gate ends, which breaks pSD.i and pSD.j (0.30 um). The ring is set 1.0 um
+  from the devices.
+- **Via on the guard ring.** A via1 on the ring's own metal1 had too little enclosure (V1.c). It sits
+  on a metal1 patch just outside the ring, clear of the first strip.
+- **Short gates.** For the 0.13 um pre-bias switches the generator's gate via puts metal2 0.12 um
+  from the strips (M2.b) with too little area (M2.d). These gates are contacted without the
+  generator's via, and the contact is raised on metal1 before it goes up.
+- **Node lines in pieces.** Each plate column has its own metal4 line for every node, and at first
+  nothing joined the columns, so LVS found every node split. Metal3 links under the array join the
+  lines of a node, and Metal5 bridges join the bottom plates of a row to vdd.
+
 Tools
 -----
 
