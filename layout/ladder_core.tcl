@@ -555,6 +555,7 @@ foreach {gate drains} $pmos_mirrors {
     lappend gates vdd
     lappend strips vdd
     place_mos mirror_$gate sg13_lv_pmos $integrator_unit $gates $strips vdd 1
+    puts "row mirror_$gate: dummy $order dummy"
 }
 
 # pMOS cascodes: separate diffusion, one finger each per pass
