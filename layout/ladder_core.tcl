@@ -351,6 +351,10 @@ proc mim_plate {name w l x y cell_bottom line_x vdd_x} {
     via via4 $line_x $island_y
     trunk_span $line_x $island_y
     set plate_y [expr {($y1 + $y2) / 2.0}]
+    if {$vdd_x < $x1 + 0.5} {
+        # a trim plate set in from the line: strap its bottom plate out to it
+        rect metal5 [expr {$vdd_x - 0.5}] [expr {$plate_y - 2.0}] [expr {$x1 + 0.5}] [expr {$plate_y + 2.0}]
+    }
     via via4 $vdd_x $plate_y
     trunk_span $vdd_x $plate_y
     return [list $x1 $y1 $x2 $y2]
@@ -359,7 +363,8 @@ proc mim_plate {name w l x y cell_bottom line_x vdd_x} {
 # PLATE MAP
 # Cells have integer coordinates about the array centre.  Point-symmetric
 # pairs of cells keep a capacitor's centroid at the centre.  An odd count
-# takes the centre cell or one of two complementary zero-sum triples.
+# takes the centre cell or one of two complementary zero-sum triples.  Trim
+# plates sit nearest the centre, where their offset matters least.
 proc plate_map {columns rows plates} {
     set a [expr {($columns - 1) / 2}]
     set b [expr {($rows - 1) / 2}]
@@ -400,6 +405,29 @@ proc plate_map {columns rows plates} {
         dict incr need $second -3
     }
 
+    # trim plates take the centre if it is free, then the innermost pairs
+    set trims {}
+    foreach {net whole trim} $plates {
+        if {$trim != 0} { lappend trims $net }
+    }
+    if {[llength $trims] && [lsearch -exact $spare {0 0}] >= 0} {
+        dict set map {0 0} "[lindex $trims 0] trim"
+        set spare {}
+        set trims [lrange $trims 1 end]
+    }
+    while {[llength $trims]} {
+        lassign [lindex $free 0] i j
+        set free [lrange $free 1 end]
+        foreach cell [list [list $i $j] [list [expr {-$i}] [expr {-$j}]]] {
+            if {[llength $trims]} {
+                dict set map $cell "[lindex $trims 0] trim"
+                set trims [lrange $trims 1 end]
+            } else {
+                lappend spare $cell
+            }
+        }
+    }
+
     # deal the pairs, inner first, to whichever capacitor is furthest behind
     set total [dict create]
     dict for {net count} $need { dict set total $net [expr {max($count, 1)}] }
@@ -424,16 +452,6 @@ proc plate_map {columns rows plates} {
         if {$count != 0} { error "plate map: $net is $count plates short" }
     }
 
-    # trim plates in the spare cells nearest the centre
-    set spare [lsort -command {apply {{p q} {
-        expr {[lindex $p 0]**2 + [lindex $p 1]**2 - [lindex $q 0]**2 - [lindex $q 1]**2}
-    }}} $spare]
-    foreach {net whole trim} $plates {
-        if {$trim == 0} continue
-        if {![llength $spare]} { error "plate map: no cell left for the trim of $net" }
-        dict set map [lindex $spare 0] "$net trim"
-        set spare [lrange $spare 1 end]
-    }
     foreach cell $spare { dict set map $cell dummy }
     return $map
 }
@@ -648,6 +666,7 @@ lappend gates vss
 lappend strips vss vss
 place_mos sinks sg13_hv_nmos $sink_finger $gates $strips vss 0
 set block_y0 $y
+puts [format "transistor block: %.1f um tall" [expr {$array_y1 - 30.0 - $block_y0}]]
 
 # CONNECTIONS
 # Node and vdd tracks drop onto the nearest metal4 line of their net, every
