@@ -19,7 +19,7 @@ xsink_b pmirror nbias 0 0 sg13_hv_nmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.
 
 * pcasc: a unit diode and a cascode-type diode in series from vdd
 xpc_unit pcasc_unit pcasc_unit vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u
-xpc_diode pcasc pcasc pcasc_unit vdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=26.72u pd=17.36u
+xpc_diode pcasc pcasc pcasc_unit vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * pstart: a unit diode at the branch current
 xps_unit pstart pstart vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u
@@ -30,9 +30,9 @@ xpm_icasc icasc pmirror vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p 
 xpm_ncasc ncasc pmirror vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u
 
 * icasc: an inverter unit with its rhigh under a cascode-type diode
-xic_diode icasc icasc ic_drain 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xic_unit ic_drain ic_drain ic_source 0 sg13_lv_nmos w=10u l=0.8u ng=2 as=2.4p ad=1.7p ps=14.96u pd=10.68u
-xic_r ic_source 0 0 rhigh w=1u l=95u
+xic_diode icasc icasc ic_drain 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xic_unit ic_drain ic_drain ic_source 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xic_r ic_source 0 0 rhigh w=1u l=92u
 
 * ncasc: a cascode-type diode on a sink-type diode
 xnc_diode ncasc ncasc nc_drain 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -2,26 +2,27 @@
 
 # DEVICE SIZES
 set integrator_unit {w 20 l 2 fingers 8}       ;# sg13_lv_pmos 160u/2u ng=8
-set pmos_cascode {w 8 l 2 fingers 2}           ;# sg13_lv_pmos 16u/2u on pcasc
+set pmos_cascode {w 8 l 2 fingers 1}           ;# sg13_lv_pmos 8u/2u on pcasc
+set output_trim {w 20 l 20 fingers 1}          ;# sg13_lv_pmos beside the output copy
 set prebias_switch {w 0.5 l 0.13 fingers 1}    ;# sg13_lv_pmos from pstart
-set inverter_unit {w 5 l 0.8 fingers 2}        ;# sg13_lv_nmos, source on rhigh
-set inverter_cascode {w 4 l 1 fingers 1}       ;# sg13_lv_nmos on icasc
-set inverter_resistor {w 1 l 95}               ;# rhigh, drawn as two series halves
-set sink_unit {w 12 l 12 fingers 2}            ;# sg13_hv_nmos on nbias
+set inverter_unit {w 1 l 4 fingers 1}          ;# sg13_lv_nmos, source on rhigh
+set inverter_cascode {w 4 l 2 fingers 1}       ;# sg13_lv_nmos on icasc
+set inverter_resistor {w 1 l 92}               ;# rhigh, drawn as two series halves
+set sink_unit {w 12 l 12 fingers 1}            ;# sg13_hv_nmos on nbias
 set sink_cascode {w 4 l 1 fingers 1}           ;# sg13_lv_nmos on ncasc
 
 # CAPACITORS
 # Whole unit plates and the trim plate side (0 for none) of C1 to C5.
 set plate_side 67.3
 set plates {
-    iin  10 0
-    int2  5 0
+    iin   9 63.9
+    int2  4 59.44
     int3 17 0
-    int4  7 0
-    int5 11 0
+    int4  6 46.95
+    int5 10 61.13
 }
-set array_columns 7
-set array_rows 9
+set array_columns 5
+set array_rows 11
 set edge_dummy 20.0                            ;# width of the dummy ring plates
 
 # TOPOLOGY
@@ -31,14 +32,16 @@ set pmos_mirrors {
     int2 {int2 int3 int2_copy}
     int3 {int3 int3_copy}
     int4 {int4 int3 int4_copy}
-    int5 {int5 int4 iout}
+    int5 {int5 int4 iout_copy}
 }
-# Cascodes between a copy and the inverter diode it feeds.
+# Cascodes between a copy and the diode it feeds.
 set pmos_cascodes {
     int2_copy inv2
     int3_copy inv3
     int4_copy inv4
+    iout_copy iout
 }
+set output_trim_drain iout_copy
 set prebias_nodes {iin int2 int3 int4 int5}
 # NMOS inverters: diode node and the output of every unit, diode first.
 set inverters {
@@ -60,7 +63,7 @@ set row_gap 3.0
 set plate_gap_x 1.5
 set island_channel 5.4
 set line_offset 3.0
-set line_pitch 1.5
+set line_pitch 4.0
 
 # HELPERS
 
@@ -105,9 +108,17 @@ proc uniq {items} {
 
 # Common-centroid order of units that have `count` slots each: forward and
 # backward passes alternate, so every unit's mean slot is the row centre
-# when count is even.
+# when count is even.  An odd count starts with one pass from the centre
+# out, which puts the first unit (the diode) in the middle.
 proc centroid_order {units count} {
     set order {}
+    if {$count % 2} {
+        set order [lrange $units 0 0]
+        foreach unit [lrange $units 1 end] {
+            if {[llength $order] % 2} { set order [linsert $order 0 $unit] } else { lappend order $unit }
+        }
+        incr count -1
+    }
     for {set pass 0} {$pass < $count} {incr pass} {
         if {$pass % 2} { set seq [lreverse $units] } else { set seq $units }
         lappend order {*}$seq
@@ -587,6 +598,10 @@ lappend gates vdd
 lappend strips vdd vdd
 place_mos pmos_cascodes sg13_lv_pmos $pmos_cascode $gates $strips vdd 0
 
+# output trim device, a single long finger beside the output copy
+place_mos output_trim sg13_lv_pmos $output_trim [list vdd int5 vdd] \
+    [list vdd vdd $output_trim_drain vdd vdd vdd] vdd 0
+
 # pre-bias switches
 set gates [list vdd]
 set strips [list vdd vdd]
@@ -809,14 +824,13 @@ foreach net $nodes {
     set link_y [expr {$link_y - $track_pitch}]
 }
 set bottom_y [expr {$link_y - 1.0}]
-dict for {net xs} $lines {
-    foreach x $xs {
-        trunk_span $x $bottom_y
-        trunk_span $x $core_y1
-    }
-}
+# Lines end at their last via, except where a port label sits.
 foreach net $ports {
-    if {[dict exists $trunk_of $net]} { trunk_span [dict get $trunk_of $net] $bottom_y }
+    if {[dict exists $trunk_of $net]} {
+        trunk_span [dict get $trunk_of $net] $bottom_y
+    } else {
+        trunk_span [lindex [dict get $lines $net] 0] $bottom_y
+    }
 }
 dict for {x span} $trunks {
     lassign $span y1 y2
