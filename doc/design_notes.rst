@@ -116,6 +116,21 @@ script's own GDS.
 - **Node lines in pieces.** Each plate column has its own metal4 line for every node, and at first
   nothing joined the columns, so LVS found every node split. Metal3 links under the array join the
   lines of a node, and Metal5 bridges join the bottom plates of a row to vdd.
+- **Node wiring ten times the estimate.** With every metal4 line running the full height of the
+  array at a 1.5 um pitch, the extracted wiring of the integrator nodes came to 1.13 to 1.42 pF,
+  against the 100 fF that the schematic assumed. The lines now end at their last via and sit 4 um
+  apart, which gives 0.78 pF (int4) to 1.15 pF (int3), about half of it to vdd through the plates'
+  bottom Metal5. The plate trims must take this load off each capacitor. Figures from
+  ``signoff extract signoff/ladder_core.toml ladder_core``.
+- **Total MIM area above the kit's recommendation.** The kit's recommended rule MIM.gR allows
+  174800 um2 of MIM on a chip. The core's plates alone hold about 222000 um2, and with the edge
+  dummies 289000 um2, so DRC of the core reports MIM.gR and this stays open.
+- **Single-finger units.** The inverter units (1u/4u), the sinks (12u/12u) and the pMOS cascodes
+  (8u/2u) have one finger each in the netlist, and their fingers are drawn as such, because the
+  kit's model depends on finger width. Their rows therefore put the diode in the middle with the
+  copies on either side, which is symmetric but not common-centroid for four units. The inverters'
+  resistors, which set their gain, are split into two series halves and are exactly
+  common-centroid.
 
 Tools
 -----
