@@ -127,10 +127,10 @@ script's own GDS.
   dummies 289000 um2, so DRC of the core reports MIM.gR and this stays open.
 - **Single-finger units.** The inverter units (1u/4u), the sinks (12u/12u) and the pMOS cascodes
   (8u/2u) have one finger each in the netlist, and their fingers are drawn as such, because the
-  kit's model depends on finger width. Their rows therefore put the diode in the middle with the
-  copies on either side, which is symmetric but not common-centroid for four units. The inverters'
-  resistors, which set their gain, are split into two series halves and are exactly
-  common-centroid.
+  kit's model depends on finger width. Their rows therefore put the first unit (the diode) in the
+  middle and the others on alternate sides, and the two sinks simply side by side, with dummies at
+  both ends. Only rows with an even number of fingers per unit are exactly common-centroid. The
+  inverters' resistors, which set their gain, are split into two series halves and are.
 
 Tools
 -----
