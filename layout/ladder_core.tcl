@@ -1,5 +1,3 @@
-# Run from build/layout by `make layout`.  Distances are in um.
-
 # DEVICE SIZES
 set integrator_unit {w 20 l 2 fingers 8}       ;# sg13_lv_pmos 160u/2u ng=8
 set pmos_cascode {w 8 l 2 fingers 1}           ;# sg13_lv_pmos 8u/2u on pcasc
@@ -66,6 +64,7 @@ set line_offset 3.0
 set line_pitch 4.0
 
 # HELPERS
+# Distances are in um.
 
 proc um {v} { return [format "%.3fum" $v] }
 
@@ -536,7 +535,7 @@ dict lappend lines vdd $edge_line_left $edge_line_right
 lappend line_x $edge_line_left $edge_line_right
 
 proc line_of {net column} {
-    global lines nodes
+    global lines
     return [lindex [dict get $lines $net] $column]
 }
 
@@ -544,7 +543,6 @@ proc line_of {net column} {
 # Rows are stacked under the plate array, their trunks packed leftwards
 # from the rows and clear of the metal4 lines.
 set rows_x0 [expr {$array_x0 + 2 * $pitch_x + 14.0}]
-set trunk_x0 [expr {$rows_x0 - 2.0}]
 set y [expr {$array_y1 - 30.0}]
 
 proc next_trunk {} {
@@ -559,7 +557,7 @@ proc next_trunk {} {
         if {$clear} { return $x }
     }
 }
-set trunk_next $trunk_x0
+set trunk_next [expr {$rows_x0 - 2.0}]
 
 proc place_mos {row kind dev gates strips tie shared} {
     global y rows row_gap rows_x0
