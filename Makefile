@@ -2,9 +2,9 @@ CONFIG := signoff/batten_ladder.toml
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl venv test system signoff clean
+.PHONY: all rtl venv test system signoff clean layout
 
-all: rtl venv
+all: rtl venv layout
 
 include rtl/rtl.mk
 
@@ -33,3 +33,15 @@ clean:
 .PHONY: crossings
 crossings: all
 	python3 scripts/crossings.py
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ladder_core.gds
+
+build/layout/ladder_core.gds: layout/ladder_core.tcl scripts/rhigh_marks.py
+	rm -f $@
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ladder_core.tcl < /dev/null > magic.log 2>&1
+	test -f $@ || (tail -20 build/layout/magic.log; false)
+	$${PYTHON_EXE:-python3} scripts/rhigh_marks.py $@

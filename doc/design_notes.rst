@@ -508,6 +508,46 @@ bias at done 0.04 % from its settled value. Every row held there except those on
 (decision noise, and the start-up row, whose figure the system bench does not print yet). The memory
 at ff_hot_low is 61 mV inside its vdsat, as at ff_hot, and the DAC's cell5 38 mV.
 
+Drawn core
+----------
+
+Failures met while the Magic script of the core was brought to a clean DRC and LVS. Each was
+found by ``signoff extract`` or ``signoff run signoff/ladder_core.toml --only drc`` on the
+script's own GDS.
+
+- **Plates clamped to 30 um.** The kit's Magic generator for cap_cmim limits w and l to 30 um and
+  only prints a warning. The script passes ``wmax 75 lmax 75``, which is the kit's largest MIM
+  (5625 um2), so that a unit plate of 67.3 um is drawn as asked.
+- **rhigh was no device.** Magic writes the rhigh body without EXTBlock (111/0) and nSD (7/0), so
+  the extraction saw a bare poly wire. ``scripts/rhigh_marks.py`` copies the pSD shape of every rhigh
+  body onto both layers after Magic has written the GDS, and ``make layout`` runs it.
+- **pSD too close to the gate ends.** With gate contacts on top only, the generator pulls its guard
+  ring up to the open gate ends, which breaks pSD.i and pSD.j (0.30 um). The ring is set 1.0 um
+  from the devices.
+- **Via on the guard ring.** A via1 on the ring's own metal1 had too little enclosure (V1.c). It sits
+  on a metal1 patch just outside the ring, clear of the first strip.
+- **Short gates.** For the 0.13 um pre-bias switches the generator's gate via puts metal2 0.12 um
+  from the strips (M2.b) with too little area (M2.d). These gates are contacted without the
+  generator's via, and the contact is raised on metal1 before it goes up.
+- **Node lines in pieces.** Each plate column has its own metal4 line for every node, and at first
+  nothing joined the columns, so LVS found every node split. Metal3 links under the array join the
+  lines of a node, and Metal5 bridges join the bottom plates of a row to vdd.
+- **Node wiring ten times the estimate.** With every metal4 line running the full height of the
+  array at a 1.5 um pitch, the extracted wiring of the integrator nodes came to 1.13 to 1.42 pF,
+  against the 100 fF that the schematic assumed. The lines now end at their last via and sit 4 um
+  apart, which gives 0.78 pF (int4) to 1.15 pF (int3), about half of it to vdd through the plates'
+  bottom Metal5. The plate trims must take this load off each capacitor. Figures from
+  ``signoff extract signoff/ladder_core.toml ladder_core``.
+- **Total MIM area above the kit's recommendation.** The kit's recommended rule MIM.gR allows
+  174800 um2 of MIM on a chip. The core's plates alone hold about 222000 um2, and with the edge
+  dummies 289000 um2, so DRC of the core reports MIM.gR and this stays open.
+- **Single-finger units.** The inverter units (1u/4u), the sinks (12u/12u) and the pMOS cascodes
+  (8u/2u) have one finger each in the netlist, and their fingers are drawn as such, because the
+  kit's model depends on finger width. Their rows therefore put the first unit (the diode) in the
+  middle and the others on alternate sides, and the two sinks simply side by side, with dummies at
+  both ends. Only rows with an even number of fingers per unit are exactly common-centroid. The
+  inverters' resistors, which set their gain, are split into two series halves and are.
+
 Tools
 -----
 
