@@ -11,6 +11,7 @@ LISTED = 6
 CORE = "ladder_core"
 CORE_INSTANCE = "xcore"
 GROUPS = ["integrators", "inverters", "sinks", "tree", "dac", "adc"]
+FLOATING = re.compile(r"rfloat\d+$")
 OUTSIDE = {"xtree": "tree", "xdac": "dac", "xadc": "adc"}
 MODELS = {"sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_nmos", "rhigh", "cap_cmim"}
 TOTAL = re.compile(r"^\s*inoise_total\s*=\s*([-+0-9.eE]+)\s*$", re.M)
@@ -90,6 +91,10 @@ def device_totals(log):
 def group_of(path, devices):
     parts = path.split(".")
     if parts[0] == CORE_INSTANCE:
+        # ngspice adds rfloat resistors of its own to nodes with no DC path, such as the
+        # floating ends of the drawn core's dummy resistors. They are counted, not hidden.
+        if len(parts) == 2 and FLOATING.match(parts[1]):
+            return "floating"
         if len(parts) < 2 or parts[1] not in devices:
             raise SimulationError(f"noise entry {path} names no device of {CORE}")
         return classify(*devices[parts[1]])

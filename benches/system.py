@@ -93,12 +93,15 @@ def read_code(values, supply, suffix=""):
 
 # START-UP
 # The five integrator diodes are found by connectivity (gate and drain on the state's node, source on
-# vdd), because the drawn core arrives with renumbered devices. Each diode's current when done rises is
+# vdd), because the drawn core arrives with renumbered devices, one for each finger. Each diode's current when done rises is
 # compared with its value one tone period later, at the same phase of the tone, so that the tone
 # cancels and only the settling of the bias is left.
 
 def integrator_diodes(netlist_text):
-    """Instance of the pMOS diode on each integrator gate, in the order of GATES."""
+    """Instances of the pMOS diode on each integrator gate, in the order of GATES.
+
+    Every diode must come as the same number of devices, so that a finger lost to another net fails.
+    """
     found = {gate: [] for gate in GATES}
     for name, (model, nets) in core_devices(netlist_text).items():
         if model != "sg13_lv_pmos" or len(nets) != 4:
@@ -106,10 +109,15 @@ def integrator_diodes(netlist_text):
         drain, gate, source = nets[:3]
         if gate in found and {drain, source} == {gate, "vdd"}:
             found[gate].append(name)
-    wrong = [f"{gate} ({len(names)})" for gate, names in found.items() if len(names) != 1]
-    if wrong:
-        raise SimulationError(f"not exactly one integrator diode on {', '.join(wrong)}")
-    return [found[gate][0] for gate in GATES]
+    counts = {len(names) for names in found.values()}
+    if 0 in counts or len(counts) != 1:
+        listed = ", ".join(f"{gate} ({len(names)})" for gate, names in found.items())
+        raise SimulationError(f"integrator diodes not found alike on every gate: {listed}")
+    return [sorted(found[gate]) for gate in GATES]
+
+
+def diode_current(devices):
+    return " + ".join(f"@n.xdut.xcore.{device}.nsg13_lv_pmos[ids]" for device in devices)
 
 
 def startup_error_pct(at_done, settled):
@@ -126,7 +134,7 @@ def startup_commands(diodes, supply):
              f"meas tran t_prebias when v(xdut.start_b)={supply / 2:.9g} rise=1"]
     for index, (gate, diode) in enumerate(zip(GATES, diodes), 1):
         node = gate if gate == "iin" else f"xdut.xcore.{gate}"
-        lines += [f"let diode{index} = @n.xdut.xcore.{diode}.nsg13_lv_pmos[ids]",
+        lines += [f"let diode{index} = {diode_current(diode)}",
                   f"meas tran diode{index}_done find diode{index} at=$&t_done",
                   f"meas tran diode{index}_settled find diode{index} at=$&t_settled",
                   f"meas tran gate{index}_prebias find v({node}) at=$&t_prebias"]
@@ -134,7 +142,7 @@ def startup_commands(diodes, supply):
 
 
 def startup_saves(diodes):
-    return " ".join([f"@n.xdut.xcore.{diode}.nsg13_lv_pmos[ids]" for diode in diodes]
+    return " ".join([f"@n.xdut.xcore.{device}.nsg13_lv_pmos[ids]" for diode in diodes for device in diode]
                     + ["v(xdut.start_b)"] + [f"v({gate if gate == 'iin' else 'xdut.xcore.' + gate})" for gate in GATES])
 
 

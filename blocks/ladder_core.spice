@@ -126,14 +126,4 @@ xstart_int3 int3 start_b pstart vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad
 xstart_int4 int4 start_b pstart vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xstart_int5 int5 start_b pstart vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* ESTIMATED WIRE LOADS
-Cwire_iin iin vss 100f
-Cwire_int2 int2 vss 100f
-Cwire_int3 int3 vss 100f
-Cwire_int4 int4 vss 100f
-Cwire_int5 int5 vss 100f
-Cwire_inv2 inv2 vss 30f
-Cwire_inv3 inv3 vss 30f
-Cwire_inv4 inv4 vss 30f
-
 .ends ladder_core

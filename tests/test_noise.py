@@ -75,3 +75,10 @@ def test_garbled_netlists_fail():
         core_devices(NETLIST.replace(".subckt ladder_core", ".subckt other_core"))
     with pytest.raises(SimulationError):
         core_devices(NETLIST.replace(".ends ladder_core", ""))
+
+
+def test_floating_node_resistors_are_their_own_group():
+    listing = LISTING + "inoise_total_r.xcore.rfloat0 = 2e-10\ninoise_total_r.xcore.rfloat0_thermal = 2e-10\n"
+    groups = noise_groups(device_totals(listing), core_devices(NETLIST))
+    assert groups["floating"] == pytest.approx(4e-20)
+    assert groups["integrators"] == pytest.approx(9e-20, rel=1e-6)

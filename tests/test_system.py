@@ -48,7 +48,15 @@ def test_missing_pin_fails():
 
 def test_diodes_found_by_connectivity():
     netlist = (CASES / "core_extracted.spice").read_text()
-    assert integrator_diodes(netlist) == ["x0", "x1", "x2", "x3", "x4"]
+    assert integrator_diodes(netlist) == [["x0"], ["x1"], ["x2"], ["x3"], ["x4"]]
+
+
+def test_diodes_drawn_as_fingers():
+    netlist = (CASES / "core_extracted.spice").read_text()
+    fingers = "\n".join(f"X{90 + index} {gate} {gate} vdd vdd sg13_lv_pmos w=20u l=2u"
+                         for index, gate in enumerate(["iin", "int2", "int3", "int4", "int5"]))
+    netlist = netlist.replace(".ends", fingers + "\n.ends", 1)
+    assert integrator_diodes(netlist) == [["x0", "x90"], ["x1", "x91"], ["x2", "x92"], ["x3", "x93"], ["x4", "x94"]]
 
 
 def test_a_missing_or_doubled_diode_fails():
