@@ -556,3 +556,18 @@ Tools
 - ``$isunknown`` of a concatenation returns 1 in Icarus when every bit is known. Unknown outputs must be
   tested with a reduction against ``1'bx``.
 - ``*`` starts a comment only at the beginning of a SPICE line. Inline comments use ``;``.
+
+Extracted core in the benches
+-----------------------------
+
+- **Noise entries with no device.** On the extracted core ngspice lists ``rfloat`` resistors of its
+  own in the core, at nodes with no DC path such as the floating ends of the dummy resistors, and the
+  noise bench stopped at an entry that named no device. These entries form their own group in the
+  printed breakdown (4e-14 nA2 at ss_hot). The input noise on the extracted core is 1.62 nA at ss_hot
+  (``signoff sim signoff/batten_ladder.toml noise --corner ss_hot``).
+- **A diode of eight devices.** Magic extracts every finger of the 160u/2u unit as its own device, so
+  the start-up figure found eight diodes on each integrator gate and stopped. It now sums the fingers
+  and requires the same count on every gate. On the extracted core at tt the start-up error is
+  0.49 % and the edge 103.27 kHz (``signoff sim ... system --corner tt``), against 104.45 kHz on the
+  schematic, because each integrator node carries 0.78 to 1.15 pF of extracted wiring where the
+  schematic assumed 100 fF.

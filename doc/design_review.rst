@@ -355,3 +355,53 @@ units), the one-for-one match of node and dummy in capacitors, switches, memorie
 the supply cost of about 0.4 I_B, the recovery at the final code alone (-0.11 LSB), and the 1 LSB
 limit itself once it covers the total noise of both nodes. The memory device's 61 mV short of
 saturation at ff_hot is older than the change and not made worse by it.
+
+Review of the core and replica as built
+---------------------------------------
+
+The core and the replica came out of their builds different from the versions reviewed above: the
+inverter unit is 1u/4u with gm R near 1.3, the pre-bias line sinks 16 I_DAC while ``cal_start`` is
+high, a 20u/20u device beside the output copy restores 2 % of DC gain, and the replica and both
+comparison nodes run at 2 I_B with doubled capacitors and a 29.4 pF capacitor on the twin's gate. A
+reviewer who had no part in either build worked these changes through by hand and with small decks
+of single devices. No whole-circuit transient was run in this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The replica does not follow the capacitor corner as the core does. Its node carries 14.1 to
+       14.6 pF of gate capacitance beside 45.7 pF of plates (24 %), against about 7 % on the core's
+       nodes, so the slow capacitor corner moves the calibrated edge by -1.5 % and the fast one by
+       +1.8 %. This is most of the spread from ss_hot to ff_cold.
+     - medium
+     - Open. Fewer units on the replica node would bring its gate share near the core's, at the cost
+       of matching.
+     - ``edge`` row at every corner, the crossings run with passives against transistors (pending)
+   * - The calibrated edge sat high on the schematic core (104.5 kHz at tt, 107.2 kHz at ff_cold),
+       which leaves ff_cold about 1.3 sigma from 110 kHz once the decision noise and mismatch are
+       added.
+     - medium
+     - The extracted core's node wiring lowers the edge by about 1.1 % (103.3 kHz at tt). A C_R trim
+       taken from the whole-circuit codes stays open.
+     - ``edge`` row at every corner on the extracted core
+   * - The two-trial recovery error changes with the corner (0.33 to 1.09 LSB), and the code check
+       against the trim search is at its limit of one code at tt, ss_hot and ff_cold.
+     - low
+     - Open and listed. Any change to the memory loop is judged at ff_hot.
+     - ``trim`` recovery figure, ``trim_agrees`` row
+   * - The README's results were those of the first cut.
+     - low
+     - Taken again from the signoff run of the final netlists.
+     - README
+
+Found sound in the same review: the output trim device (1.75 to 1.95 % of the unit's current over
+the corners, 0.02 dB of DC gain), the pre-bias switches (at most 0.7 nA of leakage, under 0.3 fC of
+charge injection, gates settled within 1 us by the 16 I_DAC sink), the inverters' own noise (0.12 to
+0.14 nA a copy, so ss_hot stays the worst noise corner), the DC gain spread over mismatch (about
+0.09 dB sigma), a supply current of 28 to 30 uA at tt, and THD at 50 nA down to code 0 (about
+0.96 % at ff_cold by scaling).
