@@ -31,35 +31,42 @@ search in SystemVerilog.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/batten_ladder.toml` on the schematic netlists of
-this commit (transistors in ngspice, no layout extracted yet). Corners are tt (1.2 V, 27 C), ss_cold
-(1.1 V, 0 C), ss_hot (1.1 V, 70 C), ff_cold (1.3 V, 0 C) and ff_hot (1.3 V, 70 C), and mismatch runs
-use 30 fixed seeds at tt (20 for the step).
+Every figure below comes from `signoff run signoff/batten_ladder.toml` in the CI run of this commit
+on a clean clone. The filter core is simulated as extracted from its drawn layout (Magic, capacitance
+only), and every other block as its schematic. Corners are tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C),
+ss_hot (1.1 V, 70 C), ff_cold (1.3 V, 0 C) and ff_hot (1.3 V, 70 C), and mismatch runs use 30 fixed
+seeds at tt (20 for the step).
 
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| -3 dB edge after calibration | 97 to 110 kHz | 101.7 kHz (101.7 to 104.6) | ff_hot | signoff run, schematic | met |
-| Passband ripple, 1 to 90 kHz | 1.5 dB | 1.08 dB | ff_hot | signoff run, schematic | met (schematic only) |
-| Attenuation at 300 kHz | 45 dB | 63.8 dB | ss_cold | signoff run, schematic | met (schematic only) |
-| DC gain over mismatch | -6.02 +-0.5 dB | -6.45 dB (-6.45 to -5.74) | tt sample 19 | signoff run, schematic | met |
-| THD, 50 nA at 20 kHz | 1 % | 0.19 % | ff_cold | signoff run, schematic | met |
-| THD, 100 nA at 20 kHz (stretch) | 1 % | 0.40 % | ff_cold | signoff run, schematic | met |
-| Input noise, 10 Hz to 100 kHz | 2 nA | 2.79 nA (2.12 to 2.79) | ss_hot | signoff run, schematic | missed |
-| Supply current | 60 uA | 33.3 uA | tt | signoff run, schematic | met |
-| Whole-circuit tone gain | -7.26 to -6.26 dB | -6.78 dB | tt | signoff run, schematic | met |
-| Calibration time | 150 us | 143.5 us | every corner | signoff run, schematic | met |
-| Residual ringing after a step | 0.1 % | 0.0018 % | ff_hot | signoff run, schematic | met |
-| Residual ringing over mismatch | 0.1 % | 0.0013 % | tt sample 16 | signoff run, schematic | met |
-| Code after recal (own row) | 1 code | 0 | ss_hot | signoff run, schematic | met |
-| Edge over mismatch (own row) | 97 to 110 kHz | 98.6 kHz (98.6 to 107.8) | tt sample 18 | signoff run, schematic | met |
-| Logic code against trim search (own row) | 1 code | 1 | ss_hot | signoff run, schematic | met |
-| Bias at done, from power-up (own row) | +-1 % | 0.08 % | ff_cold | signoff run, schematic | met |
-| Decision noise estimate (own row) | 1 LSB | 1.87 LSB | ss_hot | signoff run, .noise estimate | missed |
-| Memory loop ringing (own row) | 5 % | 0.000001 % | ss_hot | signoff run, schematic | met |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| -3 dB edge after calibration | 97 to 110 kHz | 105.95 kHz (101.13 to 105.95) | ff_hot | met |
+| Passband ripple, 1 to 90 kHz | 1.5 dB | 1.21 dB | ss_cold | met |
+| Attenuation at 300 kHz | 45 dB | 57.5 dB | ff_hot | met |
+| DC gain over mismatch | -6.02 +-0.5 dB | -5.81 dB (-6.18 to -5.81) | tt sample 11 | met |
+| THD, 50 nA at 20 kHz | 1 % | 0.87 % | ff_cold | met |
+| THD, 100 nA at 20 kHz (stretch) | 1 % | 1.75 % | ff_cold | missed |
+| Input noise, 10 Hz to 100 kHz | 2 nA | 1.62 nA (1.32 to 1.62) | ss_hot | met |
+| Supply current | 60 uA | 25.5 uA | tt | met |
+| Whole-circuit tone gain | -7.26 to -6.26 dB | -6.67 dB | tt | met |
+| Calibration time | 150 us | 143.5 us | every corner | met |
+| States at done, from a supply ramp | 1 % | 0.49 % | tt | met |
+| Residual ringing after a step | 0.1 % | 0.0022 % | tt | met |
+| Residual ringing over mismatch | 0.1 % | 0.0018 % | tt sample 3 | met |
+| Code after recal (own row) | 1 code | 0 | ss_hot | met |
+| Edge over mismatch (own row) | 97 to 110 kHz | 99.5 kHz (99.5 to 107.3) | tt sample 9 | met |
+| Ripple over mismatch (own row) | 1.5 dB | 1.48 dB | tt sample 16 | met |
+| Comparison-node headroom (own row) | 0 mV | -56 mV | ff_hot | missed |
+| Logic code against trim search (own row) | 1 code | 1 | tt | met |
+| Bias at done, from power-up (own row) | +-1 % | 0.10 % | tt | met |
+| Decision noise, .noise estimate (own row) | 1 LSB | 0.98 LSB | ss_hot | met |
+| Memory loop ringing (own row) | 5 % | 0 % | every corner | met |
 
-The codes that the logic reached are 27 (tt), 29 (ss_cold), 58 (ss_hot), 6 (ff_cold) and 25 (ff_hot). The
-Verilog-A model, the drawn core, the logic testbench and the OpenROAD flow are not built yet, so their
-rows are not measured. Every open item is listed in `signoff/pending`, which CI prints.
+The codes that the logic reached are 28 (tt), 26 (ss_cold), 56 (ss_hot), 9 (ff_cold) and 29 (ff_hot).
+At ss_hot the input noise splits into integrator pMOS 2.06 nA2, inverters with their resistors 0.30,
+sinks 0.03, tree 0.16, DAC 0.003 and the ADC diode 0.14. The drawn core
+(`signoff run signoff/ladder_core.toml`) is LVS clean, 0.344 mm2, and its DRC fails only the kit's
+recommended total MIM area per chip. The Verilog-A model, the logic testbench and the OpenROAD flow
+are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## Blocks
 
@@ -71,6 +78,7 @@ rows are not measured. Every open item is listed in `signoff/pending`, which CI 
 | `blocks/replica.spice` | replica, step, 5/8 copy, current memories | rbias sbias ncasc reset reset_b step step_b node dummy vdd vss |
 | `blocks/strongarm.spice` | latch with output latch | inp inn clk out out_b vdd vss |
 | `blocks/batten_ladder.spice` | top level with the logic | iin iout iref clk rst_n recal code0 .. code5 done cal_limit vdd vss |
+| `layout/ladder_core.tcl` | drawn core (Magic), built by `make layout` | the core's ports, labelled on metal4 |
 | `rtl/cal_sar.sv` | calibration controller | clk rst_n recal decision, code[5:0] done cal_limit cal_hold cal_step cal_strobe cal_fast cal_start |
 
 The design decisions and the failures met on the way are in `doc/design_notes.rst`, and the review of
