@@ -3,7 +3,7 @@
 * INT1
 xint1_diode iin iin vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; W/L 80 for an inversion level near 0.04, 320 um2 against flicker
 xint1_to_int2 int2 iin vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; uncascoded, its drain sits at another diode's Vsg
-xc1_1 iin vdd cap_cmim w=67.3u l=67.3u  ; C1 = 67.4 pF, the photodiode's 10 pF and the node's own load taken off
+xc1_1 iin vdd cap_cmim w=67.3u l=67.3u  ; C1 = 66.6 pF, the photodiode's 10 pF and the node's own load taken off
 xc1_2 iin vdd cap_cmim w=67.3u l=67.3u  ; same
 xc1_3 iin vdd cap_cmim w=67.3u l=67.3u  ; same
 xc1_4 iin vdd cap_cmim w=67.3u l=67.3u  ; same
@@ -12,18 +12,18 @@ xc1_6 iin vdd cap_cmim w=67.3u l=67.3u  ; same
 xc1_7 iin vdd cap_cmim w=67.3u l=67.3u  ; same
 xc1_8 iin vdd cap_cmim w=67.3u l=67.3u  ; same
 xc1_9 iin vdd cap_cmim w=67.3u l=67.3u  ; same
-xc1_trim iin vdd cap_cmim w=63.9u l=63.9u  ; trim plate, 6.14 pF
+xc1_trim iin vdd cap_cmim w=59.86u l=59.86u  ; trim plate, 5.39 pF
 
 * INT2
 xint2_diode int2 int2 vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; same unit in every integrator
 xint2_to_int3 int3 int2 vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; same
 xint2_to_inv2 int2_to_inv2_drain int2 vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; feeds INV2's diode, which sits far below int2
 xint2_to_inv2_cascode inv2 pcasc int2_to_inv2_drain vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; drain held near its diode's Vsd by pcasc
-xc2_1 int2 vdd cap_cmim w=67.3u l=67.3u  ; C2 = 32.5 pF
+xc2_1 int2 vdd cap_cmim w=67.3u l=67.3u  ; C2 = 31.8 pF
 xc2_2 int2 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc2_3 int2 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc2_4 int2 vdd cap_cmim w=67.3u l=67.3u  ; same
-xc2_trim int2 vdd cap_cmim w=59.44u l=59.44u  ; trim plate, 5.31 pF
+xc2_trim int2 vdd cap_cmim w=55.50u l=55.50u  ; trim plate, 4.63 pF
 
 * INT3
 xint3_diode int3 int3 vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; same
@@ -33,7 +33,7 @@ xsink_1_cascode int3 ncasc sink_1_drain vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p
 xsink_1 sink_1_drain nbias vss vss sg13_hv_nmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; thick oxide, no gate leakage into the filtered nbias
 xsink_2_cascode int3 ncasc sink_2_drain vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; same
 xsink_2 sink_2_drain nbias vss vss sg13_hv_nmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; the two sinks set every branch at I_B
-xc3_1 int3 vdd cap_cmim w=67.3u l=67.3u  ; C3 = 115.7 pF
+xc3_1 int3 vdd cap_cmim w=67.3u l=67.3u  ; C3 = 114.7 pF
 xc3_2 int3 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc3_3 int3 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc3_4 int3 vdd cap_cmim w=67.3u l=67.3u  ; same
@@ -49,20 +49,20 @@ xc3_13 int3 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc3_14 int3 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc3_15 int3 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc3_16 int3 vdd cap_cmim w=67.3u l=67.3u  ; same
-xc3_17 int3 vdd cap_cmim w=67.3u l=67.3u  ; same
+xc3_trim int3 vdd cap_cmim w=62.51u l=62.51u  ; trim plate, 5.87 pF
 
 * INT4
 xint4_diode int4 int4 vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; same
 xint4_to_int3 int3 int4 vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; same
 xint4_to_inv4 int4_to_inv4_drain int4 vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; same
 xint4_to_inv4_cascode inv4 pcasc int4_to_inv4_drain vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; drain held near its diode's Vsd by pcasc
-xc4_1 int4 vdd cap_cmim w=67.3u l=67.3u  ; C4 = 44.1 pF
+xc4_1 int4 vdd cap_cmim w=67.3u l=67.3u  ; C4 = 43.5 pF
 xc4_2 int4 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc4_3 int4 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc4_4 int4 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc4_5 int4 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc4_6 int4 vdd cap_cmim w=67.3u l=67.3u  ; same
-xc4_trim int4 vdd cap_cmim w=46.95u l=46.95u  ; trim plate, 3.31 pF
+xc4_trim int4 vdd cap_cmim w=42.01u l=42.01u  ; trim plate, 2.65 pF
 
 * INT5
 xint5_diode int5 int5 vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; same
@@ -70,7 +70,7 @@ xint5_to_int4 int4 int5 vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p 
 xint5_to_iout int5_to_iout_drain int5 vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; cascoded, the ADC diode sits near 0.3 V
 xint5_to_iout_cascode iout pcasc int5_to_iout_drain vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; drain held near its diode's Vsd by pcasc
 xint5_to_iout_trim int5_to_iout_drain int5 vdd vdd sg13_lv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; adds the 2 % of DC gain that the inverters and copies lose
-xc5_1 int5 vdd cap_cmim w=67.3u l=67.3u  ; C5 = 73.7 pF
+xc5_1 int5 vdd cap_cmim w=67.3u l=67.3u  ; C5 = 72.8 pF
 xc5_2 int5 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc5_3 int5 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc5_4 int5 vdd cap_cmim w=67.3u l=67.3u  ; same
@@ -80,7 +80,7 @@ xc5_7 int5 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc5_8 int5 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc5_9 int5 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc5_10 int5 vdd cap_cmim w=67.3u l=67.3u  ; same
-xc5_trim int5 vdd cap_cmim w=61.13u l=61.13u  ; trim plate, 5.62 pF
+xc5_trim int5 vdd cap_cmim w=56.42u l=56.42u  ; trim plate, 4.78 pF
 
 * INV2
 xinv2_diode_cascode inv2 icasc inv2_diode_drain vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; diode gate on this drain, so the diode's unit drain sits at its copies' level

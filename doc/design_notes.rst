@@ -571,3 +571,10 @@ Extracted core in the benches
   0.49 % and the edge 103.27 kHz (``signoff sim ... system --corner tt``), against 104.45 kHz on the
   schematic, because each integrator node carries 0.78 to 1.15 pF of extracted wiring where the
   schematic assumed 100 fF.
+- **Trim plates set for 100 fF of wiring.** The extracted core carries 0.76 to 1.06 pF of wiring on
+  each integrator node, so C2 was 2.3 % high against C3's 0.9 %, and the ripple at ss_cold read
+  1.21 dB. The node loads in ``scripts/synth.py`` now hold the extracted wiring, and the five trim
+  plates were set again from it (two passes, the second changing no plate by more than 0.5 um). On
+  the extracted core ``signoff sim signoff/batten_ladder.toml ac`` gives a ripple of 1.00 dB at tt
+  (1.05 dB before) and 1.05 dB at ss_cold (1.21 dB before), with the edge at 103.84 kHz and
+  102.61 kHz.

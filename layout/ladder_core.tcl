@@ -13,11 +13,11 @@ set sink_cascode {w 4 l 1 fingers 1}           ;# sg13_lv_nmos on ncasc
 # Whole unit plates and the trim plate side (0 for none) of C1 to C5.
 set plate_side 67.3
 set plates {
-    iin   9 63.9
-    int2  4 59.44
-    int3 17 0
-    int4  6 46.95
-    int5 10 61.13
+    iin   9 59.86
+    int2  4 55.50
+    int3 16 62.51
+    int4  6 42.01
+    int5 10 56.42
 }
 set array_columns 5
 set array_rows 11
