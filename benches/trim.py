@@ -24,6 +24,7 @@ WINDOW = STROBE_RISE - RESET_FALL  # memory opening to strobe
 RAMP = 200e-12
 
 NODE_GROUPS = re.compile(r"^x(output|memory|copy|step)(_cascode)?\d*$")  # devices in the node's current paths
+START_BRANCH = re.compile(r"^xpstart")  # the tree's start-up sink, off once cal_start falls
 FIRST_CODE = 2 ** (BITS - 1)
 TOP_CODE = 2 ** BITS - 1
 KIT_MOS = re.compile(r"^sg13_(lv|hv)_[np]mos$")
@@ -254,6 +255,15 @@ def node_devices(replica):
     return judged
 
 
+def tree_devices(tree):
+    """The tree's devices to judge while the search runs.
+
+    The start-up sink leaks a few nA with its switch open, which reads as a deep triode but is no
+    fault. The system bench judges the start-up.
+    """
+    return [device for device in saturated(tree) if not START_BRANCH.match(device.name)]
+
+
 def headroom(device, instance):
     return f"abs({device.path(instance)}[vds]) - abs({device.path(instance)}[vdss])"
 
@@ -367,7 +377,7 @@ def node_figures(code, name="trim_figures"):
     folder = Path(env["SIGNOFF_DIR"])
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     node = node_devices(mos_devices(netlist, "replica"))
-    tree = saturated(mos_devices(netlist, "mirror_tree"))
+    tree = tree_devices(mos_devices(netlist, "mirror_tree"))
     dac = saturated(mos_devices(netlist, "bias_dac"))
     names = [run[0] for run in SAMPLED + NODES] + [run[0] + "_step" for run in NODES]
     for path in [LOOP_FILE] + [NOISE_FILE.format(name) for name in names]:

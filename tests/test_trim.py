@@ -8,7 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from common import SimulationError  # noqa: E402
 from scipy.special import sici  # noqa: E402
 from trim import (NOISE_LOW, PROBE, PROBE_RISE, STROBE_RISE, WINDOW, band_power, decision_noise, mos_devices,  # noqa: E402
-                  node_devices, node_results, ringing_pct, saturated, spectrum, window_power)
+                  node_devices, node_results, ringing_pct, saturated, spectrum, tree_devices,
+                  window_power)
 
 CASES = Path(__file__).resolve().parent / "cases"
 NODE = ["output2", "memory", "memory_cascode"]
@@ -264,3 +265,8 @@ def test_garbled_spectrum_fails():
         spectrum(CASES / "noise_garbled.txt")
     with pytest.raises(SimulationError):
         spectrum(CASES / "noise_missing.txt")
+
+
+def test_tree_leaves_out_the_start_up_sink():
+    tree = mos_devices((CASES / "tree_start.spice").read_text(), "mirror_tree")
+    assert [device.short for device in tree_devices(tree)] == ["copy", "sink_cascode", "sink"]
