@@ -449,9 +449,77 @@ Calibration blocks
   it, but the memory's vdsat (0.322 V, at a Vth of 0.126 V) and the cascode's (0.130 V) leave only
   45 mV between them. A narrower memory raises Vgs and vdsat almost alike (vdsat is 0.87 of the
   overdrive), and a wider one lowers both. A source resistor lifts the node and the drain together.
-  The node must therefore rest above the memory's gate while it samples, for example through a level
-  shift in the sampling path, and the pMOS cascodes have about 115 mV to give at ss_hot. This was not
-  tried and stays open.
+  The node must therefore rest above the memory's gate while it samples, and the pMOS cascodes have
+  about 115 mV to give at ss_hot.
+
+  The memory now samples through a level shift. A resistor (rhigh 0.5u by 42u, about 140 kOhm at tt)
+  sits between the node and the memory switch, and a cascoded string of two sink units pulls I_B/2
+  through it in sampling and hold alike. The memory therefore learns and holds the node current less
+  the same I_B/2, and the node rests 37 mV (ff_cold) to 77 mV (ss_hot) above the memory's gate. The
+  memory carries 1.5 I_B, and its amplifier went from 0.5u to 0.4u (one finger) to lift the memory's
+  drain by about 35 mV. A 0.22 pF plate on the shift node takes the switch's channel charge. Every part
+  is repeated on the dummy node. Three netlists failed on the way, each found with
+  ``signoff sim signoff/batten_ladder.toml trim`` and plain ngspice decks of the same trials:
+
+  * a 400 kOhm resistor for I_B/4 with 5.4 pF across it and 8 pF of hold capacitance. The capacitor
+    kept the hold capacitor in the loop, but with the resistor it forms a slow pole-zero pair, and the
+    second trial read 5 LSB low at ss_hot;
+  * a 230 kOhm resistor for I_B/2 with nothing across it. The resistor parts the node from the hold
+    capacitor, gm R reached 2.7 at ss_hot (res_wcs and code 56), the loop rang (4.1 % on the
+    memory_stability figure) and the second trial read 6.8 LSB low there;
+  * the same without the plate on the shift node. The switch's charge pulled the shift cascode 70 mV
+    into triode for a moment when the memory opened (-49 mV at ff_hot).
+
+  The resistor is therefore as small as ff_cold allows, where the first trial pulls the node about
+  20 mV down against the memory cascode. The trim bench on the schematic, previous netlist against the
+  present one (the previous figures at tt, ss_cold, ss_hot and ff_cold come from the last
+  ``signoff run`` of that netlist, at ff_hot from a rerun):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Code
+       - Node headroom
+       - Decision noise
+       - Recovery
+       - Memory loop swing back
+     * - tt
+       - 27, 28
+       - 20.7, 21.0 mV
+       - 0.87, 0.83 LSB
+       - 0.67, 0.30 LSB
+       - 0, 0 %
+     * - ss_cold
+       - 26, 26
+       - 22.1, 21.9 mV
+       - 0.89, 0.84 LSB
+       - 0.42, 0.87 LSB
+       - 0, 1.18 %
+     * - ss_hot
+       - 55, 56
+       - 21.2, 21.1 mV
+       - 0.98, 0.91 LSB
+       - 0.61, 0.63 LSB
+       - 0, 0.25 %
+     * - ff_cold
+       - 8, 9
+       - 13.8, 6.5 mV
+       - 0.81, 0.76 LSB
+       - 0.43, 0.36 LSB
+       - 0, 0 %
+     * - ff_hot
+       - 28, 28
+       - -56.0, 17.2 mV
+       - 0.84, 0.77 LSB
+       - 1.05, 0.76 LSB
+       - 0, 0 %
+
+  The least headroom is now the memory cascode in the first trial at ff_cold and the memory itself at
+  ff_hot. Every code is within one of the previous search. The held noise falls because the memory runs
+  at less current. The loop is slower to settle at the cold ss corner, where the resistor is largest,
+  so recovery there doubles, while the worst corner improves from 1.05 to 0.87 LSB. The whole-circuit
+  system bench, the mismatch runs and the corner crossings were not rerun with this netlist.
 
 - **C_R at 0.8 uA.** With C_R trimmed for 1 uA the search at 0.8 uA ran to code 55 at tt and to 63 at
   ss_hot. The present C_R (six plates and a 33 um trim plate, 45.7 pF for the doubled replica) ends the
