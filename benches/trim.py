@@ -23,7 +23,7 @@ SECOND = 20 * EDGE  # a second trial after the logic's 14 reset cycles
 WINDOW = STROBE_RISE - RESET_FALL  # memory opening to strobe
 RAMP = 200e-12
 
-NODE_GROUPS = re.compile(r"^x(output|memory|copy|step|shift)(_cascode|_sink)?\d*$")  # devices in the node's current paths
+NODE_GROUPS = re.compile(r"^x(output|memory|copy|step)(_cascode)?\d*$")  # devices in the node's current paths
 START_BRANCH = re.compile(r"^xpstart")  # the tree's start-up sink, off once cal_start falls
 FIRST_CODE = 2 ** (BITS - 1)
 TOP_CODE = 2 ** BITS - 1

@@ -83,28 +83,16 @@ xoutput6 output_source integ output_mid3 vdd sg13_lv_pmos w=160u l=2u ng=8 as=36
 xoutput7 output_mid4 integ vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u
 xoutput8 output_source integ output_mid4 vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u
 xoutput_cascode node pcascode output_source vdd sg13_lv_pmos w=32u l=2u ng=2 as=10.88p ad=10.88p ps=64.68u pd=64.68u  ; 2 I_B at the cascode density
-xmemory memory_drain memory_gate vss vss sg13_lv_nmos w=2u l=16u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; gm/ID near 6 for low sampled noise, 1.5 I_B
+xmemory memory_drain memory_gate vss vss sg13_lv_nmos w=2u l=16u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; gm/ID near 6 for low sampled noise, Vgs 0.5 V gives the node room for its cascode
 * The memory cascode is regulated because a plain one left the node near 60 MOhm at tt and 27 MOhm at ff_hot.
 xmemory_cascode node memory_regulate memory_drain vss sg13_lv_nmos w=32u l=4u ng=2 as=10.88p ad=10.88p ps=64.68u pd=64.68u  ; weak inversion, Vgs near 0.2 V
-xmemory_amplifier memory_regulate memory_drain vss vss sg13_lv_nmos w=0.4u l=16u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; the memory's length at 0.4 of its density, so the memory's Vds clears its vdsat at ff_hot
+xmemory_amplifier memory_regulate memory_drain vss vss sg13_lv_nmos w=0.5u l=16u ng=2 as=0.17p ad=0.17p ps=2.68u pd=2.68u  ; the memory's own length at a quarter of its density, so the memory's Vds tracks its Vgs
 xmemory_load memory_regulate sbias vdd vdd sg13_lv_pmos w=16u l=20u ng=8 as=3.72p ad=3.12p ps=24.24u pd=19.04u  ; 8 step units, I_B/8
-
-* MEMORY LEVEL SHIFT
-* The memory samples the node through the drop of I_B/2 on a resistor, so the node rests above the memory's
-* gate and the memory cascode keeps room while the amplifier holds the memory's drain above its vdsat. The
-* sink stays on in hold, so the memory learns and holds the node current less the same I_B/2.
-* The resistor sits between node and hold capacitor while the memory samples. Above about 200 kOhm the loop
-* rings and recovers late at the ss corners, so the drop is kept near 55 mV at tt.
-xshift_resistor node memory_shift vss rhigh w=0.5u l=42u  ; about 140 kOhm at tt
-xshift_filter memory_shift vss cap_cmim w=12u l=12u  ; 0.22 pF takes the switch's charge, which pulled the sink cascode 70 mV down
-xshift_cascode memory_shift ncasc shift_top vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; narrow, so its drain keeps room at ff_hot
-xshift_sink1 shift_top rbias shift_mid vss sg13_hv_nmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; two sink units in series, I_B/2
-xshift_sink2 shift_mid rbias vss vss sg13_hv_nmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xmemory_switch memory_shift reset memory_gate vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum channel charge
+xmemory_switch node reset memory_gate vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum channel charge
 xmemory_half memory_gate reset_b memory_gate vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u  ; half-size dummy switch takes back the channel charge
 * The hold capacitance grows with the memory's gm, so the sampled noise per LSB falls with the node's current.
 * The memory follows the replica's recovery from the previous step with a time constant close to the
-* replica's own, and 14 reset cycles leave it 0.3 to 0.9 LSB behind.
+* replica's own, and 14 reset cycles leave it about 0.6 LSB behind.
 xhold1 memory_gate vss cap_cmim w=70u l=70u  ; 7.35 pF, twice the single node's
 xhold2 memory_gate vss cap_cmim w=70u l=70u  ; 7.35 pF
 xnode1 node vss cap_cmim w=40u l=40u  ; 2.4 pF, with its twin 4.8 pF for an I_B step, so the node peaks below its pMOS cascodes' edge at ss_hot
@@ -125,14 +113,9 @@ xdummy2 dummy_source twin vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4
 xdummy_cascode dummy pcascode dummy_source vdd sg13_lv_pmos w=32u l=2u ng=2 as=10.88p ad=10.88p ps=64.68u pd=64.68u  ; as the node's
 xdummy_memory dummy_drain dummy_gate vss vss sg13_lv_nmos w=2u l=16u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as the node's
 xdummy_memory_cascode dummy dummy_regulate dummy_drain vss sg13_lv_nmos w=32u l=4u ng=2 as=10.88p ad=10.88p ps=64.68u pd=64.68u  ; as the node's
-xdummy_amplifier dummy_regulate dummy_drain vss vss sg13_lv_nmos w=0.4u l=16u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; as the node's
+xdummy_amplifier dummy_regulate dummy_drain vss vss sg13_lv_nmos w=0.5u l=16u ng=2 as=0.17p ad=0.17p ps=2.68u pd=2.68u  ; as the node's
 xdummy_load dummy_regulate sbias vdd vdd sg13_lv_pmos w=16u l=20u ng=8 as=3.72p ad=3.12p ps=24.24u pd=19.04u  ; as the node's
-xdummy_shift_resistor dummy dummy_shift vss rhigh w=0.5u l=42u  ; as the node's
-xdummy_shift_filter dummy_shift vss cap_cmim w=12u l=12u  ; as the node's
-xdummy_shift_cascode dummy_shift ncasc dummy_shift_top vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as the node's
-xdummy_shift_sink1 dummy_shift_top rbias dummy_shift_mid vss sg13_hv_nmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; as the node's
-xdummy_shift_sink2 dummy_shift_mid rbias vss vss sg13_hv_nmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xdummy_switch dummy_shift reset dummy_gate vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as the node's
+xdummy_switch dummy reset dummy_gate vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as the node's
 xdummy_half dummy_gate reset_b dummy_gate vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u  ; as the node's
 xdummy_hold1 dummy_gate vss cap_cmim w=70u l=70u  ; as the node's
 xdummy_hold2 dummy_gate vss cap_cmim w=70u l=70u  ; as the node's

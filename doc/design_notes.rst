@@ -450,9 +450,10 @@ Calibration blocks
   45 mV between them. A narrower memory raises Vgs and vdsat almost alike (vdsat is 0.87 of the
   overdrive), and a wider one lowers both. A source resistor lifts the node and the drain together.
   The node must therefore rest above the memory's gate while it samples, and the pMOS cascodes have
-  about 115 mV to give at ss_hot.
+  about 115 mV to give at ss_hot. The doubled node capacitance and the longer cascode bias above were
+  the first two attempts at this row.
 
-  The memory now samples through a level shift. A resistor (rhigh 0.5u by 42u, about 140 kOhm at tt)
+  The third attempt sampled the memory through a level shift, and it was not adopted. A resistor (rhigh 0.5u by 42u, about 140 kOhm at tt)
   sits between the node and the memory switch, and a cascoded string of two sink units pulls I_B/2
   through it in sampling and hold alike. The memory therefore learns and holds the node current less
   the same I_B/2, and the node rests 37 mV (ff_cold) to 77 mV (ss_hot) above the memory's gate. The
@@ -470,9 +471,9 @@ Calibration blocks
   * the same without the plate on the shift node. The switch's charge pulled the shift cascode 70 mV
     into triode for a moment when the memory opened (-49 mV at ff_hot).
 
-  The resistor is therefore as small as ff_cold allows, where the first trial pulls the node about
-  20 mV down against the memory cascode. The trim bench on the schematic, previous netlist against the
-  present one (the previous figures at tt, ss_cold, ss_hot and ff_cold come from the last
+  The resistor was therefore made as small as ff_cold allows, where the first trial pulls the node
+  about 20 mV down against the memory cascode. The trim bench on the schematic, adopted netlist against
+  the level shift (the previous figures at tt, ss_cold, ss_hot and ff_cold come from the last
   ``signoff run`` of that netlist, at ff_hot from a rerun):
 
   .. list-table::
@@ -515,11 +516,27 @@ Calibration blocks
        - 1.05, 0.76 LSB
        - 0, 0 %
 
-  The least headroom is now the memory cascode in the first trial at ff_cold and the memory itself at
-  ff_hot. Every code is within one of the previous search. The held noise falls because the memory runs
-  at less current. The loop is slower to settle at the cold ss corner, where the resistor is largest,
-  so recovery there doubles, while the worst corner improves from 1.05 to 0.87 LSB. The whole-circuit
-  system bench, the mismatch runs and the corner crossings were not rerun with this netlist.
+  With the level shift the least headroom was the memory cascode in the first trial at ff_cold and the
+  memory itself at ff_hot, every code stayed within one of the previous search, and the held noise fell
+  because the memory runs at less current. The loop settled more slowly at ss_cold, where the resistor
+  is largest, so recovery there doubled. The four crossings met every row with it (17.0 mV least at
+  ff 1.1 V 70 C, trim_agrees 0 there). Two faults then stopped it:
+
+  * the whole ``signoff run`` on it could not finish the step bench. ngspice stopped with "Timestep
+    too small" at the end of the reset edge (2.0002 us) at two of the five corners (tt among them), at 7 of the 20
+    mismatch samples, and the trim search of tt sample 20 stopped the same way at 15.0 us. A copy of
+    the step deck ran through with the old replica, and with the level shift less its 0.22 pF plate,
+    but not with a 1 pF plate, which points to the plate on the switched node, and the plate cannot go
+    because of the third failure above;
+  * a review with 20 fixed seeds at tt (operating point, memories sampling) found the node-dummy
+    offset sigma raised from 1.21 to 2.13 mV, or 0.9 to 1.6 LSB. The resistor's drop mismatches by
+    about 1.1 % of 55 mV, and the memory at 1.5 I_B turns the output copy's mismatch into more Vgs. It
+    would add an estimated 1.2 % to the calibrated edge's 1.84 % sigma.
+
+  The replica is therefore back at the netlist before this attempt, and the row stays open with
+  -56 mV at ff_hot. A wider resistor (2u by 168u, about 0.27 % sigma) and a shift sink from four units
+  would answer the offset, and a switched node that ngspice can take would need another way to absorb
+  the switch charge (for example a larger dummy switch); neither was tried.
 
 - **C_R at 0.8 uA.** With C_R trimmed for 1 uA the search at 0.8 uA ran to code 55 at tt and to 63 at
   ss_hot. The present C_R (six plates and a 33 um trim plate, 45.7 pF for the doubled replica) ends the
@@ -532,9 +549,16 @@ Corner crossings
 ----------------
 
 ``make crossings`` runs trim and ac at four crossings that CI does not run, and the system bench at
-ff_hot_low. The corners are defined in ``scripts/crossings.toml``, outside ``signoff/``. The figures
-below come from that target on the schematic with the step of I_B/4 and the 1.2 pF node, before the
-decision-noise change, which was not rerun there.
+ff_hot_low. The corners are defined in ``scripts/crossings.toml``, outside ``signoff/``. The ac and
+system benches simulate the extracted core, the other blocks are schematics. The figures below are
+from the final netlists (trim plates from the extracted wiring, the replica without the level shift).
+The target ends in CROSSINGS FAIL on two rows, both listed in the pending list:
+
+- **trim_agrees at ff_hot_low.** The whole circuit calibrates to code 31 against the trim search's 29,
+  which gives 2 against the limit of 1. The two-trial case reads the final trial 1.11 LSB high there,
+  the largest recovery error of any corner or crossing, so the search in the logic ends higher. The
+  edge at the logic's code is 107.48 kHz and still meets its row. This belongs to the recovery item.
+- **node_headroom at ff_hot_low.** The memory is 55.8 mV inside its vdsat, as at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -545,36 +569,45 @@ decision-noise change, which was not rerun there.
      - Ripple
      - Least node headroom
      - DAC headroom at code 63
+     - Recovery
    * - ss_cold_high (ss, 1.3 V, 0 C, slow passives)
      - 25
-     - 102.07 kHz
-     - 1.00 dB
-     - 32 mV
-     - 97 mV
+     - 102.80 kHz
+     - 1.05 dB
+     - 21.0 mV
+     - 91 mV
+     - 0.76 LSB
    * - ff_hot_low (ff, 1.1 V, 70 C, fast passives)
      - 29
-     - 103.82 kHz
-     - 1.09 dB
-     - -61 mV (memory)
-     - -38 mV (cell5)
+     - 105.83 kHz
+     - 0.96 dB
+     - -55.8 mV (memory)
+     - -43 mV (cell5)
+     - 1.11 LSB
    * - ss_hot_fast_passives (ss, 1.1 V, 70 C)
-     - 33
-     - 104.31 kHz
-     - 1.01 dB
-     - 38 mV
-     - 11 mV (cell5)
+     - 34
+     - 105.50 kHz
+     - 0.98 dB
+     - 21.2 mV
+     - 3.6 mV (cell5)
+     - 0.53 LSB
    * - ff_cold_slow_passives (ff, 1.3 V, 0 C)
      - 25
-     - 102.18 kHz
-     - 1.03 dB
-     - 28 mV
-     - 43 mV
+     - 103.11 kHz
+     - 1.02 dB
+     - 20.3 mV
+     - 38 mV
+     - 0.68 LSB
 
-Attenuation at 300 kHz was 63.8 to 64.9 dB. At ff_hot_low the whole circuit calibrated in 143.5 us
-to code 29, equal to the trim search, with an edge of 103.82 kHz, a tone gain of -6.885 dB and the
-bias at done 0.04 % from its settled value. Every row held there except those on the pending list
-(decision noise, and the start-up row, whose figure the system bench does not print yet). The memory
-at ff_hot_low is 61 mV inside its vdsat, as at ff_hot, and the DAC's cell5 38 mV.
+Code and edge are those of the trim search and the ac bench. Attenuation at 300 kHz was 57.4 to
+59.0 dB, the decision noise 0.86 to 0.91 LSB and the memory loop's swing back 0 %. At ff_hot_low the
+whole circuit calibrated in 143.5 us with a tone gain of -6.72 dB, the bias at done 0.05 % from its
+settled value and a start-up error of 0.20 %. The least tree headroom, with the start-up sink left
+out because it is off during the search, was 59 to 95 mV.
+
+The level shift of the third headroom attempt met every row at the four crossings (17.0 mV least
+node headroom and trim_agrees 0 at ff_hot_low), but it was taken out for the reasons given under
+Calibration blocks.
 
 Drawn core
 ----------
@@ -645,4 +678,7 @@ Extracted core in the benches
   plates were set again from it (two passes, the second changing no plate by more than 0.5 um). On
   the extracted core ``signoff sim signoff/batten_ladder.toml ac`` gives a ripple of 1.00 dB at tt
   (1.05 dB before) and 1.05 dB at ss_cold (1.21 dB before), with the edge at 103.84 kHz and
-  102.61 kHz.
+  102.61 kHz. The whole ``signoff run`` then gave a ripple over mismatch of 1.33 dB
+  (1.48 dB before). The calibrated edge rose by about 1.4 % (107.41 kHz at ff_hot against 105.95 kHz),
+  since the wiring no longer slows the core while C_R is unchanged. A C_R retrim from the whole
+  circuit's codes would centre it again and is on the pending list.

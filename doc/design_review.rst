@@ -405,3 +405,57 @@ charge injection, gates settled within 1 us by the 16 I_DAC sink), the inverters
 0.14 nA a copy, so ss_hot stays the worst noise corner), the DC gain spread over mismatch (about
 0.09 dB sigma), a supply current of 28 to 30 uA at tt, and THD at 50 nA down to code 0 (about
 0.96 % at ff_cold by scaling).
+
+Review of the memory level shift
+--------------------------------
+
+To meet the node headroom row at ff_hot, the comparison node's memory was made to sample through a
+level shift: a 140 kOhm rhigh resistor between the node and the memory switch, a cascoded sink of
+I_B/2 through it in both phases, the memory at 1.5 I_B, a narrower regulating amplifier and a
+0.22 pF plate on the shifted node, all repeated on the dummy. A reviewer who had no part in it ran
+the trim bench at two crossings and two more corners of its own, 40 operating points over 20 fixed
+seeds at tt, and two node noise decks. The whole-circuit bench and the 30-sample edge run were not
+part of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The node-dummy offset at rest over mismatch rose from 1.21 to 2.13 mV sigma (0.9 to 1.6 LSB at
+       1.313 mV per LSB). The resistor drops differ by 0.96 mV sigma (about 1.1 % of 55 mV), and the
+       memory gate's part grew from 1.21 to 1.87 mV, since the memory runs at 1.5 I_B. An estimated
+       1.2 % more edge sigma on top of 1.84 %.
+     - medium
+     - A wider resistor (2u by 168u) and a shift sink from four units. Not tried, because the level
+       shift was not adopted.
+     - ``edge_mismatch``
+   * - The two-trial recovery changed sign between corners (-0.87 LSB at ss_cold, +0.76 LSB at
+       ff_hot), which can move the logic's code either way.
+     - medium
+     - Rerun the whole circuit at every corner. The signoff run that followed stopped at the reset
+       edge (see the design notes), so the change was taken out.
+     - ``trim_agrees``, ``edge``
+   * - The window term of the decision noise is taken with the memory switch closed. For the new
+       devices that counts the resistor, which is out of the node in hold, and the shift sink about
+       28 times too low (tt, 32 to 200 kHz). The total still read high, 6.25e-19 against
+       4.84e-19 A2.
+     - low
+     - Holds for the adopted netlist as well. Open; the estimate is an upper bound at tt only.
+     - ``decision_noise``
+   * - The pending list and the README still gave the previous netlist's headroom.
+     - low
+     - Brought up to date with the change's outcome.
+     - pending list
+   * - The shift cascode kept only 17.9 mV at ff_hot, the second thinnest device after the memory.
+     - low
+     - None while the memory stays as it is.
+     - ``node_headroom``
+
+Found sound in the same review: the shift sink's current is learnt and held by the same memory, so it
+cancels, the supply current is unchanged, the drift with the step off stayed at 0.002 to 0.009 LSB,
+the memory loop's swing back stayed at or below 1.18 %, and the four crossings met their rows. The
+level shift was taken out after the signoff run that followed, as the design notes record.

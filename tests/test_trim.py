@@ -130,14 +130,6 @@ def test_node_devices_by_group():
 
 
 
-def test_node_devices_take_the_level_shift_sink():
-    shift = """xshift_cascode memory_shift ncasc shift_top vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xshift_sink1 shift_top rbias shift_mid vss sg13_hv_nmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xshift_sink2 shift_mid rbias vss vss sg13_hv_nmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xshift_filter memory_shift vss cap_cmim w=12u l=12u
-.ends replica"""
-    names = [device.short for device in node_devices(mos_devices(netlist().replace(".ends replica", shift), "replica"))]
-    assert names == ["output2", "output4", "output_cascode", "memory", "memory_cascode", "shift_cascode", "shift_sink1"]
 
 def test_missing_cell_fails():
     with pytest.raises(SimulationError):

@@ -31,30 +31,30 @@ search in SystemVerilog.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/batten_ladder.toml` in the CI run of this commit
-on a clean clone. The filter core is simulated as extracted from its drawn layout (Magic, capacitance
+Every figure below comes from `signoff run signoff/batten_ladder.toml` on the netlists of this
+commit. The filter core is simulated as extracted from its drawn layout (Magic, capacitance
 only), and every other block as its schematic. Corners are tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C),
 ss_hot (1.1 V, 70 C), ff_cold (1.3 V, 0 C) and ff_hot (1.3 V, 70 C), and mismatch runs use 30 fixed
 seeds at tt (20 for the step).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| -3 dB edge after calibration | 97 to 110 kHz | 105.95 kHz (101.13 to 105.95) | ff_hot | met |
-| Passband ripple, 1 to 90 kHz | 1.5 dB | 1.21 dB | ss_cold | met |
-| Attenuation at 300 kHz | 45 dB | 57.5 dB | ff_hot | met |
-| DC gain over mismatch | -6.02 +-0.5 dB | -5.81 dB (-6.18 to -5.81) | tt sample 11 | met |
-| THD, 50 nA at 20 kHz | 1 % | 0.87 % | ff_cold | met |
-| THD, 100 nA at 20 kHz (stretch) | 1 % | 1.75 % | ff_cold | missed |
-| Input noise, 10 Hz to 100 kHz | 2 nA | 1.62 nA (1.32 to 1.62) | ss_hot | met |
+| -3 dB edge after calibration | 97 to 110 kHz | 107.41 kHz (102.53 to 107.41) | ff_hot | met |
+| Passband ripple, 1 to 90 kHz | 1.5 dB | 1.05 dB | ss_cold | met |
+| Attenuation at 300 kHz | 45 dB | 57.3 dB | ff_hot | met |
+| DC gain over mismatch | -6.02 +-0.5 dB | -6.23 dB (-6.23 to -5.84) | tt sample 22 | met |
+| THD, 50 nA at 20 kHz | 1 % | 0.86 % | ff_cold | met |
+| THD, 100 nA at 20 kHz (stretch) | 1 % | 1.74 % | ff_cold | missed |
+| Input noise, 10 Hz to 100 kHz | 2 nA | 1.61 nA (1.31 to 1.61) | ss_hot | met |
 | Supply current | 60 uA | 25.5 uA | tt | met |
 | Whole-circuit tone gain | -7.26 to -6.26 dB | -6.67 dB | tt | met |
 | Calibration time | 150 us | 143.5 us | every corner | met |
-| States at done, from a supply ramp | 1 % | 0.49 % | tt | met |
-| Residual ringing after a step | 0.1 % | 0.0022 % | tt | met |
-| Residual ringing over mismatch | 0.1 % | 0.0018 % | tt sample 3 | met |
+| States at done, from a supply ramp | 1 % | 0.50 % | tt | met |
+| Residual ringing after a step | 0.1 % | 0.0003 % | ff_cold | met |
+| Residual ringing over mismatch | 0.1 % | 0.0013 % | tt sample 9 | met |
 | Code after recal (own row) | 1 code | 0 | ss_hot | met |
-| Edge over mismatch (own row) | 97 to 110 kHz | 99.5 kHz (99.5 to 107.3) | tt sample 9 | met |
-| Ripple over mismatch (own row) | 1.5 dB | 1.48 dB | tt sample 16 | met |
+| Edge over mismatch (own row) | 97 to 110 kHz | 107.36 kHz (100.87 to 107.36) | tt sample 23 | met |
+| Ripple over mismatch (own row) | 1.5 dB | 1.33 dB | tt sample 18 | met |
 | Comparison-node headroom (own row) | 0 mV | -56 mV | ff_hot | missed |
 | Logic code against trim search (own row) | 1 code | 1 | tt | met |
 | Bias at done, from power-up (own row) | +-1 % | 0.10 % | tt | met |
@@ -62,7 +62,10 @@ seeds at tt (20 for the step).
 | Memory loop ringing (own row) | 5 % | 0 % | every corner | met |
 
 The codes that the logic reached are 28 (tt), 26 (ss_cold), 56 (ss_hot), 9 (ff_cold) and 29 (ff_hot).
-At ss_hot the input noise splits into integrator pMOS 2.06 nA2, inverters with their resistors 0.30,
+`make crossings` (outside CI) runs the shortest benches at four crossings of process, supply,
+temperature and passives. It ends in CROSSINGS FAIL on node headroom and on the logic's code against
+the trim search (2 codes) at ff, 1.1 V and 70 C, both held in `signoff/pending`.
+At ss_hot the input noise splits into integrator pMOS 1.99 nA2, inverters with their resistors 0.29,
 sinks 0.03, tree 0.16, DAC 0.003 and the ADC diode 0.14. The drawn core
 (`signoff run signoff/ladder_core.toml`) is LVS clean, 0.344 mm2, and its DRC fails only the kit's
 recommended total MIM area per chip. The Verilog-A model, the logic testbench and the OpenROAD flow
