@@ -453,13 +453,13 @@ Calibration blocks
   about 115 mV to give at ss_hot. The doubled node capacitance and the longer cascode bias above were
   the first two attempts at this row.
 
-  The third attempt sampled the memory through a level shift, and it was not adopted. A resistor (rhigh 0.5u by 42u, about 140 kOhm at tt)
-  sits between the node and the memory switch, and a cascoded string of two sink units pulls I_B/2
-  through it in sampling and hold alike. The memory therefore learns and holds the node current less
-  the same I_B/2, and the node rests 37 mV (ff_cold) to 77 mV (ss_hot) above the memory's gate. The
-  memory carries 1.5 I_B, and its amplifier went from 0.5u to 0.4u (one finger) to lift the memory's
-  drain by about 35 mV. A 0.22 pF plate on the shift node takes the switch's channel charge. Every part
-  is repeated on the dummy node. Three netlists failed on the way, each found with
+  The third attempt sampled the memory through a level shift, and it was not adopted. A resistor
+  (rhigh 0.5u by 42u, about 140 kOhm at tt) sat between the node and the memory switch, and a cascoded
+  string of two sink units pulled I_B/2 through it in sampling and hold alike. The memory then learnt
+  and held the node current less the same I_B/2, and the node rested 37 mV (ff_cold) to 77 mV (ss_hot)
+  above the memory's gate. The memory carried 1.5 I_B, and its amplifier went from 0.5u to 0.4u (one
+  finger) to lift the memory's drain by about 35 mV. A 0.22 pF plate on the shift node took the
+  switch's channel charge. Every part was repeated on the dummy node. Three netlists failed on the way, each found with
   ``signoff sim signoff/batten_ladder.toml trim`` and plain ngspice decks of the same trials:
 
   * a 400 kOhm resistor for I_B/4 with 5.4 pF across it and 8 pF of hold capacitance. The capacitor
@@ -523,8 +523,8 @@ Calibration blocks
   ff 1.1 V 70 C, trim_agrees 0 there). Two faults then stopped it:
 
   * the whole ``signoff run`` on it could not finish the step bench. ngspice stopped with "Timestep
-    too small" at the end of the reset edge (2.0002 us) at two of the five corners (tt among them), at 7 of the 20
-    mismatch samples, and the trim search of tt sample 20 stopped the same way at 15.0 us. A copy of
+    too small" at the end of the reset edge (2.0002 us) at two of the five corners (tt among them),
+    at 7 of the 20 mismatch samples, and the trim search of tt sample 20 stopped the same way at 15.0 us. A copy of
     the step deck ran through with the old replica, and with the level shift less its 0.22 pF plate,
     but not with a 1 pF plate, which points to the plate on the switched node, and the plate cannot go
     because of the third failure above;

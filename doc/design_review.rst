@@ -444,7 +444,8 @@ part of the review.
        28 times too low (tt, 32 to 200 kHz). The total still read high, 6.25e-19 against
        4.84e-19 A2.
      - low
-     - Holds for the adopted netlist as well. Open; the estimate is an upper bound at tt only.
+     - Holds for the adopted netlist as well. Open and listed; the estimate is an upper bound at tt
+       only.
      - ``decision_noise``
    * - The pending list and the README still gave the previous netlist's headroom.
      - low

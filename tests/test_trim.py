@@ -129,8 +129,6 @@ def test_node_devices_by_group():
     assert names == ["output2", "output4", "output_cascode", "memory", "memory_cascode"]
 
 
-
-
 def test_missing_cell_fails():
     with pytest.raises(SimulationError):
         mos_devices(netlist(), "mirror_tree")
