@@ -544,6 +544,17 @@ Calibration blocks
   the bottom. It was trimmed on the first cut of the mirror tree and the core, so it moves by about a
   plate when the revised ones land.
 
+- **C_R retrim against the ripple band.** Since the trim plates took off the extracted wiring, the
+  calibrated edge sits 1 to 4 % above 103 kHz. We tried a C_R smaller by about 1.5 % (trim plate
+  24.5 um in place of 33 um) with ``signoff sim signoff/batten_ladder.toml ac`` at the five corners
+  (extracted core, trim search). The searched codes fell by one to two and the edges moved from
+  101.85 to 106.62 kHz to 100.89 to 105.19 kHz, but the ripple at ss_cold rose from 1.05 to 1.22 dB
+  and at ss_hot from 1.03 to 1.09 dB. At every corner the last passband peak stands 0.32 to 0.51 dB
+  above DC, at 92 to 98 kHz, so a lower edge brings it into the 1 to 90 kHz band. Over mismatch at tt
+  that would push the 1.33 dB worst sample towards the 1.5 dB limit, so the plate was left at 33 um.
+  The edge can be centred once the last peak's excess is taken out of the ladder (predistortion with
+  the extracted core's own lags and gains).
+
 
 Corner crossings
 ----------------
