@@ -45,3 +45,10 @@ build/layout/ladder_core.gds: layout/ladder_core.tcl scripts/rhigh_marks.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ladder_core.tcl < /dev/null > magic.log 2>&1
 	test -f $@ || (tail -20 build/layout/magic.log; false)
 	$${PYTHON_EXE:-python3} scripts/rhigh_marks.py $@
+
+# MODEL RECORDS
+# Outside CI: the model bench at every corner, then the long sweeps on the Verilog-A model,
+# written to doc/records.
+.PHONY: model-records
+model-records: all
+	python3 scripts/model_records.py
