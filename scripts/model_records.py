@@ -143,7 +143,8 @@ def provenance(corners):
     if dirty.stdout.strip():
         tag += " with uncommitted changes"
     date = datetime.date.today().isoformat()
-    return (f"# made by make model-records (scripts/model_records.py) on {date} at commit {tag}; "
+    command = " ".join(["python3 scripts/model_records.py"] + sys.argv[1:])
+    return (f"# made by {command} (make model-records) on {date} at commit {tag}; "
             f"source = model (Verilog-A, parameters from the model bench at each corner); corners = {' '.join(corners)}")
 
 
@@ -201,7 +202,8 @@ def main():
             failures += bool(status)
             edge_rows.append([corner, code, number(edge, 3), number(ripple), number(attenuation, 2), number(gain),
                               status or "ok"])
-    write("model_edge_code.csv", ["corner", "code", "edge_khz", "ripple_db", "atten_db", "dc_gain_db", "status"],
+    write("model_edge_code.csv", ["corner", "code", "edge_khz", "ripple_1_to_90khz_db", "atten_300khz_db", "dc_gain_db",
+                                  "status"],
           edge_rows, args.corners)
 
     spread_rows = []
