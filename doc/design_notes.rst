@@ -682,3 +682,124 @@ Extracted core in the benches
   (1.48 dB before). The calibrated edge rose by about 1.4 % (107.41 kHz at ff_hot against 105.95 kHz),
   since the wiring no longer slows the core while C_R is unchanged. A C_R retrim from the whole
   circuit's codes would centre it again and is on the pending list.
+
+Verilog-A model
+---------------
+
+``model/batten_ladder.va`` writes the five lossy integrators of ``ladder`` in ``scripts/synth.py`` as
+node equations with ``ddt``. Each integrator diode carries ``ib exp((Vsg - vsg) / (n UT))`` with
+``n UT = ib / gm``, so the model keeps the log-domain law of the transistors. Each inverter is one pole
+on its feed, ``lag dz/dt + z = gain y``, and its copies sink ``z`` from the nodes of the node table.
+iin and iout are current ports as on the core, and iin is INT1's gate, so the bench's 10 pF photodiode
+adds to C1 as it does on the transistors.
+
+The model bench (``benches/model.py``) takes its table from block runs at each corner:
+
+- **Unit.** The DAC and tree drive one sink unit into one integrator diode, lifted by instance name from
+  ``blocks/ladder_core.spice``. One operating point a code (0 to 63) gives ``ib``, ``gm`` and ``vsg``.
+- **Inverters and output copy.** The same diode's gate drives the pMOS feed of each inverter and the
+  output copy, all lifted from the schematic. Every inverter copy drains into a metered integrator
+  diode held by a large capacitor, as the plates hold the node in the core, and the output copy into
+  the ADC diode of the filter bench. The inverter nets carry the wiring of the simulated core (every
+  capacitor on that net in ``$SIGNOFF_NETLIST``, coupling counted as grounded). Gain and lag are fitted
+  from 10 kHz to 1 MHz against the unit's gm times its gate voltage, so the feed copy and its cascode
+  are part of the inverter, and a copy's gain is averaged over its inverter.
+- **Node capacitance and loss.** The simulated core (extracted) is opened so that its state and inverter
+  nets are ports. At the searched code every such net is held by 1 uF, and each state net in turn is
+  released and fed by a test current. C is the imaginary part of its admittance over omega, read at
+  10 kHz, 100 kHz and 1 MHz (they must agree within 2 %). This holds the plates at the corner's cap
+  model, the drawn wiring, and each device's own gate and junction load at its operating point. The
+  real part beyond the unit's gm (0.2 to 0.6 % of gm) is the node's loss, from the copies' and
+  switches' drains. The photodiode's capacitor is left out of C1.
+
+The table (``model_table.csv`` in the bench's run folder) has one row a code, with the node capacitance
+and loss of the searched code on every row, and the sink count at INT3 from the schematic.
+
+Results of ``signoff sim signoff/batten_ladder.toml model --corner C --samples 0 -j 1``, run by
+``make model-records`` at commit a98d3f9. The transistor figures are from the ac bench's deck on the
+extracted core with the other blocks as schematics, the model figures from the model at the same code.
+Each corner took 1 min 35 s to 1 min 50 s on one core (trim search about 30 s, unit and inverter runs
+about 60 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Edge, transistors
+     - Edge, model
+     - Edge error
+     - Ripple, transistors / model
+   * - tt
+     - 27
+     - 103.84 kHz
+     - 103.80 kHz
+     - 0.03 %
+     - 1.00 / 1.02 dB
+   * - ss_cold
+     - 26
+     - 102.61 kHz
+     - 102.70 kHz
+     - 0.09 %
+     - 1.05 / 1.18 dB
+   * - ss_hot
+     - 55
+     - 101.85 kHz
+     - 101.88 kHz
+     - 0.03 %
+     - 1.03 / 1.16 dB
+   * - ff_cold
+     - 8
+     - 106.27 kHz
+     - 106.14 kHz
+     - 0.13 %
+     - 1.00 / 1.00 dB
+   * - ff_hot
+     - 28
+     - 106.62 kHz
+     - 106.43 kHz
+     - 0.17 %
+     - 0.98 / 0.96 dB
+
+The DC gain agrees within 0.07 dB. The model's attenuation at 300 kHz is about 6 dB above the
+transistors' (64.6 against 58.4 dB at tt). The model has no coupling between nodes (the drawn core
+has 65 fF from iin to int2 and 10 fF from iin to iout, for example), and we have not shown how much of
+the difference that makes.
+
+Failures met while the bench was built:
+
+- **Inverter gain from a linear fit.** Fitting ``1/H`` to ``(1 + j w tau) / k`` read a gain of 0.995
+  where the magnitude at 10 kHz was 0.992, because the inverter is not one pole above 1 MHz. The lag
+  now fits the tangent of the phase against omega, and the gain the magnitude with that pole taken out.
+- **Inverter lag without the drawn wiring.** With schematic devices alone the lag at tt, code 27, was
+  33.7 ns (INV2, INV4) and 37.6 ns (INV3). The extracted core carries 42, 63 and 85 fF on inv2, inv3 and
+  inv4 (inv4 has 23 fF to iin), which with the other inverter nets gives 50.3, 59.9 and 61.6 ns. These
+  lags are taken from the unit's gate and hold the feed's cascode, so they are not the quantity in
+  ``LAG_NS`` of ``scripts/synth.py``.
+- **Ripple high without node loss.** With the capacitance alone the model's ripple was 0.2 dB above
+  the transistors' at ss_cold and ss_hot (1.25 against 1.05 dB) and its DC gain 0.12 dB high, with
+  edge errors of 0.13 (tt), 0.18, 0.17, 0.08 and 0.17 %. Each node's measured loss brought the ripple
+  to within 0.13 dB and the DC gain to within 0.07 dB.
+
+The planted fault ``tests/faults/inverter_copy_half_resistor.patch`` gives one INV4 copy's resistor in
+the schematic the length of one drawn half. The drawn core is unchanged, the model's INV4 gain reads
+1.31 (1.28 at ff_cold), and the model misses the transistors by 6.89 % at tt and 6.16 % at ff_cold (the
+two corners run on a patched copy).
+
+Records on the model
+~~~~~~~~~~~~~~~~~~~~
+
+``make model-records`` (outside CI) runs the model bench at the five corners into ``build/model_records``
+and then sweeps the model with each corner's table. It writes three files under ``doc/records``, each
+beginning with the command, date and commit that made it:
+
+- ``model_edge_code.csv``: edge, ripple from 1 to 90 kHz, attenuation at 300 kHz and DC gain at every code
+  and corner. The node capacitance is that of the corner's searched code at every code. Below about
+  code 16 at tt the edge falls under 90 kHz, so the ripple column there holds the roll-off.
+- ``model_spread.csv``: the edge at tt's code held at every corner (82.8 to 126.1 kHz) beside each corner
+  at its own code (101.9 to 106.4 kHz), with the transistors' edge at that code.
+- ``model_thd.csv``: THD at 20 kHz from 10 to 200 nA peak at tt and ff_cold, at the searched code. At 50 nA
+  the model gives 0.74 % (tt) and 0.87 % (ff_cold), and at 100 nA 1.49 % and 1.75 %, against 0.86 % and
+  1.74 % at ff_cold from the thd bench on the transistors (signoff run of the extracted core).
+
+The model is compared with the transistors on the edge only at each corner's searched code.
