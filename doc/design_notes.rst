@@ -718,7 +718,7 @@ and loss of the searched code on every row, and the sink count at INT3 from the 
 Results of ``signoff sim signoff/batten_ladder.toml model --corner C --samples 0 -j 1``, run by
 ``make model-records`` at commit a98d3f9. The transistor figures are from the ac bench's deck on the
 extracted core with the other blocks as schematics, the model figures from the model at the same code.
-Each corner took 1 min 35 s to 1 min 50 s on one core (trim search about 30 s, unit and inverter runs
+Each corner took 1 min 35 s to 1 min 55 s on one core (trim search about 30 s, unit and inverter runs
 about 60 s).
 
 .. list-table::
@@ -800,6 +800,6 @@ beginning with the command, date and commit that made it:
   at its own code (101.9 to 106.4 kHz), with the transistors' edge at that code.
 - ``model_thd.csv``: THD at 20 kHz from 10 to 200 nA peak at tt and ff_cold, at the searched code. At 50 nA
   the model gives 0.74 % (tt) and 0.87 % (ff_cold), and at 100 nA 1.49 % and 1.75 %, against 0.86 % and
-  1.74 % at ff_cold from the thd bench on the transistors (signoff run of the extracted core).
+  1.74 % at ff_cold that the last signoff run gave for the thd bench on the transistors (not rerun here).
 
 The model is compared with the transistors on the edge only at each corner's searched code.
