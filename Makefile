@@ -45,3 +45,10 @@ build/layout/ladder_core.gds: layout/ladder_core.tcl scripts/rhigh_marks.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ladder_core.tcl < /dev/null > magic.log 2>&1
 	test -f $@ || (tail -20 build/layout/magic.log; false)
 	$${PYTHON_EXE:-python3} scripts/rhigh_marks.py $@
+
+# DATASHEET
+# Outside CI: plots and tables of doc/datasheet.rst from a whole signoff run and the model records.
+.PHONY: datasheet
+DATASHEET_RUN ?= build/signoff/batten_ladder
+datasheet: venv
+	python3 scripts/datasheet.py $(DATASHEET_RUN)

@@ -20,6 +20,9 @@ TONE_FREQUENCY = 20e3
 SETTLE = 40e-6                    # filter settling after done before the tone is read
 CODE_PINS = [f"code{bit}" for bit in range(6)]
 GATES = ["iin", "int2", "int3", "int4", "int5"]  # INT1 to INT5 as the core names them
+WAVE = "system_wave.txt"          # calibration waveforms for the datasheet
+WAVE_SIGNALS = (["v(rst_n)", "v(done)"] + [f"v({pin})" for pin in CODE_PINS]
+                + ["v(xdut.node)", "v(xdut.dummy)", "i(vadc)"])
 
 
 def prepare_logic():
@@ -153,7 +156,7 @@ def main():
     window = STOP - 1 / TONE_FREQUENCY
     control = f"""
 .control
-save v(rst_n) v(done) {" ".join(f"v({pin})" for pin in CODE_PINS)} i(vadc) {startup_saves(diodes)}
+save {" ".join(WAVE_SIGNALS)} {startup_saves(diodes)}
 tran 20n {STOP:.9g} 0 200n
 meas tran t_release when v(rst_n)={supply / 2:.9g} rise=1
 meas tran t_done when v(done)={supply / 2:.9g} rise=1
@@ -171,6 +174,8 @@ print tone_s
 print tone_c
 print i_done
 print i_end
+set wr_singlescale
+wrdata {WAVE} {" ".join(WAVE_SIGNALS)}
 .endc
 """
     log = run_deck("system", fixture(supply, tone=TONE_PEAK) + control)

@@ -682,3 +682,17 @@ Extracted core in the benches
   (1.48 dB before). The calibrated edge rose by about 1.4 % (107.41 kHz at ff_hot against 105.95 kHz),
   since the wiring no longer slows the core while C_R is unchanged. A C_R retrim from the whole
   circuit's codes would centre it again and is on the pending list.
+
+Datasheet
+---------
+
+- **A code that the logic never held.** The calibration plot read the code from the six pin voltages
+  at every time point, and showed a spike to 48 where code 32 became 16, because the pins switch a
+  few picoseconds apart and one time point fell between them. The reader now keeps the last code at
+  which every pin lay within 10 % of a rail.
+- **No waveform from the system bench.** The whole-circuit transient wrote no table, so the
+  calibration could not be plotted from a signoff run. The bench now writes ``system_wave.txt`` with
+  ``rst_n``, ``done``, the code pins, the comparison and dummy nodes and the output current, after
+  every measure. At tt it printed the last signoff run's calibration time, code and tone gain
+  (143.5 us, code 28, -6.67 dB) and an edge of 104.71 kHz
+  (``signoff sim signoff/batten_ladder.toml system --corner tt``).
