@@ -52,3 +52,10 @@ build/layout/ladder_core.gds: layout/ladder_core.tcl scripts/rhigh_marks.py
 .PHONY: model-records
 model-records: all
 	python3 scripts/model_records.py
+
+# DATASHEET
+# Outside CI: plots and tables of doc/datasheet.rst from a whole signoff run and the model records.
+.PHONY: datasheet
+DATASHEET_RUN ?= build/signoff/batten_ladder
+datasheet: venv
+	python3 scripts/datasheet.py $(DATASHEET_RUN)

@@ -814,3 +814,17 @@ beginning with the command, date and commit that made it:
   1.74 % at ff_cold that the last signoff run gave for the thd bench on the transistors (not rerun here).
 
 The model is compared with the transistors on the edge only at each corner's searched code.
+
+Datasheet
+---------
+
+- **A code that the logic never held.** The calibration plot read the code from the six pin voltages
+  at every time point, and showed a spike to 48 where code 32 became 16, because the pins switch a
+  few picoseconds apart and one time point fell between them. The reader now keeps the last code at
+  which every pin lay within 10 % of a rail.
+- **No waveform from the system bench.** The whole-circuit transient wrote no table, so the
+  calibration could not be plotted from a signoff run. The bench now writes ``system_wave.txt`` with
+  ``rst_n``, ``done``, the code pins, the comparison and dummy nodes and the output current, after
+  every measure. At tt it printed the last signoff run's calibration time, code and tone gain
+  (143.5 us, code 28, -6.67 dB) and an edge of 104.71 kHz
+  (``signoff sim signoff/batten_ladder.toml system --corner tt``).
