@@ -17,7 +17,7 @@ from model import CODES, compile_model, model_card, read_model_table  # noqa: E4
 
 CONFIG = "signoff/batten_ladder.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-THD_CORNERS = ["tt", "ff_cold"]
+THD_CORNERS = CORNERS
 AMPLITUDES_NA = [10, 20, 30, 50, 70, 100, 150, 200]
 TONE_HZ = 20e3
 SETTLE = 150e-6
