@@ -137,7 +137,7 @@ wrdata thd_{corner}.txt {vectors}
 
 def provenance(corners):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records"], cwd=ROOT,
                            capture_output=True, text=True)
     tag = commit.stdout.strip() or "unknown"
     if dirty.stdout.strip():
@@ -219,7 +219,7 @@ def main():
         status = "ok" if tt_code is not None else "no tt code"
         spread_rows.append([corner, tt_code if tt_code is not None else "", number(uncalibrated, 3), code,
                             number(edges[corner][code][0], 3), number(values["f3db_khz"], 3), status])
-    write("model_spread.csv", ["corner", "tt_code", "edge_uncalibrated_khz", "own_code", "edge_calibrated_khz",
+    write("model_spread.csv", ["corner", "uncalibrated_code", "edge_uncalibrated_khz", "calibrated_code", "edge_calibrated_khz",
                                "transistor_edge_khz", "status"], spread_rows, args.corners)
 
     thd_rows = []
