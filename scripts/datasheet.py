@@ -427,10 +427,10 @@ def shown(path):
 
 
 def save(figure, path, note):
-    text = textwrap.fill(note, 130)
+    text = textwrap.fill(note, int(figure.get_figwidth() * 72 / (6.5 * 0.62)))  # characters of 6.5 pt across the figure
     lines = text.count("\n") + 1
     figure.text(0.01, 0.01, text, fontsize=6.5, color="dimgray", va="bottom")
-    figure.tight_layout(rect=(0, 0.025 * lines / figure.get_figheight() * 3.4, 1, 1))
+    figure.tight_layout(rect=(0, (lines * 6.5 * 1.3 / 72 + 0.06) / figure.get_figheight(), 1, 1))
     figure.savefig(path, dpi=DPI, metadata={"Software": None})
     size = Path(path).stat().st_size
     if size > 150_000:
