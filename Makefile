@@ -45,3 +45,9 @@ build/layout/ladder_core.gds: layout/ladder_core.tcl scripts/rhigh_marks.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ladder_core.tcl < /dev/null > magic.log 2>&1
 	test -f $@ || (tail -20 build/layout/magic.log; false)
 	$${PYTHON_EXE:-python3} scripts/rhigh_marks.py $@
+
+# LOGIC FLOW
+# The kit's stock OpenROAD flow on the controller, with every result under build/flow.
+.PHONY: flow
+flow:
+	python3 flow/run_flow.py build/flow

@@ -682,3 +682,64 @@ Extracted core in the benches
   (1.48 dB before). The calibrated edge rose by about 1.4 % (107.41 kHz at ff_hot against 105.95 kHz),
   since the wiring no longer slows the core while C_R is unchanged. A C_R retrim from the whole
   circuit's codes would centre it again and is on the pending list.
+
+Calibration logic
+-----------------
+
+The controller is checked in Icarus by two testbenches that ``benches/logic.py`` compiles and runs
+with the RTL. ``tb/cal_sar_tb.sv`` answers each trial from a target code with a behavioural replica
+and latch, which reads high when the trial code is at or below the target. It predicts every output
+cycle by cycle from the number of edges since reset release or restart, and compares the co-simulation
+wrapper's vector with the controller's outputs on every cycle. It runs:
+
+- a search from reset, then every target from 0 to 63 from hold through recal,
+- recal raised in every cycle of a search, from the first start-up cycle to done,
+- a recal held high for 300 cycles, which must restart the search only once,
+- rst_n asserted with the step on, at the strobe and in the fast tail, where every output must be at
+  its reset value 1 ns later with no clock edge,
+- hold phases in which the latch output toggles every cycle, while done and the code must not move.
+
+Done must rise 143.5 us after rst_n is released at a falling clock edge, and 144.5 us after recal
+rises at a falling edge (two synchroniser stages and the edge register). cal_limit must be high at
+codes 0 and 63 only. ``tb/cal_sar_reset_tb.sv`` asserts rst_n from an unknown level before the first
+clock edge, runs two searches and a reset in the middle of a trial with recal high through the
+release, and counts every output bit of both modules that is ever unknown after the first reset.
+
+The flow (``flow/run_flow.py``, ``make flow``) runs the kit's stock ORFS flow on ``rtl/cal_sar.sv``
+with the slow and fast Liberty corners and a 5 % derate set in ``flow/constraint.sdc``, since the
+platform has no derate file of its own. LVS of the routed controller is not claimed, because the
+flow's ``make lvs`` fails as installed and no other LVS is run on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - bench_failures
+     - 0
+     - RTL in Icarus, ``signoff sim signoff/batten_ladder.toml logic --samples 0``
+   * - reset_unknowns
+     - 0
+     - RTL in Icarus, same run
+   * - setup_slack_ns
+     - 797.8
+     - routed layout with the flow's own RC extraction, ``signoff sim ... flow --samples 0``
+   * - hold_slack_ns
+     - 0.244
+     - same run
+   * - route_violations
+     - 0
+     - same run
+
+The flow bench took 72 s of wall time with two cores. The routed controller has 33 flip-flops.
+
+- **Hold slack of 0.08 ns.** With HOLD_SLACK_MARGIN at 0.1 ns the worst hold path after routing was
+  the removal check of the internal reset at the fast corner. A margin of 0.25 ns gives 0.244 ns.
+- **Slack rounded in the report.** The final report prints slack with two decimals, so a miss of
+  4 ps would read -0.00 and pass a bound of zero. The bench takes both slacks from the flow's metrics
+  file, which keeps full precision, and uses the report only to confirm that both corners were timed.
+- **Duplicated start values.** The reset branch and the recal restart assigned the same eleven
+  registers. Both now call one task that assigns constants only, so Yosys still infers flip-flops
+  with asynchronous reset. The testbench gave 0 failures before and after, and Yosys proved the
+  two versions equivalent (equiv_make, equiv_simple and equiv_induct after async2sync).

@@ -60,32 +60,28 @@ module cal_sar #(
 
     assign restart = recal_sync[1] && !recal_sync[2];
 
+    // START VALUES
+    // Shared by the asynchronous reset and the recal restart, so it assigns constants only.
+    task automatic load_start();
+        state      <= STARTUP;
+        count      <= '0;
+        trial_bit  <= 6'b100000;
+        code       <= 6'b100000;
+        done       <= 1'b0;
+        cal_limit  <= 1'b0;
+        cal_hold   <= 1'b1;
+        cal_step   <= 1'b0;
+        cal_strobe <= 1'b0;
+        cal_fast   <= 1'b1;
+        cal_start  <= 1'b1;
+    endtask
+
     // SEQUENCER
     always_ff @(posedge clk or negedge reset_int_n) begin
         if (!reset_int_n) begin
-            state      <= STARTUP;
-            count      <= '0;
-            trial_bit  <= 6'b100000;
-            code       <= 6'b100000;
-            done       <= 1'b0;
-            cal_limit  <= 1'b0;
-            cal_hold   <= 1'b1;
-            cal_step   <= 1'b0;
-            cal_strobe <= 1'b0;
-            cal_fast   <= 1'b1;
-            cal_start  <= 1'b1;
+            load_start();
         end else if (restart) begin
-            state      <= STARTUP;
-            count      <= '0;
-            trial_bit  <= 6'b100000;
-            code       <= 6'b100000;
-            done       <= 1'b0;
-            cal_limit  <= 1'b0;
-            cal_hold   <= 1'b1;
-            cal_step   <= 1'b0;
-            cal_strobe <= 1'b0;
-            cal_fast   <= 1'b1;
-            cal_start  <= 1'b1;
+            load_start();
         end else begin
             case (state)
                 STARTUP: begin
