@@ -59,3 +59,9 @@ model-records: all
 DATASHEET_RUN ?= build/signoff/batten_ladder
 datasheet: venv
 	python3 scripts/datasheet.py $(DATASHEET_RUN)
+
+# LOGIC FLOW
+# The kit's stock OpenROAD flow on the controller, with every result under build/flow.
+.PHONY: flow
+flow:
+	python3 flow/run_flow.py build/flow
