@@ -192,7 +192,6 @@ We list the unmet rows plainly:
   little margin (0.86 %).
 - The comparison node's current memory sits 56 mV inside the kit's vdsat at ff_hot, so the project's
   own ``node_headroom`` row is unmet. Three attempts are recorded in ``doc/design_notes.rst``.
-- ``model_edge``, the logic rows and the flow rows have no figure yet.
 
 The drawn core is LVS clean and covers 0.344 mm2. Its DRC fails only the kit's recommended total MIM
 area per chip (MIM.gR), which is judged on the core as a block. Every open item stands in
@@ -231,7 +230,15 @@ Calibration range
 ~~~~~~~~~~~~~~~~~
 
 The table gives the edge at the uncalibrated code beside the edge at the calibrated code at every
-corner, both from the Verilog-A model.
+corner, both from the Verilog-A model. Held at the code that tt picks (27), the edge spreads from
+82.8 kHz (ss_hot) to 126.1 kHz (ff_cold). At each corner's own code it lies between 101.9 and
+106.4 kHz on the model, and between 102.5 and 107.4 kHz on the transistors at the code that the logic
+reached in the whole-circuit transient.
+
+The model takes its parameters at every corner from block simulations of the unit integrator through
+the DAC and tree, of the inverters with their drain loads, and of the extracted core's node
+capacitances. In the signoff run its edge agrees with the transistors' AC at the same code within
+0.03 % (tt), 0.09 % (ss_cold), 0.03 % (ss_hot), 0.13 % (ff_cold) and 0.17 % (ff_hot).
 
 .. include:: spread.rst
 

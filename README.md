@@ -60,6 +60,12 @@ seeds at tt (20 for the step).
 | Bias at done, from power-up (own row) | +-1 % | 0.10 % | tt | met |
 | Decision noise, .noise estimate (own row) | 1 LSB | 0.98 LSB | ss_hot | met |
 | Memory loop ringing (own row) | 5 % | 0 % | every corner | met |
+| Model edge against transistors | 3 % | 0.17 % (0.03 to 0.17) | ff_hot | met |
+| Logic testbench failures | 0 | 0 | RTL in Icarus | met |
+| Unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
+| Setup slack, slow and fast, 5 % derate | 0 ns | 797.8 ns | routed logic | met |
+| Hold slack, slow and fast, 5 % derate | 0 ns | 0.244 ns | routed logic | met |
+| Routing violations | 0 | 0 | routed logic | met |
 
 The codes that the logic reached are 28 (tt), 26 (ss_cold), 56 (ss_hot), 9 (ff_cold) and 29 (ff_hot).
 `make crossings` (outside CI) runs the shortest benches at four crossings of process, supply,
@@ -68,8 +74,18 @@ the trim search (2 codes) at ff, 1.1 V and 70 C, both held in `signoff/pending`.
 At ss_hot the input noise splits into integrator pMOS 1.99 nA2, inverters with their resistors 0.29,
 sinks 0.03, tree 0.16, DAC 0.003 and the ADC diode 0.14. The drawn core
 (`signoff run signoff/ladder_core.toml`) is LVS clean, 0.344 mm2, and its DRC fails only the kit's
-recommended total MIM area per chip. The Verilog-A model, the logic testbench and the OpenROAD flow
-are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
+recommended total MIM area per chip. Every open item is listed in `signoff/pending`, which CI prints.
+
+The Verilog-A model (`model/batten_ladder.va`) takes its parameters at every corner from block
+simulations through the real DAC and tree and from the extracted core's node capacitances, and its
+edge is compared with the transistors' AC by the model bench. Its long records (`make model-records`,
+outside CI, results in `doc/records`) give an uncalibrated edge spread of 82.8 to 126.1 kHz with tt's
+code held at every corner, against 101.9 to 106.4 kHz at each corner's own code, and THD against
+amplitude from 10 to 200 nA. The controller has a self-checking testbench and a reset test in Icarus
+(`tb/`), and goes through the kit's stock OpenROAD flow (`flow/run_flow.py`, `make flow`) at the slow
+and fast corners. LVS of the routed controller is not claimed, because the flow's `make lvs` fails as
+installed. The datasheet is `doc/datasheet.rst`, and `make datasheet` makes its plots and tables from
+a signoff run folder.
 
 ## Blocks
 
@@ -83,6 +99,7 @@ are not built yet. Every open item is listed in `signoff/pending`, which CI prin
 | `blocks/batten_ladder.spice` | top level with the logic | iin iout iref clk rst_n recal code0 .. code5 done cal_limit vdd vss |
 | `layout/ladder_core.tcl` | drawn core (Magic), built by `make layout` | the core's ports, labelled on metal4 |
 | `rtl/cal_sar.sv` | calibration controller | clk rst_n recal decision, code[5:0] done cal_limit cal_hold cal_step cal_strobe cal_fast cal_start |
+| `model/batten_ladder.va` | Verilog-A model of the core (OpenVAF) | iin iout vdd vss |
 
 The design decisions and the failures met on the way are in `doc/design_notes.rst`, and the review of
 the plan in `doc/design_review.rst`. `scripts/synth.py` computes the Chebyshev prototype and the
@@ -90,9 +107,10 @@ capacitor values.
 
 ## Use
 
-The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog, the
-IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with its `venv` module, and `signoff`, the project's
-sign-off tool. Only a run that ends in SIGNOFF PASS is signed off. Every make target first builds the
+The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog,
+OpenVAF, Magic, KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP
+SG13G2 PDK under `$PDK_ROOT`, Python 3 with its `venv` module, and `signoff`, the project's sign-off
+tool. Only a run that ends in SIGNOFF PASS is signed off. Every make target first builds the
 logic and a Python environment in `build/venv` from `requirements.txt`, and runs the benches with it.
 
 Run the whole-circuit system bench at tt:
