@@ -24,6 +24,14 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def run_folder():
+    """The signoff run folder of a bench that simulates no corner."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SimulationError("not run by signoff: SIGNOFF_DIR unset")
+    return Path(folder)
+
+
 def vdd():
     return float(environment()["SIGNOFF_VDD"])
 

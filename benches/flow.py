@@ -1,11 +1,10 @@
 import json
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
 
-from common import SimulationError, run_bench
+from common import SimulationError, emit, run_bench, run_folder
 
 ROOT = Path.cwd()
 FLOW = ROOT / "flow" / "run_flow.py"
@@ -63,17 +62,14 @@ def flow_figures(work):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SimulationError("not run by signoff: SIGNOFF_DIR unset")
-    work = Path(folder) / "orfs"
+    work = run_folder() / "orfs"
 
     result = subprocess.run([sys.executable, str(FLOW), str(work), "--cores", "2"])
     if result.returncode != 0:
         raise SimulationError(f"flow exit {result.returncode}, see {work / 'flow.log'}")
 
     for name, value in flow_figures(work).items():
-        print(f"{name} = {value:.6g}", flush=True)
+        emit(name, value)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,8 @@
-import os
 import re
 import subprocess
 from pathlib import Path
 
-from common import SimulationError, run_bench
+from common import SimulationError, emit, run_bench, run_folder
 
 ROOT = Path.cwd()
 RTL = [ROOT / "rtl" / "cal_sar.sv", ROOT / "rtl" / "cal_sar_cosim.sv"]
@@ -29,7 +28,8 @@ def simulate(top, folder):
     source = ROOT / "tb" / f"{top}.sv"
     image = folder / f"{top}.vvp"
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), *map(str, RTL), str(source)],
+        ["iverilog", "-g2012", "-Wall", "-I", str(source.parent), "-s", top, "-o", str(image), *map(str, RTL),
+         str(source)],
         capture_output=True, text=True)
     (folder / f"{top}.compile.log").write_text(compile_run.stdout + compile_run.stderr)
     if compile_run.returncode != 0 or not image.is_file():
@@ -44,14 +44,10 @@ def simulate(top, folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SimulationError("not run by signoff: SIGNOFF_DIR unset")
-    folder = Path(folder)
-
+    folder = run_folder()
     results = [(name, read_count(simulate(top, folder), name)) for name, top in TESTBENCHES]
     for name, value in results:
-        print(f"{name} = {value}", flush=True)
+        emit(name, value)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 
-from common import figures  # noqa: E402
+from common import ERROR, figures  # noqa: E402
 from measure import MeasureError, attenuation_db, dc_gain_db, f3db_khz, ripple_db, thd_pct  # noqa: E402
 from model import CODES, compile_model, model_card, read_model_table  # noqa: E402
 
@@ -49,10 +49,12 @@ def run_bench(corner):
 
 
 def supply(corner):
-    """The corner's supply, from the header that signoff wrote for the bench (1.2 V if there is none)."""
+    """The corner's supply, from the header that signoff wrote for the bench."""
     header = OUT / corner / "spec" / "model" / corner / "header.spice"
     match = re.search(r"^\.param vdd=([0-9.]+)", header.read_text(), re.M) if header.exists() else None
-    return float(match[1]) if match else 1.2
+    if not match:
+        raise RuntimeError(f"{corner}: no supply in {header}")
+    return float(match[1])
 
 
 # MODEL DECKS
@@ -65,7 +67,7 @@ def simulate(name, body, osdi):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "error" in log.lower():
+    if result.returncode != 0 or ERROR.search(log) or "failed!" in log:
         raise RuntimeError(f"{name}: ngspice exit {result.returncode}")
     return folder
 
@@ -182,7 +184,7 @@ def main():
             print(f"model bench at {corner}", flush=True)
             benches[corner] = run_bench(corner)
 
-    supplies = {corner: supply(corner) for corner in args.corners}
+    supplies = {corner: supply(corner) for corner in args.corners if benches[corner][1] is not None}
     edges, failures = {}, 0
     edge_rows = []
     for corner in args.corners:

@@ -20,41 +20,9 @@ module cal_sar_tb;
     localparam int REPORT_LIMIT = 20;
 
     // DUT AND WRAPPER
-    logic       clk = 1'b0;
     logic       rst_n = 1'b0;
-    logic       recal = 1'b0;
-    logic       decision = 1'b0;
-    logic [5:0] code;
-    logic       done;
-    logic       cal_limit;
-    logic       cal_hold;
-    logic       cal_step;
-    logic       cal_strobe;
-    logic       cal_fast;
-    logic       cal_start;
-    logic [12:0] cosim_bits;
 
-    cal_sar dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .recal      (recal),
-        .decision   (decision),
-        .code       (code),
-        .done       (done),
-        .cal_limit  (cal_limit),
-        .cal_hold   (cal_hold),
-        .cal_step   (cal_step),
-        .cal_strobe (cal_strobe),
-        .cal_fast   (cal_fast),
-        .cal_start  (cal_start)
-    );
-
-    cal_sar_cosim wrapper (
-        .in_bits  ({clk, rst_n, recal, decision}),
-        .out_bits (cosim_bits)
-    );
-
-    always #(PERIOD / 2) clk = ~clk;
+    `include "cal_sar_harness.svh"
 
     // BEHAVIOURAL REPLICA AND LATCH
     // A replica at a code above its target is too fast, its node ends below the dummy and the
