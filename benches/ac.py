@@ -16,6 +16,8 @@ def main():
     emit("gain_db", dc_gain_db(frequency, gain))
     emit("ripple_db", ripple_db(frequency, gain))
     emit("atten_db", attenuation_db(frequency, gain))
+    emit("atten_500k_db", attenuation_db(frequency, gain, at=500e3))
+    emit("atten_1m_db", attenuation_db(frequency, gain, at=1e6))
     emit("f3db_khz", f3db_khz(frequency, gain))
     emit("code", code)
     emit("iref_v", measured[0])

@@ -460,7 +460,9 @@ wrdata {data.name} gain
 
 def response_figures(frequency, gain):
     return {"f3db_khz": f3db_khz(frequency, gain), "ripple_db": ripple_db(frequency, gain),
-            "atten_db": attenuation_db(frequency, gain), "gain_db": dc_gain_db(frequency, gain)}
+            "atten_db": attenuation_db(frequency, gain), "gain_db": dc_gain_db(frequency, gain),
+            "atten_500k_db": attenuation_db(frequency, gain, at=500e3),
+            "atten_1m_db": attenuation_db(frequency, gain, at=1e6)}
 
 
 def edge_error_pct(model_khz, transistor_khz):
@@ -507,7 +509,7 @@ def main():
     transistors = response_figures(frequency, gain)
 
     emit("edge_error_pct", edge_error_pct(model["f3db_khz"], transistors["f3db_khz"]))
-    for key in ("f3db_khz", "ripple_db", "atten_db", "gain_db"):
+    for key in ("f3db_khz", "ripple_db", "atten_db", "atten_500k_db", "atten_1m_db", "gain_db"):
         emit(f"model_{key}", model[key])
         emit(key, transistors[key])
     emit("code", code)

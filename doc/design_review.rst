@@ -460,3 +460,88 @@ Found sound in the same review: the shift sink's current is learnt and held by t
 cancels, the supply current is unchanged, the drift with the step off stayed at 0.002 to 0.009 LSB,
 the memory loop's swing back stayed at or below 1.18 %, and the four crossings met their rows. The
 level shift was taken out after the signoff run that followed, as the design notes record.
+
+Review of the drawn core and the calibrated IP
+----------------------------------------------
+
+Two readers with no part in the design took the landed circuits, drawn core, model, logic and
+documents, and worked failing cases on the signoff run of that commit and on decks of their own.
+Every figure of the README was recomputed from the run's data with independent code and agreed within
+0.07 %. Three cases were run on the AC decks of that run with only the photodiode's DC changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The edge follows the photodiode's DC. A photodiode only draws current out of iin, yet every
+       bench fed a zero-mean current. With DC at iin, INT1, INT3, INT4 and INT5 run at I_B plus half
+       of it and INT2 at I_B less half, and the replica never sees it. At tt and code 27 the edge is
+       103.7 kHz at 0, 106.4 kHz at 100 nA, 111.0 kHz at 300 nA and 114.9 kHz at 600 nA, and at ff_hot
+       and code 29 it is 110.0 kHz at 100 nA.
+     - high
+     - A DC restoration block at iin, turned on by a mode pin, so that the ladder runs at its
+       zero-input bias. The datasheet gives the DC range with the mode off.
+     - Own rows ``edge_dc``, ``thd_dc`` and ``noise_dc`` at every corner. Open until the block is
+       built.
+   * - The drawn core holds 286656 um2 of cap_cmim (203818 of unit plates, 15519 of trim plates,
+       22646 of inner dummies, 44672 of the edge ring) against the kit's recommended 174800 um2 for a
+       whole chip (MIM.gR), and the replica and tree add 76089 and 14700 um2 in their schematics. A
+       block over the chip's total puts any chip over it, so the rule is judged correctly and the
+       pending row's tool reason was wrong.
+     - high
+     - Less gm per branch (a lower branch current with a sign table that cancels the second
+       harmonics, or integrators nearer moderate inversion), a narrower edge ring and inner dummies
+       without MIM. The pending row is now a design item.
+     - DRC of ``ladder_core``. The IP's total MIM is printed in the README. Open.
+   * - The replica's integrating node is 24 % gate capacitance (14.6 of 60.4 pF at tt) against 3 to
+       10 % on the core's nodes, so the calibration does not follow the MIM corner. At ff_hot, slow
+       passives give a calibrated edge of 102.1 kHz and fast ones 106.6 kHz. At ff, 1.1 V and 70 C
+       with fast passives, mismatch seed 23 holds code 34 and an edge of 110.86 kHz.
+     - high
+     - The replica's node takes the core's mix of MIM and gate capacitance (fewer unit gates on it,
+       C_R grown in MIM).
+     - A passive swap at ff_hot and ss_hot in ``make crossings``, within 1 %. Open.
+   * - Every calibrated row runs at the trim search's code, while the chip holds one code more at
+       tt, ss_hot, ff_cold and ff_hot and two at ff, 1.1 V, 70 C with fast passives. The chip of the
+       case above passes at its trim code (109.99 kHz) and fails at its held code.
+     - medium
+     - The trim search follows the logic's trial sequence, so that the rows run at the held code, and
+       the recovery error is mended in the replica.
+     - ``trim_agrees`` at 0 at every corner and crossing. Open, listed under ``recovery``.
+   * - At ff_hot the DAC's reference cascode is diode-connected at 64 mV of Vds against its vdsat of
+       122 mV, so the base drain sits at 84 mV against the reference unit's 68 mV. I_DAC/iref is
+       6.8 % high at code 0 and 5.8 % at code 63, with 0.41 LSB of DNL at the 31-to-32 carry, where
+       ff_hot chips calibrate. The tree_headroom reason in the pending list did not say this.
+     - medium
+     - A cascode bias that keeps every DAC unit's drain at the reference unit's. The pending reason
+       now gives the cause.
+     - A DAC error and DNL figure printed by the trim bench. Open, listed under ``tree_headroom``.
+   * - The output trunk runs 0.56 um beside INT2's node line for 650 um (57.7 fF), and inv3 and iin
+       add 17.9 and 10.1 fF to iout. The attenuation at 1 MHz is 71.1 dB against 95.1 dB with the
+       signal-to-signal couplings grounded, and the model reads 6 dB more than the transistors at
+       300 kHz for this reason.
+     - medium
+     - Trunks at least 2.5 um from any node line, and vss beside iout.
+     - Attenuation at 500 kHz and 1 MHz printed by the ``ac`` and ``model`` benches at every corner.
+   * - THD at 50 nA is 0.86 % at ff_cold against the plan's 0.24 %, and the stretch row reads
+       1.74 %. The plan's two log-domain estimates had not taken the revised sign table, whose second
+       harmonics add along the ladder. The Verilog-A model reproduces the transistors (0.7445 %
+       against 0.739 % at tt).
+     - medium
+     - Sign tables are compared on the model before any transistor run.
+     - ``thd`` and the stretch row ``thd_100na``; open under ``thd_margin``.
+   * - The README and datasheet said that DRC fails only MIM.gR. Density rules were left to the chip
+       and not run (the core alone has Metal5 near 89 % and TopMetal1 near 83 %, against maxima of 60
+       and 70 %), and antennas are not checked (``start_b`` runs to five gates).
+     - low
+     - Both documents now say which rule classes were run and which were not.
+     - README and datasheet.
+
+Found sound in the same review: the noise integration and its groups, THD, the start-up and
+bias-at-done figures, the absence of ideal elements, the model's equations and its agreement on the
+edge, the logic bench, reset test and flow, the four planted faults, and the extracted netlist in
+every filter bench.

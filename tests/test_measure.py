@@ -83,6 +83,17 @@ def test_attenuation_sign():
     assert measure.attenuation_db(frequency, rising) == pytest.approx(-20 * math.log10(30), abs=0.05)
 
 
+def test_attenuation_at_stop_band_points():
+    frequency = sweep()
+    gain = chebyshev_db(frequency)
+    epsilon = math.sqrt(10 ** 0.1 - 1)
+    for point in (500e3, 1e6):
+        expected = 10 * math.log10(1 + epsilon ** 2 * math.cosh(5 * math.acosh(point / RIPPLE_EDGE)) ** 2)
+        assert measure.attenuation_db(frequency, gain, at=point) == pytest.approx(expected, abs=0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.attenuation_db(frequency[frequency < 9e5], gain[frequency < 9e5], at=1e6)
+
+
 # TRANSIENT FIGURES
 
 def tone(harmonics, frequency=20e3, periods=5, offset=1e-6):
