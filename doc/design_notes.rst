@@ -694,6 +694,707 @@ Extracted core in the benches
   since the wiring no longer slows the core while C_R is unchanged. A C_R retrim from the whole
   circuit's codes would centre it again and is on the pending list.
 
+Less capacitance
+----------------
+
+The drawn core holds 286656 um2 of cap_cmim (203818 of unit plates, 15519 of trim plates, 22646 of inner
+dummies and 44672 of the 20 um edge ring) against the 174800 um2 that the kit recommends for a whole chip
+(MIM.gR). Narrower edge dummies and inner dummies without MIM save about 55000 um2, so the filter plates
+(219337 um2, 329 pF) must fall to about 150000 um2. Each time constant is C n UT / I, so the levers are the
+branch current and gm/I. This section is the proposal for the revised core. Nothing in ``blocks/`` has been
+changed for it yet, and no transistor run of the proposed core exists.
+
+We propose:
+
+- a nominal branch current I_B of 0.5 uA (0.375 to 0.65 uA over the DAC), with iref at 0.5 uA;
+- the present integrator unit, sg13_lv_pmos 160u/2u (ng=8), in weak inversion (gm/I of 31 /V at tt,
+  inversion coefficient near 0.025);
+- the first cut's state signs x = (V1, -I2, -V3, I4, V5) with NMOS inverters, so that the integrators'
+  second harmonics cancel at the output;
+- the predistorted values g = (1.591, 1.105, 2.871, 1.067, 2.842), the one of the four equal-magnitude fits
+  with the lowest THD;
+- C_unit = 23.6 pF, which gives 196.8 pF of plates (131200 um2, 27 unit plates and 5 trims).
+
+The figures below come from four sources, each named where it is used:
+
+- **device deck**: a plain ngspice deck of one sg13_lv_pmos diode fed by a current source, with one copy
+  whose drain sits 0.3 V below vdd and whose gate is held through a 1 F filter, under the kit's mos_tt,
+  mos_ss or mos_ff library at 0, 27 or 70 C. A DC sweep of the diode current (0.1 to 2.5 uA) gives Vsg and
+  gm = dI/dVsg. .noise of the copy's drain current at 0.45, 0.6, 0.8 and 1.0 uA gives the white floor (the
+  least density from 100 kHz to 1 MHz, against 2qI) and the density at 10 Hz. An AC run at 100 kHz gives the
+  capacitance of diode and copy together. Supply does not enter these figures, so each corner is one run;
+- **log-domain model**: ``log_domain_thd_pct`` of ``scripts/synth.py`` (ideal ladder, no lag), THD of the
+  output state at 20 kHz;
+- **Verilog-A model**: ``model/batten_ladder.va`` compiled by OpenVAF, with its node equations rewritten for
+  the sign table where named. ib, gm and vsg come from the device deck at the corner and code, every c_j is
+  g_j C_unit with C_unit = gm times the time unit (calibrated exactly), C1 less the photodiode's 10 pF,
+  inverter lags as named, inverter gains 1 and a node loss of 0.4 % of gm. The tone is 20 kHz after 150 us,
+  as in ``make model-records``. With today's table and values at ff_cold, code 8, it gives 0.890 % at 50 nA
+  and 1.787 % at 100 nA, against 0.874 and 1.754 % in ``doc/records/model_thd.csv`` and 0.86 and 1.74 %
+  on the transistors (last signoff run);
+- **noise model**: input-referred gains of a current injected at each node, from the linear ladder with the
+  fit's g; the pMOS devices from the device deck at the corner and current; inverters, sinks, tree, DAC and
+  ADC diode scaled from the signoff groups at ss_hot by their gains and the branch current. For today's
+  table at ss_hot, code 56, it gives 1.99 nA2 for the integrator pMOS (signoff 1.99), 0.28 for the
+  inverters (0.29), 0.024 for the sinks (0.03) and 2.59 nA2 in all (2.61).
+
+Sign table
+~~~~~~~~~~
+
+A weak-inversion diode with its capacitor follows g_j dx_j/dt = (1 + s_j x_j) f_j(x), so the sign s_j with
+which the table takes state j sets the sign of its second harmonic. With x = (V1, -I2, -V3, I4, V5) and NMOS
+inverters (every inverted coupling is a sink):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - pMOS copies in
+     - Inverter copies in (sinks)
+     - Sink units
+     - Sources
+     - Copies of its mirror
+   * - INT1 (C1)
+     - none (the photodiode sinks the signal)
+     - INV2
+     - 0
+     - 0
+     - to INT2
+   * - INT2 (C2)
+     - INT1, INT3
+     - INV2 (its dummy term)
+     - 2
+     - 0
+     - to INV2
+   * - INT3 (C3)
+     - none
+     - INV3 (its dummy term), INV2, INV4
+     - 0
+     - pMOS, 2 I_B (two units)
+     - to INT2, to INT4, to INV3
+   * - INT4 (C4)
+     - INT3, INT5
+     - INV4 (its dummy term)
+     - 2
+     - 0
+     - to INV4
+   * - INT5 (C5)
+     - none
+     - INV4
+     - 0
+     - 0
+     - to INT4, output
+   * - INV2 (NMOS diode)
+     - INT2
+     -
+     -
+     -
+     - to INT1, INT2, INT3
+   * - INV3 (NMOS diode)
+     - INT3
+     -
+     -
+     -
+     - to INT3
+   * - INV4 (NMOS diode)
+     - INT4
+     -
+     -
+     -
+     - to INT3, INT4, INT5
+
+- **DC balance** (units of I_B, pulled = pushed): INT1 1 = 1, INT2 1 + 2 = 3, INT3 3 = 1 + 2, INT4 1 + 2 = 3,
+  INT5 1 = 1. Every node balances with unit ratios. The balance equations of the five diode currents have a
+  determinant of 2, so y = I_B on every diode is their only solution while the mirrors are saturated.
+- **Devices**: 13 pMOS branches as today (5 diodes, 8 copies) plus a source of two integrator units
+  (160u/2u) and its bias diode, 3 inverter diodes with 7 copies as today (INV2 and INV4 three each, INV3
+  one), and 4 sink units instead of 2. The INT3 gate carries four unit gates, INT2 and INT4 two, INT1 two
+  and INT5 three.
+- **Source against sinks**: an error of d (a fraction) in the source, or in one pair of sinks, moves every
+  state's bias by d I_B, as an error of today's two sinks does. The source's bias diode is fed from an NMOS
+  unit on nbias, so sinks and source move together, and its gate gets a low-pass like nbias.
+- **Start-up**: the sinks pull INT2 and INT4 down, so we expect both diodes to conduct at once, with every
+  other node one inverter or one copy away. This has not been run, and the pre-bias stays.
+
+We worked out every table with NMOS inverters (state 1 is taken as +V1, since flipping every sign changes
+nothing). A coupling that a table takes with a positive sign needs an inverter of the state that feeds it,
+so some tables need an inverter of state 1 or 5 (INV1, INV5), and a node whose table leaves it short of
+sinks needs a pMOS source. THD is from the log-domain model with the prototype g at 0.406 uA (ff_cold,
+code 7, of the proposal: m = 0.125 at 50 nA, 0.25 at 100 nA), noise from the noise model at ss_hot,
+code 56, of the proposal with the prototype g and the restoration's 0.12 nA2 added:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signs
+     - Inverters (copies)
+     - Sink units
+     - Sources (I_B)
+     - THD 50 nA, %
+     - THD 100 nA, %
+     - Noise, nA
+   * - V1, I2, V3, I4, V5
+     - INV1 1, INV2 2, INV3 2, INV4 2
+     - 2 at INT1
+     - -
+     - 2.12
+     - 4.31
+     - 1.46
+   * - V1, I2, V3, I4, -V5
+     - INV1 1, INV2 2, INV3 2, INV4 1, INV5 1
+     - 2 at INT1, 2 at INT5
+     - 2 at INT4
+     - 1.39
+     - 2.81
+     - 1.54
+   * - V1, I2, V3, -I4, V5
+     - INV1 1, INV2 2, INV3 1, INV4 2, INV5 1
+     - 2 at INT1, 2 at INT5
+     - 2 at INT3
+     - 1.11
+     - 2.27
+     - 1.38
+   * - V1, I2, V3, -I4, -V5
+     - INV1 1, INV2 2, INV3 1, INV4 3
+     - 2 at INT1, 2 at INT4
+     - 2 at INT3
+     - 0.47
+     - 1.01
+     - 1.44
+   * - V1, I2, -V3, I4, V5
+     - INV1 1, INV2 1, INV3 2, INV4 3
+     - 2 at INT1, 2 at INT4
+     - 2 at INT2
+     - 1.45
+     - 2.97
+     - 1.40
+   * - V1, I2, -V3, I4, -V5
+     - INV1 1, INV2 1, INV3 2, INV4 2, INV5 1
+     - 2 at INT1, 2 at INT5
+     - 2 at INT2
+     - 0.89
+     - 1.80
+     - 1.38
+   * - V1, I2, -V3, -I4, V5
+     - INV1 1, INV2 1, INV3 3, INV4 1, INV5 1
+     - 2 at INT1, INT3, INT5
+     - 2 at INT2, INT4
+     - 0.36
+     - 0.82
+     - 1.51
+   * - V1, I2, -V3, -I4, -V5
+     - INV1 1, INV2 1, INV3 3, INV4 2
+     - 2 at INT1, 2 at INT3
+     - 2 at INT2
+     - 0.61
+     - 1.25
+     - 1.47
+   * - V1, -I2, V3, I4, V5 (today)
+     - INV2 2, INV3 3, INV4 2
+     - 2 at INT3
+     - -
+     - 1.33
+     - 2.68
+     - 1.33
+   * - V1, -I2, V3, I4, -V5
+     - INV2 2, INV3 3, INV4 1, INV5 1
+     - 2 at INT3, 2 at INT5
+     - 2 at INT4
+     - 0.81
+     - 1.65
+     - 1.39
+   * - V1, -I2, V3, -I4, V5
+     - INV2 2, INV3 2, INV4 2, INV5 1
+     - 2 at INT5
+     - -
+     - 1.15
+     - 2.31
+     - 1.23
+   * - V1, -I2, V3, -I4, -V5
+     - INV2 2, INV3 2, INV4 3
+     - 2 at INT4
+     - -
+     - 1.33
+     - 2.70
+     - 1.28
+   * - V1, -I2, -V3, I4, V5 (proposed)
+     - INV2 3, INV3 1, INV4 3
+     - 2 at INT2, 2 at INT4
+     - 2 at INT3
+     - 0.30
+     - 0.72
+     - 1.39
+   * - V1, -I2, -V3, I4, -V5
+     - INV2 3, INV3 1, INV4 2, INV5 1
+     - 2 at INT2, 2 at INT5
+     - 2 at INT3
+     - 0.49
+     - 1.05
+     - 1.34
+   * - V1, -I2, -V3, -I4, V5
+     - INV2 3, INV3 2, INV4 1, INV5 1
+     - 2 at INT2, 2 at INT5
+     - 2 at INT4
+     - 0.97
+     - 1.97
+     - 1.49
+   * - V1, -I2, -V3, -I4, -V5
+     - INV2 3, INV3 2, INV4 2
+     - 2 at INT2
+     - -
+     - 1.62
+     - 3.31
+     - 1.42
+
+The proposed table has the least THD of all sixteen and needs no fourth inverter. Only one other table keeps
+THD under 1 % at 100 nA (V1, I2, -V3, -I4, V5, 0.82 %), and it needs INV1 and INV5, six sinks, two of
+them on the input node where they reach the input at unit gain, and four units of source. Sinks and sources
+put their own noise into the node they feed. The white gains from a node to the input, band-averaged from
+10 Hz to 100 kHz with the proposed g, are 1.00 (INT1), 1.85 (INT2), 0.86 (INT3), 2.18 (INT4), 0.77 (INT5)
+and 4.81 for the output copy, and 1.00 at DC for every node. The four sinks at INT2 and INT4 therefore cost
+about 0.06 nA2 more than two at INT3, and the source at INT3 about 0.07 nA2 (noise model at ss_hot).
+
+Predistortion and THD
+~~~~~~~~~~~~~~~~~~~~~
+
+The magnitude fit of ``predistort`` has four minima of equal cost for the proposed table, and THD differs by
+a factor of two between them, although ripple and edge are the same. ``scripts/synth.py`` keeps the one
+nearest the prototype with g2 below g4, which is the worst here. The THD below is from the Verilog-A model
+with the proposed table, lags of 44.5, 31.7 and 44.5 ns (below), at ff_cold and code 7 of the proposal
+(0.406 uA). Ripple and edge come from the linear ladder with those lags:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit (g1 .. g5)
+     - Ripple
+     - THD 50 nA
+     - THD 100 nA
+     - Noise at ss_hot
+   * - 2.080, 0.886, 3.220, 1.286, 2.004 (present rule)
+     - 0.996 dB
+     - 0.487 %
+     - 1.053 %
+     - 1.38 nA
+   * - 2.004, 1.286, 3.220, 0.886, 2.080
+     - 0.996 dB
+     - 0.260 %
+     - 0.638 %
+     - 1.48 nA
+   * - 2.842, 1.067, 2.871, 1.105, 1.591
+     - 0.996 dB
+     - 0.505 %
+     - 1.076 %
+     - 1.53 nA
+   * - 1.591, 1.105, 2.871, 1.067, 2.842 (proposed)
+     - 0.996 dB
+     - 0.232 %
+     - 0.594 %
+     - 1.31 nA
+
+The log-domain model with the same four fits and no lag gives 0.491, 0.254, 0.504 and 0.236 %, so the
+element values and not the lags decide it. For today's table the present rule's fit is also the worst of
+four (0.890 against 0.749 % at ff_cold, code 8, 0.8 uA, on the Verilog-A model). ``predistort`` should
+therefore choose among the fits by the THD of the log-domain model with the fit's g.
+
+With the proposed fit at 50 nA, its THD moves little with the inverters and capacitors (ff_cold, code 7):
+0.219 % with every inverter gain at 0.994, 0.224 % with INV4 at 1.01, 0.215, 0.217 and 0.211 % with C2 +3 %,
+C3 +3 % and C4 -3 %, and 0.231 and 0.233 % with every lag at 0.75 and 1.25 times.
+
+Verilog-A model with the proposed table and fit at the codes that each corner and crossing needs (below):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - I_B(code)
+     - THD 50 nA
+     - THD 100 nA
+   * - tt
+     - 27
+     - 493 nA
+     - 0.186 %
+     - 0.448 %
+   * - ss_cold
+     - 25
+     - 484 nA
+     - 0.190 %
+     - 0.461 %
+   * - ss_hot
+     - 56
+     - 619 nA
+     - 0.145 %
+     - 0.330 %
+   * - ff_cold
+     - 7
+     - 406 nA
+     - 0.232 %
+     - 0.594 %
+   * - ff_hot
+     - 32
+     - 515 nA
+     - 0.176 %
+     - 0.421 %
+   * - ss_hot, fast passives
+     - 32
+     - 515 nA
+     - 0.177 %
+     - 0.423 %
+   * - ff_cold, slow passives
+     - 25
+     - 484 nA
+     - 0.189 %
+     - 0.459 %
+
+The crossings ss, 1.3 V, 0 C and ff, 1.1 V, 70 C use the same devices and codes as ss_cold and ff_hot in this
+model, whose supply enters only through vsg. Today's table at 0.5 uA on the same model gives 1.48 % at
+50 nA and 3.00 % at 100 nA at ff_cold (code 7), so a lower current without the sign change misses even the
+specification's 1 %.
+
+Inversion level
+~~~~~~~~~~~~~~~
+
+Candidate units of about the same gate area, from the device deck. Range is gm at codes 0 and 63 over gm at
+code 27 (tt, I_B = 0.55 uA). C_unit is the one that centres the most demanding corner and crossing
+(ss_hot and ff_cold, cap_cmim at +10 and -10 % on 92 % of each node) in the codes, relative to today's
+37.6 pF, with the margin in codes that is left at both ends. Noise is at ss, 70 C, 0.6 uA. The capacitance
+is that of diode and copy together at 0.55 uA, tt. HD2 is that of one lossy integrator (diode, copy and a
+capacitor for the time unit) driven by 50 nA at 20 kHz on 0.55 uA, tt, on the transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - gm/I at tt
+     - Range
+     - C_unit at 0.55 uA
+     - Margin
+     - Vsg ss_cold, code 63
+     - Vsg ff_hot, code 0
+     - White noise / 2qI
+     - At 10 Hz
+     - Gate load
+     - HD2
+   * - 160u/2u (today)
+     - 31.0 /V
+     - 0.766 to 1.307
+     - 0.689
+     - 6.5
+     - 0.348 V
+     - 0.166 V
+     - 1.88
+     - 7.4e-12 A/rtHz
+     - 1.76 pF
+     - 0.846 %
+   * - 80u/4u
+     - 28.6 /V
+     - 0.780 to 1.279
+     - 0.635
+     - 5.2
+     - 0.383 V
+     - 0.211 V
+     - 1.78
+     - 6.8e-12 A/rtHz
+     - 2.06 pF
+     - 0.782 %
+   * - 48u/6u
+     - 25.0 /V
+     - 0.797 to 1.249
+     - 0.555
+     - 3.8
+     - 0.423 V
+     - 0.255 V
+     - 1.62
+     - 6.3e-12 A/rtHz
+     - 2.31 pF
+     - 0.716 %
+   * - 26u/12u
+     - 18.1 /V
+     - 0.824 to 1.208
+     - 0.401
+     - 1.1
+     - 0.482 V
+     - 0.316 V
+     - 1.26
+     - 4.6e-12 A/rtHz
+     - 3.34 pF
+     - 0.649 %
+   * - 16u/20u
+     - 12.9 /V
+     - 0.841 to 1.185
+     - 0.288
+     - none
+     - 0.537 V
+     - 0.368 V
+     - 0.94
+     - 3.4e-12 A/rtHz
+     - 3.93 pF
+     -
+
+- gm/I falls towards moderate inversion, and so does the corner spread of gm at a fixed current (0.870 to
+  1.102 of tt for 160u/2u, 0.898 to 1.079 for 26u/12u), but the range narrows faster. 26u/12u, near an
+  inversion coefficient of 1, fits the DAC with one code to spare, and 16u/20u does not fit.
+- Vsg grows by 35 mV (80u/4u) to 134 mV (26u/12u) at ss_cold, code 63, and every millivolt of it comes out of
+  the NMOS side of the integrator nodes, where the inverter copy cascodes have 61 mV and the sinks 80 mV
+  today.
+- White noise and flicker fall towards moderate inversion (4kT gamma gm in place of 2qI), but noise has
+  margin.
+- The integrator's HD2 falls by 0.92 to 0.77, close to the EKV law, in which the time constant scales by
+  (1 + sqrt(1 + 4 IC (1 + u))) / (1 + sqrt(1 + 4 IC)) / (1 + u) instead of 1 / (1 + u). This fits the
+  runs with IC of about 0.1, 0.28 and 0.6 for 80u/4u, 48u/6u and 26u/12u. The ladder's THD falls alike:
+  the log-domain model with that law gives 0.296, 0.272, 0.248 and 0.225 % for the proposed signs (prototype
+  g, m = 0.122) at IC 0, 0.1, 0.28 and 0.6.
+- The gate load grows, and with it the share of the node that does not follow the MIM corner.
+
+We keep 160u/2u. 80u/4u at 0.55 uA gives the same plates as 160u/2u at 0.5 uA (about 132000 um2), with 38 mV
+less room at ss_cold and a diode law that the model would have to change, and its white noise per device is
+4 % higher, because its lower factor does not make up for 10 % more current.
+
+Branch current
+~~~~~~~~~~~~~~
+
+With the unit unchanged, C_unit follows I_B: 23.6 pF at 0.5 uA (gm 15.30 uS at tt, code 27, against 24.34 uS
+at 0.8 uA, code 28, device deck). The plates are sum(g) C_unit less the node loads and the photodiode's 10 pF.
+
+- 0.55 uA gives 25.9 pF and about 145900 um2, 3 % under the target, with 0.207 % at 50 nA and 0.515 % at
+  100 nA (Verilog-A model, ff_cold, code 7, lags 40.5, 28.8 and 40.5 ns).
+- 0.5 uA gives 23.6 pF and 131200 um2, 13 % under the target, with the THD above.
+- 0.45 uA gives 21.3 pF and about 116800 um2, with 0.264 % and 0.699 % (same model and code, lags 49.4,
+  35.2 and 49.4 ns), and the inverter lag (below) reaches about 50 ns.
+
+We take 0.5 uA. The white noise of every device falls with I_B and its flicker with I_B squared, while THD
+rises as 1/I_B, so the current is set by THD and the inverter lag, not by noise.
+
+Calibration range
+~~~~~~~~~~~~~~~~~
+
+The code that each case needs, where gm(code) of the device deck equals the tt value scaled by the node
+capacitance (cap_cmim at +10 % for slow, -10 % for fast passives on 88 % of each node, which is the MIM share
+of the proposed core with the photodiode's 10 pF counted as the rest), with C_unit placed so that both ends
+have equal margin. The same model with today's values and tt at code 28 gives 27.2 (ss_cold), 58.5 (ss_hot),
+7.2 (ff_cold) and 32.9 (ff_hot) against the 26, 56, 9 and 29 of the signoff run, and 27.2, 32.9, 32.9 and
+27.2 at the crossings against 25, 29, 34 and 25 of ``make crossings``, so it overstates the spread by two to
+four codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Code needed (model)
+     - I_B(code)
+   * - tt
+     - 26.8
+     - 492 nA
+   * - ss_cold
+     - 25.3
+     - 485 nA
+   * - ss_hot
+     - 56.0
+     - 619 nA
+   * - ff_cold
+     - 7.0
+     - 406 nA
+   * - ff_hot
+     - 32.5
+     - 517 nA
+   * - ss, 1.3 V, 0 C (slow passives)
+     - 25.3
+     - 485 nA
+   * - ff, 1.1 V, 70 C (fast passives)
+     - 32.5
+     - 517 nA
+   * - ss, 1.1 V, 70 C, fast passives
+     - 32.5
+     - 517 nA
+   * - ff, 1.3 V, 0 C, slow passives
+     - 25.4
+     - 485 nA
+
+Seven codes are left at each end, as today, because gm/I of the unit does not change between 0.5 and
+0.8 uA (31.1 and 30.6 /V at tt). The figures do not hold the DAC's own error at ff_hot (design review, case
+30), which the replica shares.
+
+Headroom
+~~~~~~~~
+
+Device deck, sg13_lv_pmos 160u/2u diode:
+
+- ss_cold, 1.1 V, code 63 (0.65 uA): Vsg 0.345 V against 0.359 V today (1.04 uA), so every integrator node
+  sits 14 mV higher and the NMOS side gains 14 mV: about 0.075 V over vdsat on the inverter copy cascodes
+  and 0.094 V on the sinks, now at INT2 and INT4, against 0.061 and 0.080 V in the table above. The rhigh
+  drop stays at 0.19 V because R grows as I_B falls (below).
+- ff_hot, 1.3 V, code 0 (0.375 uA): Vsg 0.162 V against 0.179 V today (0.6 uA). The uncascoded pMOS copies and
+  the new source at INT3 sit at the Vsd of the diode that they feed, and the kit's vdsat in weak inversion
+  (about 0.114 V at 70 C) does not fall with the current, so their headroom falls from 0.065 V to about
+  0.048 V. A copy and its diode sit at nearly the same Vsd, so the copy ratio holds. The ff, 1.1 V, 70 C
+  crossing has the same Vsg.
+- The pMOS cascodes into the inverter diodes (0.022 V at ss_cold, code 63) depend on the pcasc stack, which
+  scales with I_B. We expect them unchanged and have not run them.
+
+Noise
+~~~~~
+
+Noise model at ss_hot, code 56 (0.619 uA), proposed table and fit, against the signoff run of the present
+core at ss_hot (code 56 at 0.8 uA, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Present core, nA2
+     - Proposal, nA2
+   * - Integrator pMOS (with the source at INT3 in the proposal)
+     - 1.99
+     - 1.16
+   * - Inverters with resistors
+     - 0.29
+     - 0.12
+   * - Sink units
+     - 0.03
+     - 0.08
+   * - Tree
+     - 0.16
+     - 0.14
+   * - DAC
+     - 0.003
+     - 0.002
+   * - ADC diode
+     - 0.14
+     - 0.09
+   * - DC restoration
+     -
+     - 0.12
+   * - Total
+     - 2.61 (1.61 nA)
+     - 1.70 (1.31 nA)
+
+The other corners give 1.17 nA (tt, code 27), 1.16 nA (ss_cold, 25), 1.07 nA (ff_cold, 7) and 1.19 nA
+(ff_hot, 32). The tree's share assumes that the source's bias line carries nbias's noise, which reaches
+the input with 1.56 times the gain of today's two sinks below 100 Hz. A source from an independent line
+would give about the same. With the signs the pMOS group moves from 1.25 nA2 (today's table) to 1.33 nA2
+(proposed table, prototype g), and the proposed fit takes it to 1.16 nA2.
+
+Inverters and lag
+~~~~~~~~~~~~~~~~~
+
+The inverter lag is about C_inv (R + n UT / I). We keep the unit (1u/4u under a 4u/2u cascode) and
+lengthen each rhigh from 92 to 147 um (136 to 218 kOhm), so that gm R (about 1.3) and the drop (0.19 V at
+ss_cold, code 63) stay as they are and the inverters' noise falls with I_B. Both terms then grow as 1/I_B,
+and INV2 and INV4 each gain a copy (three) while INV3 keeps one. From today's 23.8 ns (two copies) and
+27.8 ns (three copies) at tt, we estimate 44.5 ns for INV2 and INV4 and 31.7 ns for INV3, or 0.028 and
+0.020 of the time unit against 0.015 and 0.017. ``predistort`` with a ``ladder`` that takes the sign table
+then gives 0.996 dB of ripple and 102.98 kHz, and with every lag at 0.75 or 1.25 times the ripple is 1.100 and
+1.025 dB (today's table and lags: 1.065 and 1.018 dB). Keeping R at 136 kOhm would hold the lag to about 1.16
+times today's, with gm R near 1.0 and copies about 1.2 times worse matched. The extracted lags that the model
+bench fits (50 to 62 ns, with the feed's cascode) scale alike. All lags must be measured on the built
+inverter before the plates are set.
+
+Budget
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Present core (source)
+     - Proposal (source)
+     - Budget
+   * - MIM of the filter plates
+     - 219337 um2 (drawn core)
+     - 131200 um2 (scripts/synth.py plates, estimated node loads)
+     - about 150000 um2
+   * - Core MIM with dummies
+     - 286656 um2 (drawn core)
+     - 131200 um2 and the edge ring, about 141000 um2 if the narrowed ring shrinks with the array (estimate)
+     - 174800 um2
+   * - THD, 50 nA, worst
+     - 0.86 % ff_cold (transistors)
+     - 0.232 % ff_cold (Verilog-A model)
+     - 0.7 %
+   * - THD, 100 nA, worst
+     - 1.74 % ff_cold (transistors)
+     - 0.594 % ff_cold (Verilog-A model)
+     - 1 % (stretch)
+   * - Input noise, worst
+     - 1.61 nA ss_hot (transistors, extracted core)
+     - 1.31 nA ss_hot with restoration (noise model)
+     - 1.8 nA
+   * - Supply current at tt
+     - 25.5 uA (transistors)
+     - at most 23.1 uA: core 7.9 uA against 10.3 uA, the rest unchanged (estimate)
+     - 25 uA
+   * - Codes ss_hot and ff_cold
+     - 56 and 9 (transistors)
+     - 56.0 and 7.0 (device deck model), 7 codes at each end
+     - 0 to 63
+   * - Codes at the four crossings
+     - 25, 29, 34, 25 (transistors)
+     - 25.3, 32.5, 32.5, 25.4 (device deck model)
+     - 0 to 63
+   * - Integrator Vsg, ss_cold, code 63
+     - 0.359 V (device deck)
+     - 0.345 V (device deck)
+     - NMOS side keeps its room
+   * - pMOS copy Vsd, ff_hot, code 0
+     - 0.179 V, 0.065 V over vdsat
+     - 0.162 V, about 0.048 V over vdsat (device deck)
+     - saturated
+
+The calibrated edge is set by the replica and is not changed by this proposal.
+
+Rejected alternatives
+~~~~~~~~~~~~~~~~~~~~~
+
+- **A lower current alone.** Today's table at 0.5 uA gives 1.48 % at 50 nA (Verilog-A model, ff_cold). To
+  stay under 0.7 % at 50 nA it needs about 1 uA nominal, so it saves nothing.
+- **Moderate inversion alone.** 48u/6u at 0.8 uA gives 0.749 of today's C_unit (about 158000 um2 of plates),
+  about 0.76 % at 50 nA with today's table (0.89 % times the integrator's 0.85), and 80 mV more Vsg at
+  ss_cold, which puts the inverter copy cascodes 19 mV out of saturation. 26u/12u gives 0.517, but less
+  than one code of margin and 146 mV more Vsg.
+- **Moderate inversion with the new signs.** 80u/4u at 0.55 uA gives the same plates as the proposal, 38 mV
+  more Vsg at ss_cold, 5.2 codes of margin, an EKV law in the model, and no noise gain once the current is
+  10 % higher.
+- **Other sign tables.** The next best (0.36 % against 0.30 % at 50 nA, log-domain model) needs INV1 and
+  INV5, six sinks with two on the input node, and four units of source. The other two tables with three
+  inverters have at least 4.4 times the THD of the proposed one.
+- **pMOS inverters**, with which the first cut realised these signs: a degenerated pMOS copy into an
+  integrator node is left 0.04 to 0.15 V of Vsd at ss_hot and ff_hot (design review, case 12).
+- **A pseudo-differential core** (two ladders of opposite signs, outputs subtracted) cancels every even
+  harmonic but doubles the capacitors and the noise power.
+- **0.45 uA.** About 11 % less MIM than 0.5 uA, with 0.699 % at 100 nA (Verilog-A model, ff_cold) and about
+  50 ns of inverter lag.
+
+Consequences for the rest of the IP
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Capacitors.** ``scripts/synth.py`` with C_unit = 23.6 pF, the proposed g and node loads estimated
+  from today's (2.55, 2.58, 4.56, 2.56, 4.53 pF, one unit gate of about 0.85 pF moved per copy) gives C1 to C5
+  of 25.0, 23.5, 63.2, 22.6 and 62.5 pF: 3, 3, 9, 3 and 9 unit plates of 67.3 um with trims of 55.2, 45.3,
+  36.0, 38.3 and 29.4 um. The photodiode's 10 pF is now 27 % of node 1, so at the passive corners C1 moves
+  by 2.7 % against the others. The ladder then gives 1.00 and 1.07 dB of ripple and 103.05 and 102.86 kHz
+  (cap_cmim +10 and -10 %), against 0.999 and 1.069 dB with the fit of g1 = 2.004. The trims are set from
+  the extracted core as before.
+- **synth.py.** ``ladder`` must take the sign table, ``predistort`` must choose its fit by THD, and
+  ``LAG_NS``, ``UNIT_PF`` and ``NODE_PF`` change. ``log_domain_thd_pct`` already takes the signs and g.
+- **Replica.** It keeps the filter's unit, and C_R follows C_unit and the replica's current. Run at today's
+  1.6 uA (3.2 I_B), its C_R (45.7 pF), hold capacitors and decision noise stay as they are, and only the
+  tree's ratio to it changes. Run at 2 I_B (1.0 uA), it saves about 0.375 of its MIM, but the part of the
+  decision noise that the node integrates grows as 1/sqrt(I), and that row stands at 0.98 LSB. Its node must
+  carry the core's mix: 196.8 of the proposal's 223.6 pF of node capacitance are MIM (88 %) against 93 %
+  today.
+- **DAC and tree.** iref falls to 0.5 uA with every DAC and tree ratio kept. nbias now drives four sinks,
+  and the tree gains one output for the source at INT3, a pMOS diode at I_B fed from an NMOS unit on nbias,
+  with its own low-pass. ladder_core gains that port.
+- **Verilog-A model.** The node equations follow the new table (sinks at INT2 and INT4, a source of 2 I_B
+  at INT3, INV2 and INV4 with three copies). The diode law stays exponential, since the unit stays in weak
+  inversion.
+- **Layout.** The unit rows stay as drawn. INT3's row grows by the two source units, the sink array by two
+  units, and the plate array falls from 45 to 27 unit plates.
+
+Open: the proposed core has not been run on transistors. The lags, node loads and supply are estimates,
+and the Verilog-A figures use lags, gains and node losses set by hand, not fitted by the model bench.
+
 Verilog-A model
 ---------------
 
