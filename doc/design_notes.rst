@@ -711,9 +711,11 @@ We propose:
   inversion coefficient near 0.025);
 - the first cut's state signs x = (V1, -I2, -V3, I4, V5) with NMOS inverters, so that the integrators'
   second harmonics cancel at the output;
-- the predistorted values g = (1.591, 1.105, 2.871, 1.067, 2.842), the one of the four equal-magnitude fits
-  with the lowest THD;
-- C_unit = 23.6 pF, which gives 196.8 pF of plates (131200 um2, 27 unit plates and 5 trims).
+- the inverter unit narrowed with the current, 0.62u/4u with 218 kOhm of rhigh (1u by 147u), so that its
+  Vgs, drop, gm R and lag stay as they are;
+- the predistorted values g = (1.663, 1.105, 2.905, 1.070, 2.730), the one of the four equal-magnitude fits
+  with the lowest THD and, of two equal in THD, the lower noise;
+- C_unit = 23.6 pF, which gives 196.7 pF of plates (131200 um2, 26 unit plates and 5 trims).
 
 The figures below come from four sources, each named where it is used:
 
@@ -803,9 +805,9 @@ inverters (every inverted coupling is a sink):
      -
      - to INT3, INT4, INT5
 
-- **DC balance** (units of I_B, pulled = pushed): INT1 1 = 1, INT2 1 + 2 = 3, INT3 3 = 1 + 2, INT4 1 + 2 = 3,
-  INT5 1 = 1. Every node balances with unit ratios. The balance equations of the five diode currents have a
-  determinant of 2, so y = I_B on every diode is their only solution while the mirrors are saturated.
+- **DC balance** (units of I_B, pulled = pushed): INT1 1 = 1, INT2 1 + 2 = 3, INT3 3 = 1 + 2, INT4 1 + 2 =
+  3, INT5 1 = 1. Every node balances with unit ratios. The balance equations of the five diode currents have
+  a determinant of 2, so y = I_B on every diode is their only solution while the mirrors are saturated.
 - **Devices**: 13 pMOS branches as today (5 diodes, 8 copies) plus a source of two integrator units
   (160u/2u) and its bias diode, 3 inverter diodes with 7 copies as today (INV2 and INV4 three each, INV3
   one), and 4 sink units instead of 2. The INT3 gate carries four unit gates, INT2 and INT4 two, INT1 two
@@ -950,8 +952,8 @@ The proposed table has the least THD of all sixteen and needs no fourth inverter
 THD under 1 % at 100 nA (V1, I2, -V3, -I4, V5, 0.82 %), and it needs INV1 and INV5, six sinks, two of
 them on the input node where they reach the input at unit gain, and four units of source. Sinks and sources
 put their own noise into the node they feed. The white gains from a node to the input, band-averaged from
-10 Hz to 100 kHz with the proposed g, are 1.00 (INT1), 1.85 (INT2), 0.86 (INT3), 2.18 (INT4), 0.77 (INT5)
-and 4.81 for the output copy, and 1.00 at DC for every node. The four sinks at INT2 and INT4 therefore cost
+10 Hz to 100 kHz with the proposed g, are 1.00 (INT1), 1.93 (INT2), 0.86 (INT3), 2.21 (INT4), 0.77 (INT5)
+and 4.73 for the output copy, and 1.00 at DC for every node. The four sinks at INT2 and INT4 therefore cost
 about 0.06 nA2 more than two at INT3, and the source at INT3 about 0.07 nA2 (noise model at ss_hot).
 
 Predistortion and THD
@@ -959,9 +961,9 @@ Predistortion and THD
 
 The magnitude fit of ``predistort`` has four minima of equal cost for the proposed table, and THD differs by
 a factor of two between them, although ripple and edge are the same. ``scripts/synth.py`` keeps the one
-nearest the prototype with g2 below g4, which is the worst here. The THD below is from the Verilog-A model
-with the proposed table, lags of 44.5, 31.7 and 44.5 ns (below), at ff_cold and code 7 of the proposal
-(0.406 uA). Ripple and edge come from the linear ladder with those lags:
+nearest the prototype with g2 below g4, which is the worst here. Verilog-A model with the proposed table,
+lags of 32.2, 24.2 and 32.2 ns (below), ff_cold at code 7 of the proposal (0.406 uA). Ripple and edge come
+from the linear ladder with those lags:
 
 .. list-table::
    :header-rows: 1
@@ -971,35 +973,36 @@ with the proposed table, lags of 44.5, 31.7 and 44.5 ns (below), at ff_cold and 
      - THD 50 nA
      - THD 100 nA
      - Noise at ss_hot
-   * - 2.080, 0.886, 3.220, 1.286, 2.004 (present rule)
-     - 0.996 dB
-     - 0.487 %
-     - 1.053 %
-     - 1.38 nA
-   * - 2.004, 1.286, 3.220, 0.886, 2.080
-     - 0.996 dB
-     - 0.260 %
-     - 0.638 %
-     - 1.48 nA
-   * - 2.842, 1.067, 2.871, 1.105, 1.591
-     - 0.996 dB
-     - 0.505 %
-     - 1.076 %
-     - 1.53 nA
-   * - 1.591, 1.105, 2.871, 1.067, 2.842 (proposed)
-     - 0.996 dB
-     - 0.232 %
-     - 0.594 %
+   * - 2.101, 0.915, 3.161, 1.260, 2.034 (present rule)
+     - 0.998 dB
+     - 0.462 %
+     - 1.004 %
+     - 1.37 nA
+   * - 2.034, 1.260, 3.161, 0.915, 2.101
+     - 0.998 dB
+     - 0.235 %
+     - 0.598 %
+     - 1.46 nA
+   * - 2.730, 1.070, 2.905, 1.105, 1.663
+     - 0.998 dB
+     - 0.466 %
+     - 1.003 %
+     - 1.51 nA
+   * - 1.663, 1.105, 2.905, 1.070, 2.730 (proposed)
+     - 0.998 dB
+     - 0.233 %
+     - 0.595 %
      - 1.31 nA
 
-The log-domain model with the same four fits and no lag gives 0.491, 0.254, 0.504 and 0.236 %, so the
-element values and not the lags decide it. For today's table the present rule's fit is also the worst of
-four (0.890 against 0.749 % at ff_cold, code 8, 0.8 uA, on the Verilog-A model). ``predistort`` should
-therefore choose among the fits by the THD of the log-domain model with the fit's g.
+The log-domain model with the same four fits and no lag gives 0.467, 0.233, 0.467 and 0.238 %, so the
+element values and not the lags decide it. With the lags of the unit kept at 1u/4u (44.5, 31.7 and 44.5 ns)
+the four fits move, and the best gives 0.232 %, the worst 0.505 %. For today's table the present rule's fit
+is also the worst of four (0.890 against 0.749 % at ff_cold, code 8, 0.8 uA, on the Verilog-A model).
+``predistort`` should therefore choose among the fits by the THD of the log-domain model with the fit's g.
 
 With the proposed fit at 50 nA, its THD moves little with the inverters and capacitors (ff_cold, code 7):
-0.219 % with every inverter gain at 0.994, 0.224 % with INV4 at 1.01, 0.215, 0.217 and 0.211 % with C2 +3 %,
-C3 +3 % and C4 -3 %, and 0.231 and 0.233 % with every lag at 0.75 and 1.25 times.
+0.219 % with every inverter gain at 0.994, 0.225 % with INV4 at 1.01, 0.216, 0.218 and 0.212 % with C2 +3 %,
+C3 +3 % and C4 -3 %, and 0.232 and 0.234 % with every lag at 0.75 and 1.25 times.
 
 Verilog-A model with the proposed table and fit at the codes that each corner and crossing needs (below):
 
@@ -1015,42 +1018,42 @@ Verilog-A model with the proposed table and fit at the codes that each corner an
      - 27
      - 493 nA
      - 0.186 %
-     - 0.448 %
+     - 0.449 %
    * - ss_cold
      - 25
      - 484 nA
-     - 0.190 %
-     - 0.461 %
+     - 0.191 %
+     - 0.462 %
    * - ss_hot
      - 56
      - 619 nA
      - 0.145 %
-     - 0.330 %
+     - 0.331 %
    * - ff_cold
      - 7
      - 406 nA
-     - 0.232 %
-     - 0.594 %
+     - 0.233 %
+     - 0.595 %
    * - ff_hot
      - 32
      - 515 nA
-     - 0.176 %
-     - 0.421 %
+     - 0.177 %
+     - 0.422 %
    * - ss_hot, fast passives
      - 32
      - 515 nA
-     - 0.177 %
-     - 0.423 %
+     - 0.178 %
+     - 0.424 %
    * - ff_cold, slow passives
      - 25
      - 484 nA
-     - 0.189 %
-     - 0.459 %
+     - 0.190 %
+     - 0.460 %
 
 The crossings ss, 1.3 V, 0 C and ff, 1.1 V, 70 C use the same devices and codes as ss_cold and ff_hot in this
-model, whose supply enters only through vsg. Today's table at 0.5 uA on the same model gives 1.48 % at
-50 nA and 3.00 % at 100 nA at ff_cold (code 7), so a lower current without the sign change misses even the
-specification's 1 %.
+model, whose supply enters only through vsg. Today's table at 0.5 uA on the same model gives 1.21 % at
+50 nA and 2.44 % at 100 nA at ff_cold (code 7, its best fit, lags of today), so a lower current without the
+sign change misses even the specification's 1 %.
 
 Inversion level
 ~~~~~~~~~~~~~~~
@@ -1135,16 +1138,16 @@ capacitor for the time unit) driven by 50 nA at 20 kHz on 0.55 uA, tt, on the tr
 - gm/I falls towards moderate inversion, and so does the corner spread of gm at a fixed current (0.870 to
   1.102 of tt for 160u/2u, 0.898 to 1.079 for 26u/12u), but the range narrows faster. 26u/12u, near an
   inversion coefficient of 1, fits the DAC with one code to spare, and 16u/20u does not fit.
-- Vsg grows by 35 mV (80u/4u) to 134 mV (26u/12u) at ss_cold, code 63, and every millivolt of it comes out of
-  the NMOS side of the integrator nodes, where the inverter copy cascodes have 61 mV and the sinks 80 mV
+- Vsg grows by 35 mV (80u/4u) to 134 mV (26u/12u) at ss_cold, code 63, and every millivolt of it comes out
+  of the NMOS side of the integrator nodes, where the inverter copy cascodes have 61 mV and the sinks 80 mV
   today.
 - White noise and flicker fall towards moderate inversion (4kT gamma gm in place of 2qI), but noise has
   margin.
-- The integrator's HD2 falls by 0.92 to 0.77, close to the EKV law, in which the time constant scales by
-  (1 + sqrt(1 + 4 IC (1 + u))) / (1 + sqrt(1 + 4 IC)) / (1 + u) instead of 1 / (1 + u). This fits the
-  runs with IC of about 0.1, 0.28 and 0.6 for 80u/4u, 48u/6u and 26u/12u. The ladder's THD falls alike:
-  the log-domain model with that law gives 0.296, 0.272, 0.248 and 0.225 % for the proposed signs (prototype
-  g, m = 0.122) at IC 0, 0.1, 0.28 and 0.6.
+- The integrator's HD2 falls by 0.92 to 0.77, close to the EKV law. There the time constant at a current
+  (1 + u) I_B scales by q(u) / q(0) / (1 + u), with q(u) = 1 + sqrt(1 + 4 IC (1 + u)), instead of
+  1 / (1 + u). This fits the runs with IC of about 0.1, 0.28 and 0.6 for 80u/4u, 48u/6u and 26u/12u. The ladder's THD
+  falls alike: the log-domain model with that law gives 0.296, 0.272, 0.248 and 0.225 % for the proposed
+  signs (prototype g, m = 0.122) at IC 0, 0.1, 0.28 and 0.6.
 - The gate load grows, and with it the share of the node that does not follow the MIM corner.
 
 We keep 160u/2u. 80u/4u at 0.55 uA gives the same plates as 160u/2u at 0.5 uA (about 132000 um2), with 38 mV
@@ -1157,14 +1160,14 @@ Branch current
 With the unit unchanged, C_unit follows I_B: 23.6 pF at 0.5 uA (gm 15.30 uS at tt, code 27, against 24.34 uS
 at 0.8 uA, code 28, device deck). The plates are sum(g) C_unit less the node loads and the photodiode's 10 pF.
 
-- 0.55 uA gives 25.9 pF and about 145900 um2, 3 % under the target, with 0.207 % at 50 nA and 0.515 % at
-  100 nA (Verilog-A model, ff_cold, code 7, lags 40.5, 28.8 and 40.5 ns).
+- 0.55 uA gives 25.9 pF and about 145900 um2, 3 % under the target, with 0.208 % at 50 nA and 0.517 % at
+  100 nA (Verilog-A model, ff_cold, code 7, the proposed fit and lags).
 - 0.5 uA gives 23.6 pF and 131200 um2, 13 % under the target, with the THD above.
-- 0.45 uA gives 21.3 pF and about 116800 um2, with 0.264 % and 0.699 % (same model and code, lags 49.4,
-  35.2 and 49.4 ns), and the inverter lag (below) reaches about 50 ns.
+- 0.45 uA gives 21.3 pF and about 116800 um2, with 0.264 % and 0.699 % (same model, code, fit and lags).
 
-We take 0.5 uA. The white noise of every device falls with I_B and its flicker with I_B squared, while THD
-rises as 1/I_B, so the current is set by THD and the inverter lag, not by noise.
+We take 0.5 uA, which leaves 13 % of the plate target and keeps THD at 100 nA well under 1 %. The white
+noise of every device falls with I_B and its flicker with I_B squared, while THD rises as 1/I_B, so the
+current is set by THD and MIM, not by noise.
 
 Calibration range
 ~~~~~~~~~~~~~~~~~
@@ -1218,7 +1221,7 @@ Seven codes are left at each end, as today, because gm/I of the unit does not ch
 Headroom
 ~~~~~~~~
 
-Device deck, sg13_lv_pmos 160u/2u diode:
+Device decks of the 160u/2u diode and of the inverter unit (below):
 
 - ss_cold, 1.1 V, code 63 (0.65 uA): Vsg 0.345 V against 0.359 V today (1.04 uA), so every integrator node
   sits 14 mV higher and the NMOS side gains 14 mV: about 0.075 V over vdsat on the inverter copy cascodes
@@ -1229,6 +1232,10 @@ Device deck, sg13_lv_pmos 160u/2u diode:
   (about 0.114 V at 70 C) does not fall with the current, so their headroom falls from 0.065 V to about
   0.048 V. A copy and its diode sit at nearly the same Vsd, so the copy ratio holds. The ff, 1.1 V, 70 C
   crossing has the same Vsg.
+- The inverter unit keeps its Vgs because its width falls with the current (below): 0.447 V at ss_cold,
+  code 63, and 0.268 V at ff_hot, code 0, against 0.442 and 0.273 V for today's unit at today's current.
+  We therefore expect the inverter units and their cascodes to keep today's headroom (0.22 V and 0.043 V
+  over vdsat for the diode units at the two corners), which has not been run with the cascodes.
 - The pMOS cascodes into the inverter diodes (0.022 V at ss_cold, code 63) depend on the pcasc stack, which
   scales with I_B. We expect them unchanged and have not run them.
 
@@ -1246,7 +1253,7 @@ core at ss_hot (code 56 at 0.8 uA, extracted core):
      - Proposal, nA2
    * - Integrator pMOS (with the source at INT3 in the proposal)
      - 1.99
-     - 1.16
+     - 1.17
    * - Inverters with resistors
      - 0.29
      - 0.12
@@ -1267,28 +1274,104 @@ core at ss_hot (code 56 at 0.8 uA, extracted core):
      - 0.12
    * - Total
      - 2.61 (1.61 nA)
-     - 1.70 (1.31 nA)
+     - 1.73 (1.31 nA)
 
-The other corners give 1.17 nA (tt, code 27), 1.16 nA (ss_cold, 25), 1.07 nA (ff_cold, 7) and 1.19 nA
+The other corners give 1.18 nA (tt, code 27), 1.17 nA (ss_cold, 25), 1.08 nA (ff_cold, 7) and 1.20 nA
 (ff_hot, 32). The tree's share assumes that the source's bias line carries nbias's noise, which reaches
 the input with 1.56 times the gain of today's two sinks below 100 Hz. A source from an independent line
 would give about the same. With the signs the pMOS group moves from 1.25 nA2 (today's table) to 1.33 nA2
-(proposed table, prototype g), and the proposed fit takes it to 1.16 nA2.
+(proposed table, prototype g), and the proposed fit takes it to 1.17 nA2.
 
 Inverters and lag
 ~~~~~~~~~~~~~~~~~
 
-The inverter lag is about C_inv (R + n UT / I). We keep the unit (1u/4u under a 4u/2u cascode) and
-lengthen each rhigh from 92 to 147 um (136 to 218 kOhm), so that gm R (about 1.3) and the drop (0.19 V at
-ss_cold, code 63) stay as they are and the inverters' noise falls with I_B. Both terms then grow as 1/I_B,
-and INV2 and INV4 each gain a copy (three) while INV3 keeps one. From today's 23.8 ns (two copies) and
-27.8 ns (three copies) at tt, we estimate 44.5 ns for INV2 and INV4 and 31.7 ns for INV3, or 0.028 and
-0.020 of the time unit against 0.015 and 0.017. ``predistort`` with a ``ladder`` that takes the sign table
-then gives 0.996 dB of ripple and 102.98 kHz, and with every lag at 0.75 or 1.25 times the ripple is 1.100 and
-1.025 dB (today's table and lags: 1.065 and 1.018 dB). Keeping R at 136 kOhm would hold the lag to about 1.16
-times today's, with gm R near 1.0 and copies about 1.2 times worse matched. The extracted lags that the model
-bench fits (50 to 62 ns, with the feed's cascode) scale alike. All lags must be measured on the built
-inverter before the plates are set.
+The inverter lag is about C_inv (R + n UT / I). If the unit stays at 1u/4u and R grows as 1/I_B to keep the
+drop, both terms grow by 1.6, the lag reaches about 44.5 ns (INV2, INV4) and 32 ns (INV3), and the unit's
+Vgs falls by 34 mV at ff_hot, code 0 (0.239 V at 0.375 uA), which the diode unit cannot spare (0.043 V
+over vdsat there today). We therefore narrow the unit with the current, to 0.62u/4u, and lengthen each
+rhigh from 92 to 147 um (136 to 218 kOhm), with the cascodes narrowed alike (2.5u/2u) and the icasc bias
+unit built the same way. The unit then runs at today's current density. Device deck (one unit with its
+rhigh, diode-connected):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Unit
+     - Vgs
+     - Drop
+     - gm/I
+     - gm R
+     - 1/gm_eff
+   * - tt, nominal
+     - 1u/4u, 92u at 0.8 uA
+     - 0.360 V
+     - 0.109 V
+     - 10.7 /V
+     - 1.17
+     - 253 kOhm
+   * -
+     - 0.62u/4u, 147u at 0.5 uA
+     - 0.360 V
+     - 0.109 V
+     - 10.7 /V
+     - 1.16
+     - 405 kOhm
+   * - ss_cold, code 63
+     - 1u/4u, 92u at 1.04 uA
+     - 0.442 V
+     - 0.188 V
+     - 9.5 /V
+     - 1.80
+     - 282 kOhm
+   * -
+     - 0.62u/4u, 147u at 0.65 uA
+     - 0.447 V
+     - 0.188 V
+     - 9.5 /V
+     - 1.78
+     - 452 kOhm
+   * - ff_hot, code 0
+     - 1u/4u, 92u at 0.6 uA
+     - 0.273 V
+     - 0.055 V
+     - 11.4 /V
+     - 0.63
+     - 238 kOhm
+   * -
+     - 0.62u/4u, 147u at 0.375 uA
+     - 0.268 V
+     - 0.055 V
+     - 11.4 /V
+     - 0.63
+     - 382 kOhm
+   * - ss_hot, code 56
+     - 1u/4u, 92u at 0.99 uA
+     - 0.415 V
+     - 0.152 V
+     - 8.4 /V
+     - 1.28
+     - 274 kOhm
+   * -
+     - 0.62u/4u, 147u at 0.619 uA
+     - 0.419 V
+     - 0.152 V
+     - 8.4 /V
+     - 1.27
+     - 439 kOhm
+
+1/gm_eff grows by 1.6 while the device capacitance falls to 0.62 of today's, so only the wiring's share of
+C_inv (30 fF in the schematic estimate of ``LAG_NS``) grows. Split from today's 23.8 ns (two copies) and
+27.8 ns (three copies) into about 32 fF of the diode side, 16 fF a copy and 30 fF of wiring, this gives
+about 32.2 ns for INV2 and INV4 (three copies now) and 24.2 ns for INV3 (one copy), or 0.020 and 0.015 of
+the time unit against 0.015 and 0.017 today. ``predistort`` with a ``ladder`` that takes the sign table
+then gives 0.998 dB of ripple and 102.98 kHz, and with every lag at 0.75 or 1.25 times 1.074 and 1.021 dB
+(today's table and lags: 1.065 and 1.018 dB). The extracted wiring (42 to 85 fF on the inverter nets) will
+lengthen the lags that the model bench fits (50 to 62 ns today) by more than the schematic's. The gate area
+falls from 4 to 2.5 um2, so each unit's Vth mismatch grows by 1.27 times, while the longer resistor's
+mismatch falls to 0.79 times. We have not computed the copy gain's mismatch, and the ripple and DC gain
+over mismatch must be rerun once the inverters are built. All lags must be measured on the built inverter
+before the plates are set.
 
 Budget
 ~~~~~~
@@ -1310,11 +1393,11 @@ Budget
      - 174800 um2
    * - THD, 50 nA, worst
      - 0.86 % ff_cold (transistors)
-     - 0.232 % ff_cold (Verilog-A model)
+     - 0.233 % ff_cold (Verilog-A model)
      - 0.7 %
    * - THD, 100 nA, worst
      - 1.74 % ff_cold (transistors)
-     - 0.594 % ff_cold (Verilog-A model)
+     - 0.595 % ff_cold (Verilog-A model)
      - 1 % (stretch)
    * - Input noise, worst
      - 1.61 nA ss_hot (transistors, extracted core)
@@ -1340,14 +1423,22 @@ Budget
      - 0.179 V, 0.065 V over vdsat
      - 0.162 V, about 0.048 V over vdsat (device deck)
      - saturated
+   * - Inverter unit Vgs, ff_hot, code 0 and ss_cold, code 63
+     - 0.273 and 0.442 V (device deck)
+     - 0.268 and 0.447 V (device deck)
+     - as today
+   * - Inverter lag at tt, INV2 and INV4, INV3
+     - 23.8 and 27.8 ns (schematic)
+     - about 32.2 and 24.2 ns (estimate)
+     - predistorted
 
 The calibrated edge is set by the replica and is not changed by this proposal.
 
 Rejected alternatives
 ~~~~~~~~~~~~~~~~~~~~~
 
-- **A lower current alone.** Today's table at 0.5 uA gives 1.48 % at 50 nA (Verilog-A model, ff_cold). To
-  stay under 0.7 % at 50 nA it needs about 1 uA nominal, so it saves nothing.
+- **A lower current alone.** Today's table at 0.5 uA gives 1.21 % at 50 nA with its best fit (Verilog-A
+  model, ff_cold). To stay under 0.7 % at 50 nA it needs about 0.85 uA nominal, so it saves nothing.
 - **Moderate inversion alone.** 48u/6u at 0.8 uA gives 0.749 of today's C_unit (about 158000 um2 of plates),
   about 0.76 % at 50 nA with today's table (0.89 % times the integrator's 0.85), and 80 mV more Vsg at
   ss_cold, which puts the inverter copy cascodes 19 mV out of saturation. 26u/12u gives 0.517, but less
@@ -1362,35 +1453,38 @@ Rejected alternatives
   integrator node is left 0.04 to 0.15 V of Vsd at ss_hot and ff_hot (design review, case 12).
 - **A pseudo-differential core** (two ladders of opposite signs, outputs subtracted) cancels every even
   harmonic but doubles the capacitors and the noise power.
-- **0.45 uA.** About 11 % less MIM than 0.5 uA, with 0.699 % at 100 nA (Verilog-A model, ff_cold) and about
-  50 ns of inverter lag.
+- **0.45 uA.** About 11 % less MIM than 0.5 uA, with 0.699 % at 100 nA (Verilog-A model, ff_cold), which
+  leaves little of the stretch row's margin for the transistors.
+- **The inverter unit kept at 1u/4u.** Lags of about 44.5 and 32 ns, and 34 mV less Vgs at ff_hot, code 0,
+  where the inverter diode unit has 0.043 V today.
 
 Consequences for the rest of the IP
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - **Capacitors.** ``scripts/synth.py`` with C_unit = 23.6 pF, the proposed g and node loads estimated
   from today's (2.55, 2.58, 4.56, 2.56, 4.53 pF, one unit gate of about 0.85 pF moved per copy) gives C1 to C5
-  of 25.0, 23.5, 63.2, 22.6 and 62.5 pF: 3, 3, 9, 3 and 9 unit plates of 67.3 um with trims of 55.2, 45.3,
-  36.0, 38.3 and 29.4 um. The photodiode's 10 pF is now 27 % of node 1, so at the passive corners C1 moves
-  by 2.7 % against the others. The ladder then gives 1.00 and 1.07 dB of ripple and 103.05 and 102.86 kHz
-  (cap_cmim +10 and -10 %), against 0.999 and 1.069 dB with the fit of g1 = 2.004. The trims are set from
-  the extracted core as before.
+  of 26.7, 23.5, 64.0, 22.7 and 59.9 pF: 3, 3, 9, 3 and 8 unit plates of 67.3 um with trims of 64.6, 45.3,
+  42.8, 38.9 and 60.2 um. The photodiode's 10 pF is now 25 % of node 1, so at the passive corners C1 moves
+  by about 2.5 % against the others. The ladder then gives 1.00 and 1.07 dB of ripple and 103.08 and
+  102.84 kHz (cap_cmim +10 and -10 %), against 1.00 and 1.07 dB with the fit of g1 = 2.034. The trims are
+  set from the extracted core as before.
 - **synth.py.** ``ladder`` must take the sign table, ``predistort`` must choose its fit by THD, and
   ``LAG_NS``, ``UNIT_PF`` and ``NODE_PF`` change. ``log_domain_thd_pct`` already takes the signs and g.
 - **Replica.** It keeps the filter's unit, and C_R follows C_unit and the replica's current. Run at today's
   1.6 uA (3.2 I_B), its C_R (45.7 pF), hold capacitors and decision noise stay as they are, and only the
   tree's ratio to it changes. Run at 2 I_B (1.0 uA), it saves about 0.375 of its MIM, but the part of the
   decision noise that the node integrates grows as 1/sqrt(I), and that row stands at 0.98 LSB. Its node must
-  carry the core's mix: 196.8 of the proposal's 223.6 pF of node capacitance are MIM (88 %) against 93 %
+  carry the core's mix: 196.7 of the proposal's 223.6 pF of node capacitance are MIM (88 %) against 93 %
   today.
 - **DAC and tree.** iref falls to 0.5 uA with every DAC and tree ratio kept. nbias now drives four sinks,
   and the tree gains one output for the source at INT3, a pMOS diode at I_B fed from an NMOS unit on nbias,
-  with its own low-pass. ladder_core gains that port.
+  with its own low-pass. ladder_core gains that port. The icasc bias unit narrows with the inverter unit.
 - **Verilog-A model.** The node equations follow the new table (sinks at INT2 and INT4, a source of 2 I_B
   at INT3, INV2 and INV4 with three copies). The diode law stays exponential, since the unit stays in weak
   inversion.
-- **Layout.** The unit rows stay as drawn. INT3's row grows by the two source units, the sink array by two
-  units, and the plate array falls from 45 to 27 unit plates.
+- **Layout.** The integrator rows stay as drawn. INT3's row grows by the two source units, the sink array
+  by two units, the inverter rows narrow with their units and grow by one copy each at INV2 and INV4 (two
+  fewer at INV3), and the plate array falls from 45 to 26 unit plates.
 
 Open: the proposed core has not been run on transistors. The lags, node loads and supply are estimates,
 and the Verilog-A figures use lags, gains and node losses set by hand, not fitted by the model bench.
