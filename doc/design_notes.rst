@@ -147,7 +147,7 @@ INT3 and a branch current of 0.8 uA. Figures are from plain ngspice decks on the
   first cut's (V1, -I2, -V3, I4, V5) gives 0.15 %, close to both transistor figures. The first cut's
   signs with NMOS inverters need INV2 and INV4 to feed INT3 beside INV3's dummy term, two sinks each
   at INT2 and INT4 and a pMOS source of 2 I_B at INT3. This is open: the row at 50 nA holds with 9 %
-  margin at ff_cold, and the 100 nA stretch row misses.
+  margin at ff_cold, and the 100 nA stretch row misses. Less capacitance, below, proposes that table.
 - **Input noise.** ``signoff sim ... noise --corner ss_hot`` gives 1.62 nA and ``--corner tt`` 1.54 nA,
   both at the codes that the replica reaches while its C_R is still sized for a 1 uA reference (63 and
   58, above the calibrated ones). At ss_hot
@@ -1475,7 +1475,8 @@ Consequences for the rest of the IP
   tree's ratio to it changes. Run at 2 I_B (1.0 uA), it saves about 0.375 of its MIM, but the part of the
   decision noise that the node integrates grows as 1/sqrt(I), and that row stands at 0.98 LSB. Its node must
   carry the core's mix: 196.7 of the proposal's 223.6 pF of node capacitance are MIM (88 %) against 93 %
-  today.
+  today. With the replica at 1.6 uA the IP holds about 232000 um2 of MIM (core about 141000, replica 76089,
+  tree 14700), against the goal of 174800 um2, so the replica is the next lever.
 - **DAC and tree.** iref falls to 0.5 uA with every DAC and tree ratio kept. nbias now drives four sinks,
   and the tree gains one output for the source at INT3, a pMOS diode at I_B fed from an NMOS unit on nbias,
   with its own low-pass. ladder_core gains that port. The icasc bias unit narrows with the inverter unit.
