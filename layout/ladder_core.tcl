@@ -21,7 +21,10 @@ set plates {
 }
 set array_columns 5
 set array_rows 11
-set edge_dummy 20.0                            ;# width of the dummy ring plates
+# The ring's MIM is as narrow as a plate can be while its edge is drawn like
+# a unit plate's: TopMetal1 at its least width (1.64 um, TM1.a) set 0.18 um
+# inside the MIM on both sides, as the generator draws it.
+set edge_dummy 2.0
 
 # TOPOLOGY
 # pMOS mirrors: gate node and the drain of every unit, diode first.
@@ -49,6 +52,9 @@ set inverters {
 }
 set sink_node int3
 set sink_count 2
+# The output trunk runs between two vss trunks.
+set shield_net vss
+set shielded_nets {iout}
 
 set nodes {iin int2 int3 int4 int5}
 set ports {iin iout nbias ncasc icasc pcasc pstart start_b vdd vss}
@@ -62,6 +68,10 @@ set plate_gap_x 1.5
 set island_channel 5.4
 set line_offset 3.0
 set line_pitch 4.0
+set trunk_width 0.44
+set node_clearance 2.5                         ;# least gap from a trunk to a node line
+set top_plate_inset 0.8                        ;# TopMetal1 inside a unit plate's Metal5
+set dummy_frame 20.0                           ;# band of a dummy cell's metal frame
 
 # HELPERS
 # Distances are in um.
@@ -172,6 +182,14 @@ proc mos_row {row kind w l gates strips x y tie {shared 1}} {
     row_wire $row
 }
 
+# A metal3 track over the pins at xs, returned as {net y x1 x2}.
+proc track {net y xs} {
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    rect metal3 $x1 [expr {$y - 0.22}] $x2 [expr {$y + 0.22}]
+    return [list $net $y $x1 $x2]
+}
+
 # One metal3 track per net below the ring, the gate bus on top.
 proc row_wire {row} {
     global rows track_pitch
@@ -207,10 +225,7 @@ proc row_wire {row} {
             via via2 $gx $ty 0.1 0.2
             lappend xs $gx
         }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        rect metal3 $x1 [expr {$ty - 0.22}] $x2 [expr {$ty + 0.22}]
-        lappend tracks [list $net $ty $x1 $x2]
+        lappend tracks [track $net $ty $xs]
         incr i
     }
 
@@ -250,10 +265,7 @@ proc row_wire {row} {
         }
     }
     if {$gate_net ne ""} {
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        rect metal3 $x1 [expr {$by - 0.22}] $x2 [expr {$by + 0.22}]
-        lappend tracks [list $gate_net $by $x1 $x2]
+        lappend tracks [track $gate_net $by $xs]
     }
     dict set rows $row tracks $tracks
     dict set rows $row bottom [expr {$ringy - 1.4 - ($i - 1) * $track_pitch - 0.6}]
@@ -291,10 +303,7 @@ proc resistor_row {row w l ends x y pitch} {
                 via via2 $px $ty 0.2 0.2
                 lappend xs $px
             }
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-            rect metal3 $x1 [expr {$ty - 0.22}] $x2 [expr {$ty + 0.22}]
-            lappend tracks [list $net $ty $x1 $x2]
+            lappend tracks [track $net $ty $xs]
             incr i
         }
         if {$side > 0} { set top [expr {$ty + 0.6}] } else { set bottom [expr {$ty - 0.6}] }
@@ -346,11 +355,40 @@ proc row_nets {row} {
 # tab onto a Metal5 island in the channel under its cell, which drops to
 # the metal4 line of its net.
 proc mim_plate {name w l x y cell_bottom line_x vdd_x} {
+    global mim_area
     box values [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::cap_cmim $name w $w l $l wmax 75 lmax 75
-    lassign [bbox_of $name] x1 y1 x2 y2
+    regexp {^[a-z]+} $name kind
+    dict incr mim_area $kind [expr {round($w * $l * 1e4)}]
+    return [plate_wiring [bbox_of $name] $cell_bottom $line_x $vdd_x]
+}
+
+# A dummy cell holds no MIM.  It keeps the outline of a unit plate's Metal5
+# and TopMetal1, its tab and its island, all on vdd, as a frame: a metal
+# plane this wide would need slits (Slt.c) once no MIM lies under it.
+proc dummy_cell {x y line_x} {
+    global plate_m5 top_plate_inset dummy_frame
+    set x2 [expr {$x + $plate_m5}]
+    set y2 [expr {$y + $plate_m5}]
+    frame metal5 $x $y $x2 $y2 $dummy_frame
+    set inset $top_plate_inset
+    frame metal6 [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}] \
+        [expr {$dummy_frame - $inset}]
+    return [plate_wiring [list $x $y $x2 $y2] $y $line_x $line_x [expr {$y + $dummy_frame / 2.0}]]
+}
+
+proc frame {layer x1 y1 x2 y2 band} {
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $band}]
+    rect $layer $x1 [expr {$y2 - $band}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $band}] $y2
+    rect $layer [expr {$x2 - $band}] $y1 $x2 $y2
+}
+
+# The tab spans the whole TopMetal1 of a narrow ring plate.
+proc plate_wiring {bbox cell_bottom line_x vdd_x {vdd_y ""}} {
+    lassign $bbox x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
-    set tab [expr {min(3.0, ($x2 - $x1) / 2.0 - 2.0)}]
+    set tab [expr {min(3.0, ($x2 - $x1) / 2.0 - 0.78)}]
     set island_top [expr {$cell_bottom - 1.2}]
     set island_bottom [expr {$island_top - 3.0}]
     set island_y [expr {($island_top + $island_bottom) / 2.0}]
@@ -360,7 +398,7 @@ proc mim_plate {name w l x y cell_bottom line_x vdd_x} {
     rect via5 [expr {$cx - $tab + 0.5}] [expr {$island_bottom + 0.6}] [expr {$cx + $tab - 0.5}] [expr {$island_top - 0.4}]
     via via4 $line_x $island_y
     trunk_span $line_x $island_y
-    set plate_y [expr {($y1 + $y2) / 2.0}]
+    set plate_y [expr {$vdd_y eq "" ? ($y1 + $y2) / 2.0 : $vdd_y}]
     if {$vdd_x < $x1 + 0.5} {
         # a trim plate set in from the line: strap its bottom plate out to it
         rect metal5 [expr {$vdd_x - 0.5}] [expr {$plate_y - 2.0}] [expr {$x1 + 0.5}] [expr {$plate_y + 2.0}]
@@ -521,11 +559,13 @@ set core_y0 [expr {-$island_channel}]
 # Metal4 lines under every plate column: one per node and one for vdd.
 set lines [dict create]
 set line_x {}
+set node_line_x {}
 for {set c 0} {$c < $array_columns} {incr c} {
     set x [expr {$array_x0 + $c * $pitch_x + $line_offset}]
     foreach net [concat $nodes vdd] {
         dict lappend lines $net $x
         lappend line_x $x
+        if {$net ne "vdd"} { lappend node_line_x $x }
         set x [expr {$x + $line_pitch}]
     }
 }
@@ -541,18 +581,22 @@ proc line_of {net column} {
 
 # TRANSISTOR BLOCK
 # Rows are stacked under the plate array, their trunks packed leftwards
-# from the rows and clear of the metal4 lines.
+# from the rows, clear of the vdd lines and far from the node lines.
 set rows_x0 [expr {$array_x0 + 2 * $pitch_x + 14.0}]
 set y [expr {$array_y1 - 30.0}]
 
 proc next_trunk {} {
-    global trunk_next line_x trunk_pitch
+    global trunk_next line_x node_line_x trunk_pitch trunk_width node_clearance
+    set far [expr {$node_clearance + $trunk_width - 1e-6}]
     while 1 {
         set x $trunk_next
         set trunk_next [expr {$trunk_next - $trunk_pitch}]
         set clear 1
         foreach lx $line_x {
-            if {abs($lx - $x) < 1.0} { set clear 0; break }
+            if {abs($lx - $x) < $trunk_pitch - 1e-6} { set clear 0; break }
+        }
+        foreach lx $node_line_x {
+            if {abs($lx - $x) < $far} { set clear 0; break }
         }
         if {$clear} { return $x }
     }
@@ -689,6 +733,7 @@ dict for {row info} $rows {
     foreach net [row_nets $row] { dict lappend net_rows $net $row }
 }
 set trunk_of [dict create]
+set trunk_nets {}
 dict for {net members} $net_rows {
     if {[dict exists $lines $net]} {
         foreach row $members {
@@ -706,9 +751,18 @@ dict for {net members} $net_rows {
         continue
     }
     if {[llength $members] < 2 && [lsearch -exact $ports $net] < 0} continue
+    lappend trunk_nets $net
+}
+set order {}
+foreach net $shielded_nets { lappend order $shield_net $net }
+if {[llength $shielded_nets]} { lappend order $shield_net }
+foreach net $trunk_nets {
+    if {[lsearch -exact $order $net] < 0} { lappend order $net }
+}
+foreach net $order {
     set x [next_trunk]
-    dict set trunk_of $net $x
-    foreach row $members { tap_track $row $net $x }
+    dict lappend trunk_of $net $x
+    foreach row [dict get $net_rows $net] { tap_track $row $net $x }
 }
 
 # PLATE ARRAY
@@ -716,7 +770,9 @@ set map [plate_map $array_columns $array_rows $plates]
 set a [expr {($array_columns - 1) / 2}]
 set b [expr {($array_rows - 1) / 2}]
 set centroid [dict create]
-set index 0
+set mim_area [dict create]
+set full_cells [dict create]
+set count [dict create]
 dict for {cell net} $map {
     lassign $cell i j
     set column [expr {$i + $a}]
@@ -729,17 +785,20 @@ dict for {cell net} $map {
         foreach {pnet whole trim} $plates { if {$pnet eq $net} { set side $trim } }
     }
     set inset [expr {($plate_side - $side) / 2.0}]
-    if {$net eq "dummy"} { set line [line_of vdd $column] } else { set line [line_of $net $column] }
-    mim_plate plate_$index $side $side [expr {$x + $inset}] [expr {$cell_bottom + $inset}] \
-        $cell_bottom $line [line_of vdd $column]
-    if {$net ne "dummy"} {
-        set area [expr {$side * $side}]
-        dict lappend centroid $net [list [expr {$area * $i}] [expr {$area * $j}] $area]
+    if {$inset == 0} { dict set full_cells [list $column [expr {$j + $b}]] 1 }
+    if {$net eq "dummy"} {
+        dummy_cell $x $cell_bottom [line_of vdd $column]
+        continue
     }
-    incr index
+    if {$kind eq "trim"} { set name trim_$net } else { set name c_${net}_[dict incr count $net] }
+    mim_plate $name $side $side [expr {$x + $inset}] [expr {$cell_bottom + $inset}] \
+        $cell_bottom [line_of $net $column] [line_of vdd $column]
+    set area [expr {$side * $side}]
+    dict lappend centroid $net [list [expr {$area * $i}] [expr {$area * $j}] $area]
 }
 
 # dummy ring: narrow plates, both plates on vdd
+set index 0
 for {set j -1} {$j <= $array_rows} {incr j} {
     foreach {column x line} [list left 0 $edge_line_left right [expr {$array_x1 + $plate_gap_x}] $edge_line_right] {
         if {$j < 0} {
@@ -752,14 +811,14 @@ for {set j -1} {$j <= $array_rows} {incr j} {
             set cy [expr {$array_y0 + $j * $pitch_y}]
             set h $plate_side
         }
-        mim_plate plate_$index $edge_dummy $h $x $cy $cy $line $line
+        mim_plate ring_$index $edge_dummy $h $x $cy $cy $line $line
         incr index
     }
 }
 for {set c 0} {$c < $array_columns} {incr c} {
     set x [expr {$array_x0 + $c * $pitch_x}]
     foreach cy [list 0.0 [expr {$array_y1 + $island_channel}]] {
-        mim_plate plate_$index $plate_side $edge_dummy $x $cy $cy [line_of vdd $c] [line_of vdd $c]
+        mim_plate ring_$index $plate_side $edge_dummy $x $cy $cy [line_of vdd $c] [line_of vdd $c]
         incr index
     }
 }
@@ -794,20 +853,38 @@ foreach {net whole trim} $plates {
 }
 
 # Bottom plates of a row are bridged across the column gaps on Metal5.
+# Ring rows and ring columns count as full cells.  A gap between two trim
+# plates, which sit inset, gets no bridge, since it would float.
 set bridge_h 10.0
 for {set j -1} {$j <= $array_rows} {incr j} {
+    set h $bridge_h
     if {$j < 0} {
         set cy [expr {$dummy_m5 / 2.0}]
+        set h [expr {min($bridge_h, $dummy_m5)}]
     } elseif {$j == $array_rows} {
         set cy [expr {$array_y1 + $island_channel + $dummy_m5 / 2.0}]
+        set h [expr {min($bridge_h, $dummy_m5)}]
     } else {
         set cy [expr {$array_y0 + $j * $pitch_y + $plate_m5 / 2.0}]
     }
     for {set c 0} {$c <= $array_columns} {incr c} {
+        set ring [expr {$j < 0 || $j == $array_rows}]
+        set left [expr {$ring || $c == 0 || [dict exists $full_cells [list [expr {$c - 1}] $j]]}]
+        set right [expr {$ring || $c == $array_columns || [dict exists $full_cells [list $c $j]]}]
+        if {!$left && !$right} continue
         set x [expr {$array_x0 + $c * $pitch_x - $plate_gap_x}]
-        rect metal5 [expr {$x - 0.5}] [expr {$cy - $bridge_h / 2}] [expr {$x + $plate_gap_x + 0.5}] [expr {$cy + $bridge_h / 2}]
+        rect metal5 [expr {$x - 0.5}] [expr {$cy - $h / 2}] [expr {$x + $plate_gap_x + 0.5}] [expr {$cy + $h / 2}]
     }
 }
+
+# MIM drawn, in um2
+set mim_total 0
+foreach kind {c trim ring} {
+    set area [expr {[dict exists $mim_area $kind] ? [dict get $mim_area $kind] / 1e4 : 0.0}]
+    set mim_total [expr {$mim_total + $area}]
+    puts [format "mim %s: %.0f um2" [dict get {c "unit plates" trim "trim plates" ring "dummy ring"} $kind] $area]
+}
+puts [format "mim total: %.0f um2" $mim_total]
 
 # LINES, TRUNKS AND PORTS
 # The node lines of all columns meet on metal3 links under the array.
@@ -825,9 +902,17 @@ set bottom_y [expr {$link_y - 1.0}]
 # Lines end at their last via, except where a port label sits.
 foreach net $ports {
     if {[dict exists $trunk_of $net]} {
-        trunk_span [dict get $trunk_of $net] $bottom_y
+        trunk_span [lindex [dict get $trunk_of $net] 0] $bottom_y
     } else {
         trunk_span [lindex [dict get $lines $net] 0] $bottom_y
+    }
+}
+# shield trunks cover the whole length of the trunk they guard
+foreach net $shielded_nets {
+    lassign [dict get $trunks [dict get $trunk_of $net]] y1 y2
+    foreach x [dict get $trunk_of $shield_net] {
+        trunk_span $x $y1
+        trunk_span $x $y2
     }
 }
 dict for {x span} $trunks {
@@ -836,7 +921,7 @@ dict for {x span} $trunks {
 }
 foreach net $ports {
     if {[dict exists $trunk_of $net]} {
-        set x [dict get $trunk_of $net]
+        set x [lindex [dict get $trunk_of $net] 0]
     } else {
         set x [lindex [dict get $lines $net] 0]
     }
