@@ -52,7 +52,7 @@ set inverters {
 }
 set sink_node int3
 set sink_count 2
-# The output trunk runs between two vss trunks.
+# The output trunk runs between two vss trunks, furthest from the rows.
 set shield_net vss
 set shielded_nets {iout}
 
@@ -190,9 +190,10 @@ proc track {net y xs} {
     return [list $net $y $x1 $x2]
 }
 
-# One metal3 track per net below the ring, the gate bus on top.
+# One metal3 track per net below the ring, the gate bus on top.  A
+# shielded net takes the first track, with the tie net's track next to it.
 proc row_wire {row} {
-    global rows track_pitch
+    global rows track_pitch shielded_nets
     set r [dict get $rows $row]
     lassign [dict get $r bbox] left bottom
     set ymid [dict get $r ymid]
@@ -201,7 +202,11 @@ proc row_wire {row} {
     set pins [dict get $r pins]
     set ringx [expr {$left + 0.46}]
     set ringy [expr {$bottom + 0.46}]
-    set nets [list $tie]
+    set nets {}
+    foreach pin $pins {
+        if {[lsearch -exact $shielded_nets [lindex $pin 1]] >= 0} { lappend nets [lindex $pin 1] }
+    }
+    lappend nets $tie
     foreach pin $pins { lappend nets [lindex $pin 1] }
     set tracks {}
     set i 0
@@ -629,10 +634,21 @@ foreach {gate drains} $pmos_mirrors {
     puts "row mirror_$gate: dummy $order dummy"
 }
 
-# pMOS cascodes: separate diffusion, one finger each per pass
+# pMOS cascodes: separate diffusion, one finger each per pass.  Every other
+# finger is drawn mirrored, so drains face in pairs.  A shielded drain comes
+# first and faces a dummy's drain instead of another cascode's.
 set gates [list vdd]
 set strips [list vdd vdd]
-foreach unit [centroid_order [dict keys $pmos_cascodes] [dict get $pmos_cascode fingers]] {
+set units {}
+dict for {unit drain} $pmos_cascodes {
+    if {[lsearch -exact $shielded_nets $drain] < 0} {
+        lappend units $unit
+        continue
+    }
+    lappend gates pcasc vdd
+    lappend strips $drain $unit vdd vdd
+}
+foreach unit [centroid_order $units [dict get $pmos_cascode fingers]] {
     lappend gates pcasc
     lappend strips [dict get $pmos_cascodes $unit] $unit
 }
@@ -754,15 +770,30 @@ dict for {net members} $net_rows {
     lappend trunk_nets $net
 }
 set order {}
-foreach net $shielded_nets { lappend order $shield_net $net }
-if {[llength $shielded_nets]} { lappend order $shield_net }
 foreach net $trunk_nets {
-    if {[lsearch -exact $order $net] < 0} { lappend order $net }
+    if {$net ne $shield_net && [lsearch -exact $shielded_nets $net] < 0} { lappend order $net }
 }
+foreach net $shielded_nets { lappend order $shield_net $net }
+lappend order $shield_net
 foreach net $order {
     set x [next_trunk]
     dict lappend trunk_of $net $x
     foreach row [dict get $net_rows $net] { tap_track $row $net $x }
+}
+
+# The tie track runs beside a shielded track as far as it goes.
+dict for {row info} $rows {
+    if {![dict exists $info tie]} continue
+    set tie [dict get $info tie]
+    set reach ""
+    foreach track [dict get $info tracks] {
+        lassign $track net ty x1
+        if {[lsearch -exact $shielded_nets $net] >= 0} { set reach $x1 }
+        if {$net eq $tie} { lassign $track - tie_y tie_x1 }
+    }
+    if {$reach ne "" && $reach < $tie_x1} {
+        rect metal3 $reach [expr {$tie_y - 0.22}] $tie_x1 [expr {$tie_y + 0.22}]
+    }
 }
 
 # PLATE ARRAY
