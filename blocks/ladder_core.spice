@@ -12,7 +12,7 @@ xc1_6 iin vdd cap_cmim w=67.3u l=67.3u  ; same
 xc1_7 iin vdd cap_cmim w=67.3u l=67.3u  ; same
 xc1_8 iin vdd cap_cmim w=67.3u l=67.3u  ; same
 xc1_9 iin vdd cap_cmim w=67.3u l=67.3u  ; same
-xc1_trim iin vdd cap_cmim w=59.86u l=59.86u  ; trim plate, 5.39 pF
+xc1_trim iin vdd cap_cmim w=60.31u l=60.31u  ; trim plate, 5.47 pF
 
 * INT2
 xint2_diode int2 int2 vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; same unit in every integrator
@@ -23,7 +23,7 @@ xc2_1 int2 vdd cap_cmim w=67.3u l=67.3u  ; C2 = 31.8 pF
 xc2_2 int2 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc2_3 int2 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc2_4 int2 vdd cap_cmim w=67.3u l=67.3u  ; same
-xc2_trim int2 vdd cap_cmim w=55.50u l=55.50u  ; trim plate, 4.63 pF
+xc2_trim int2 vdd cap_cmim w=55.74u l=55.74u  ; trim plate, 4.67 pF
 
 * INT3
 xint3_diode int3 int3 vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; same
@@ -49,7 +49,7 @@ xc3_13 int3 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc3_14 int3 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc3_15 int3 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc3_16 int3 vdd cap_cmim w=67.3u l=67.3u  ; same
-xc3_trim int3 vdd cap_cmim w=62.51u l=62.51u  ; trim plate, 5.87 pF
+xc3_trim int3 vdd cap_cmim w=62.46u l=62.46u  ; trim plate, 5.86 pF
 
 * INT4
 xint4_diode int4 int4 vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; same
@@ -62,7 +62,7 @@ xc4_3 int4 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc4_4 int4 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc4_5 int4 vdd cap_cmim w=67.3u l=67.3u  ; same
 xc4_6 int4 vdd cap_cmim w=67.3u l=67.3u  ; same
-xc4_trim int4 vdd cap_cmim w=42.01u l=42.01u  ; trim plate, 2.65 pF
+xc4_trim int4 vdd cap_cmim w=41.54u l=41.54u  ; trim plate, 2.60 pF
 
 * INT5
 xint5_diode int5 int5 vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; same

@@ -13,14 +13,17 @@ set sink_cascode {w 4 l 1 fingers 1}           ;# sg13_lv_nmos on ncasc
 # Whole unit plates and the trim plate side (0 for none) of C1 to C5.
 set plate_side 67.3
 set plates {
-    iin   9 59.86
-    int2  4 55.50
-    int3 16 62.51
-    int4  6 42.01
+    iin   9 60.31
+    int2  4 55.74
+    int3 16 62.46
+    int4  6 41.54
     int5 10 56.42
 }
 set array_columns 5
 set array_rows 11
+# The top plates of side-by-side cells couple by about 3 fF, which from INT1
+# to INT5 bypasses the whole ladder, so these never share a cell edge.
+set plates_apart {{iin int5}}
 # The ring's MIM is as narrow as a plate can be while its edge is drawn like
 # a unit plate's: TopMetal1 at its least width (1.64 um, TM1.a) set 0.18 um
 # inside the MIM on both sides, as the generator draws it.
@@ -417,8 +420,9 @@ proc plate_wiring {bbox cell_bottom line_x vdd_x {vdd_y ""}} {
 # Cells have integer coordinates about the array centre.  Point-symmetric
 # pairs of cells keep a capacitor's centroid at the centre.  An odd count
 # takes the centre cell or one of two complementary zero-sum triples.  Trim
-# plates sit nearest the centre, where their offset matters least.
-proc plate_map {columns rows plates} {
+# plates sit nearest the centre, where their offset matters least.  No
+# cell takes a net that is kept apart from a neighbour's.
+proc plate_map {columns rows plates apart} {
     set a [expr {($columns - 1) / 2}]
     set b [expr {($rows - 1) / 2}]
     set pairs {}
@@ -472,12 +476,15 @@ proc plate_map {columns rows plates} {
         lassign [lindex $free 0] i j
         set free [lrange $free 1 end]
         foreach cell [list [list $i $j] [list [expr {-$i}] [expr {-$j}]]] {
-            if {[llength $trims]} {
-                dict set map $cell "[lindex $trims 0] trim"
-                set trims [lrange $trims 1 end]
-            } else {
-                lappend spare $cell
+            set placed 0
+            foreach net $trims {
+                if {[clash $map $cell $net $apart]} continue
+                dict set map $cell "$net trim"
+                set trims [lsearch -all -inline -not -exact $trims $net]
+                set placed 1
+                break
             }
+            if {!$placed} { lappend spare $cell }
         }
     }
 
@@ -486,13 +493,14 @@ proc plate_map {columns rows plates} {
     dict for {net count} $need { dict set total $net [expr {max($count, 1)}] }
     foreach cell $free {
         set best ""
+        lassign $cell i j
+        set mirror [list [expr {-$i}] [expr {-$j}]]
         dict for {net count} $need {
             if {$count <= 0} continue
+            if {[clash $map $cell $net $apart] || [clash $map $mirror $net $apart]} continue
             set behind [expr {double($count) / [dict get $total $net]}]
             if {$best eq "" || $behind > $most} { set best $net; set most $behind }
         }
-        lassign $cell i j
-        set mirror [list [expr {-$i}] [expr {-$j}]]
         if {$best eq ""} {
             lappend spare $cell $mirror
             continue
@@ -507,6 +515,19 @@ proc plate_map {columns rows plates} {
 
     foreach cell $spare { dict set map $cell dummy }
     return $map
+}
+
+proc clash {map cell net apart} {
+    lassign $cell i j
+    foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+        set next [list [expr {$i + $di}] [expr {$j + $dj}]]
+        if {![dict exists $map $next]} continue
+        set other [lindex [dict get $map $next] 0]
+        foreach pair $apart {
+            if {[lsort [list $net $other]] eq [lsort $pair]} { return 1 }
+        }
+    }
+    return 0
 }
 
 proc drop_pair {free cell} {
@@ -797,7 +818,7 @@ dict for {row info} $rows {
 }
 
 # PLATE ARRAY
-set map [plate_map $array_columns $array_rows $plates]
+set map [plate_map $array_columns $array_rows $plates $plates_apart]
 set a [expr {($array_columns - 1) / 2}]
 set b [expr {($array_rows - 1) / 2}]
 set centroid [dict create]

@@ -15,12 +15,12 @@ RIPPLE_BAND_HZ = (1.0, 90e3)
 # DESIGN VALUES
 # Inverter time constants measured at tt on the built NMOS inverter with its real loads (INV2 and INV4
 # with two copies, INV3 with three), and each node's own gate, drain and wiring load. The wiring is the
-# extracted core's (0.78 to 1.15 pF a node), which is taken off the trim plates. C_unit puts the
+# extracted core's (0.74 to 1.07 pF a node), which is taken off the trim plates. C_unit puts the
 # core's 103 kHz edge at code 26 at tt, 57 at ss_hot and 5 at ff_cold, inside the DAC range by 5 to 6
 # codes at both ends.
 LAG_NS = (23.8, 27.8, 23.8)
 UNIT_PF = 37.6
-NODE_PF = (2.55, 3.28, 2.76, 3.26, 4.53)
+NODE_PF = (2.47, 3.24, 2.77, 3.32, 4.53)
 
 # CAPACITOR PLATES
 # cap_cmim is 1.5 fF/um2 and 40 aF/um of edge. Every capacitor is whole unit plates and at most one
