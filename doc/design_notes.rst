@@ -651,14 +651,226 @@ script's own GDS.
   bottom Metal5. The plate trims must take this load off each capacitor. Figures from
   ``signoff extract signoff/ladder_core.toml ladder_core``.
 - **Total MIM area above the kit's recommendation.** The kit's recommended rule MIM.gR allows
-  174800 um2 of MIM on a chip. The core's plates alone hold about 222000 um2, and with the edge
-  dummies 289000 um2, so DRC of the core reports MIM.gR and this stays open.
+  174800 um2 of MIM on a chip. The first drawn core held 286656 um2, of which 67318 um2 were
+  dummies. With the narrow ring and the inner dummy cells described below it holds 223696 um2,
+  which the filter plates set, so DRC of the core reports MIM.gR until the filter capacitance
+  itself is lowered.
 - **Single-finger units.** The inverter units (1u/4u), the sinks (12u/12u) and the pMOS cascodes
   (8u/2u) have one finger each in the netlist, and their fingers are drawn as such, because the
   kit's model depends on finger width. Their rows therefore put the first unit (the diode) in the
   middle and the others on alternate sides, and the two sinks simply side by side, with dummies at
   both ends. Only rows with an even number of fingers per unit are exactly common-centroid. The
   inverters' resistors, which set their gain, are split into two series halves and are.
+- **Dummy cells without MIM needed slits.** Once the MIM was taken out of the inner dummy cells,
+  their 68.5 um squares of Metal5 and TopMetal1 broke Slt.c (30 um at most without a slit), from
+  which MIM exempts a plate. Both layers are drawn as a 20 um frame instead.
+- **A floating Metal5 bridge.** The bridge across the column gap between two trim plates touched
+  neither, since trim plates sit inset, and ngspice hung an ``rfloat`` resistor on it. A gap with a
+  trim plate on both sides gets no bridge.
+- **Output cascode drain beside INV3's.** Every other finger of the cascode row is mirrored, so
+  drains face each other in pairs 0.51 um apart, and iout's faced inv3's (3.0 fF). The output
+  cascode now comes first in the row, with its drain facing a dummy's.
+
+Dummies, trunks and plate map
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We reworked the array and the wiring of the core for less MIM and a stop band set by the ladder.
+Unless said otherwise, figures are from ``signoff extract signoff/ladder_core.toml ladder_core``
+(LVS matched, extracted netlist ``build/extracted/ladder_core.spice``) on the GDS of ``make
+layout``, and the MIM areas were summed per plate instance over layer 36/0 of
+``build/layout/ladder_core.gds`` with KLayout (``make layout`` prints the same sums in
+``build/layout/magic.log``).
+
+The dummy ring keeps the array's gaps around the outer plates (1.5 um of Metal5, 2.7 um from MIM to
+MIM), its Metal5 bridges and its channel islands, but its MIM is 2.0 um wide instead of 20 um. This
+is the narrowest plate whose edge is drawn like a unit plate's: TopMetal1 at its least width of
+1.64 um (TM1.a), set 0.18 um inside the MIM on both sides, with Metal5 0.6 um outside it. The MIM
+rules alone would allow 1.14 um (MIM.a), but the TopMetal1 would then overhang the MIM edge that
+faces the array. Every outer edge of a filter plate thus sees a MIM, TopMetal1 and Metal5 edge at
+the same spacing as an inner edge does. The kit's Magic generator draws no plate narrower than
+2.0 um either.
+
+The five inner dummy cells (four corners and one beside the trim plates) hold no MIM. Each keeps
+the outline of a unit cell's Metal5 and TopMetal1, its tab and its island, all on vdd, so the
+TopMetal1 of a neighbouring plate still faces a vdd edge at the array's spacing, the Metal5
+bridges of the row land on metal, and the node lines under the channel see the same islands as
+elsewhere. What a neighbour loses is the MIM edge on that side, which bears on how its MIM is
+etched rather than on its wiring.
+
+.. list-table:: cap_cmim of the drawn core
+   :header-rows: 1
+
+   * - Part
+     - Before, um2
+     - After, um2
+   * - Unit plates (45 of 67.3 um)
+     - 203818
+     - 203818
+   * - Trim plates (5)
+     - 15519
+     - 15554
+   * - Inner dummy cells (5)
+     - 22646
+     - 0
+   * - Edge ring
+     - 44672
+     - 4323
+   * - Total
+     - 286656
+     - 223696
+
+The core's outline went from 393.9 x 872.6 um to 357.9 x 836.6 um. The total is still
+48896 um2 above MIM.gR. ``signoff run signoff/ladder_core.toml --only drc`` reports MIM.gR and no
+other rule (density and antenna rules are not run on the core).
+
+On the first drawn core the iout trunk ran 0.56 um beside INT2's node line for about 650 um. The
+trunks are now packed leftwards from the rows with at least 2.5 um between a trunk and any node line
+(edge to edge), and the iout trunk comes last, furthest from the rows, between two vss trunks that
+run its full length. Only the metal3 links of the node lines cross it, near the port. In its row the iout track is the first one,
+with the vdd track of the row beside it as far as it reaches.
+
+.. list-table:: Extracted coupling from iout, fF
+   :header-rows: 1
+
+   * - Net
+     - Before
+     - After
+   * - int2
+     - 57.66
+     - 0.12
+   * - inv3
+     - 17.91
+     - 0.00
+   * - iin
+     - 10.09
+     - 0.38
+   * - int3, int4, int5
+     - 0.18, 0.19, 0.20
+     - 0.86, 0.86, 0.68
+   * - int5_to_iout_drain
+     - 1.34
+     - 0.43
+   * - pcasc
+     - 0.53
+     - 0.57
+   * - inv2, inv4, icasc, ncasc, nbias, pstart, start_b
+     - 0.79 in all
+     - 0.00
+   * - Other nets
+     - 2.50
+     - 0.17
+   * - vss
+     - 9.02
+     - 120.09
+   * - vdd
+     - 43.53
+     - 44.67
+
+With iout cleared the attenuation at 1 MHz on the extracted core reached 90.3 dB (tt, code 27). To
+find what held it there, we reran the ac bench's deck by hand with chosen couplings of the
+extracted core moved to vss at both ends. Grounding every signal-to-signal coupling gave 94.9 dB,
+and grounding only the 15.7 fF between iin and int5 gave 99.1 dB. That coupling came from five
+cell edges where an INT1 plate sat beside an INT5 plate, whose top plates couple by about 3 fF an
+edge, and it bypasses the whole ladder. The plate map now never puts an iin plate next to an int5
+plate (``plates_apart`` in the script), which leaves 3.2 fF between the two nets. Every
+capacitor's centroid stays within 0.15 cells of the array centre, as before.
+
+The new map moved the extracted wiring of iin by -0.082 pF and of int4 by +0.056 pF, so the node
+loads in ``scripts/synth.py`` were set again from the extracted core and the trim plates recomputed
+with it. A second extraction with the new trims moved no node by more than 1 fF.
+
+.. list-table:: Extracted wiring and trim plates
+   :header-rows: 1
+
+   * - Node
+     - Wiring before, pF
+     - Wiring after, pF
+     - Trim before, um
+     - Trim after, um
+   * - iin
+     - 0.855
+     - 0.773
+     - 59.86
+     - 60.31
+   * - int2
+     - 0.782
+     - 0.738
+     - 55.50
+     - 55.74
+   * - int3
+     - 1.063
+     - 1.072
+     - 62.51
+     - 62.46
+   * - int4
+     - 0.758
+     - 0.814
+     - 42.01
+     - 41.54
+   * - int5
+     - 0.933
+     - 0.937
+     - 56.42
+     - 56.42
+
+The whole filter, from ``signoff sim signoff/batten_ladder.toml ac --corner C --samples 0`` with the
+extracted core and the other blocks as schematics, before (at commit c4aa68a) and after. The
+attenuation is read below DC from the bench's AC table (``ac_code*.txt``).
+
+.. list-table:: ac bench before and after
+   :header-rows: 1
+
+   * - Corner
+     - Ripple, dB
+     - Edge, kHz
+     - 300 kHz, dB
+     - 500 kHz, dB
+     - 1 MHz, dB
+   * - tt, before
+     - 1.001
+     - 103.84
+     - 58.4
+     - 67.1
+     - 71.1
+   * - tt, after
+     - 1.013
+     - 103.89
+     - 63.7
+     - 84.4
+     - 97.0
+   * - ff_hot, before
+     - 0.976
+     - 106.62
+     - 57.3
+     - 66.1
+     - 70.1
+   * - ff_hot, after
+     - 0.985
+     - 106.66
+     - 62.6
+     - 83.5
+     - 96.4
+   * - ss_cold, after
+     - 1.033
+     - 102.67
+     - 64.2
+     - 84.6
+     - 96.4
+
+At ss_cold, the worst corner for ripple, the earlier figures were 1.05 dB and 102.61 kHz (see the
+table of the Verilog-A model section).
+
+The dummy resistors at both ends of each resistor row have both ends on vss, and they extract as
+such. The ``rfloat`` resistors that ngspice adds to the extracted core sit elsewhere. Magic gives
+the body of every rhigh segment (26 in all) a node of its own, which carries only capacitance (about
+8 fF to vss and a fraction of a fF to the lines above), and the floating bridge above was the 27th.
+The bodies cannot be tied without shorting the resistors, so 26 ``rfloat`` resistors of 1e15 Ohm
+remain, one on each body.
+
+Both planted faults of the core still act on the revised script. With
+``tests/faults/short_centre_capacitor.patch`` applied, ``signoff sim ... ac --corner tt`` gave a
+ripple of 3.14 dB against the row's 1.5 dB. With ``tests/faults/sink_cascode_on_one_unit.patch``,
+``signoff extract`` reported that the layout does not match the schematic.
 
 Tools
 -----
