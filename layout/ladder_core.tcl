@@ -808,9 +808,9 @@ dict for {row info} $rows {
     set tie [dict get $info tie]
     set reach ""
     foreach track [dict get $info tracks] {
-        lassign $track net ty x1
+        lassign $track net y x1
         if {[lsearch -exact $shielded_nets $net] >= 0} { set reach $x1 }
-        if {$net eq $tie} { lassign $track - tie_y tie_x1 }
+        if {$net eq $tie} { set tie_y $y; set tie_x1 $x1 }
     }
     if {$reach ne "" && $reach < $tie_x1} {
         rect metal3 $reach [expr {$tie_y - 0.22}] $tie_x1 [expr {$tie_y + 0.22}]
@@ -824,7 +824,7 @@ set b [expr {($array_rows - 1) / 2}]
 set centroid [dict create]
 set mim_area [dict create]
 set full_cells [dict create]
-set count [dict create]
+set plate_count [dict create]
 dict for {cell net} $map {
     lassign $cell i j
     set column [expr {$i + $a}]
@@ -842,7 +842,7 @@ dict for {cell net} $map {
         dummy_cell $x $cell_bottom [line_of vdd $column]
         continue
     }
-    if {$kind eq "trim"} { set name trim_$net } else { set name c_${net}_[dict incr count $net] }
+    if {$kind eq "trim"} { set name trim_$net } else { set name c_${net}_[dict incr plate_count $net] }
     mim_plate $name $side $side [expr {$x + $inset}] [expr {$cell_bottom + $inset}] \
         $cell_bottom [line_of $net $column] [line_of vdd $column]
     set area [expr {$side * $side}]
