@@ -92,7 +92,7 @@ def group_of(path, devices):
     parts = path.split(".")
     if parts[0] == CORE_INSTANCE:
         # ngspice adds rfloat resistors of its own to nodes with no DC path, such as the
-        # floating ends of the drawn core's dummy resistors. They are counted, not hidden.
+        # extracted rhigh bodies, which carry only capacitance. They are counted, not hidden.
         if len(parts) == 2 and FLOATING.match(parts[1]):
             return "floating"
         if len(parts) < 2 or parts[1] not in devices:

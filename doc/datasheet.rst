@@ -193,9 +193,9 @@ We list the unmet rows plainly:
 - The comparison node's current memory sits 56 mV inside the kit's vdsat at ff_hot, so the project's
   own ``node_headroom`` row is unmet. Three attempts are recorded in ``doc/design_notes.rst``.
 
-The drawn core is LVS clean and covers 0.344 mm2. Its DRC runs the kit's deck without the density
+The drawn core is LVS clean and covers 0.299 mm2. Its DRC runs the kit's deck without the density
 rules and fails MIM.gR, the kit's recommended total of 174800 um2 of MIM for a whole chip, because the
-core holds 286656 um2 of cap_cmim. The replica and tree add 76089 and 14700 um2. Density rules are
+core holds 223696 um2 of cap_cmim. The replica and tree add 76089 and 14700 um2. Density rules are
 left to the chip and were not run (Metal5 near 89 % and TopMetal1 near 83 % in the core alone, against
 maxima of 60 and 70 %), and antennas are not checked. Every open item stands in ``signoff/pending``.
 
@@ -254,7 +254,7 @@ Layout
 
 .. figure:: ladder_core_layout.png
 
-   The drawn filter core (``layout/ladder_core.tcl``), 0.344 mm2. The cap_cmim plate array lies above
+   The drawn filter core (``layout/ladder_core.tcl``), 0.299 mm2. The cap_cmim plate array lies above
    the mirror, inverter and sink rows. Active, poly, Metal3, Metal4 and the MIM outline are shown.
 
 Regenerating the figures

@@ -885,7 +885,7 @@ Extracted core in the benches
 -----------------------------
 
 - **Noise entries with no device.** On the extracted core ngspice lists ``rfloat`` resistors of its
-  own in the core, at nodes with no DC path such as the floating ends of the dummy resistors, and the
+  own in the core, at nodes with no DC path such as the extracted rhigh bodies, and the
   noise bench stopped at an entry that named no device. These entries form their own group in the
   printed breakdown (4e-14 nA2 at ss_hot). The input noise on the extracted core is 1.62 nA at ss_hot
   (``signoff sim signoff/batten_ladder.toml noise --corner ss_hot``).

@@ -73,9 +73,9 @@ temperature and passives. It ends in CROSSINGS FAIL on node headroom and on the 
 the trim search (2 codes) at ff, 1.1 V and 70 C, both held in `signoff/pending`.
 At ss_hot the input noise splits into integrator pMOS 1.99 nA2, inverters with their resistors 0.29,
 sinks 0.03, tree 0.16, DAC 0.003 and the ADC diode 0.14. The drawn core
-(`signoff run signoff/ladder_core.toml`) is LVS clean and covers 0.344 mm2. Its DRC runs the kit's KLayout
+(`signoff run signoff/ladder_core.toml`) is LVS clean and covers 0.299 mm2. Its DRC runs the kit's KLayout
 deck without the density rules and fails MIM.gR, the kit's recommended total of 174800 um2 of MIM for a
-whole chip: the core holds 286656 um2 of cap_cmim, and the replica and tree add 76089 and 14700 um2 in
+whole chip: the core holds 223696 um2 of cap_cmim, and the replica and tree add 76089 and 14700 um2 in
 their schematics. Density rules are left to the chip and were not run (the core alone has Metal5 near
 89 % and TopMetal1 near 83 %, against maxima of 60 and 70 %), and antennas are not checked (`start_b`
 reaches five switch gates). Every open item is listed in `signoff/pending`, which CI prints.
