@@ -890,3 +890,417 @@ The flow bench took 72 s of wall time with two cores. The routed controller has 
   registers. Both now call one task that assigns constants only, so Yosys still infers flip-flops
   with asynchronous reset. The testbench gave 0 failures before and after, and Yosys proved the
   two versions equivalent (equiv_make, equiv_simple and equiv_induct after async2sync).
+
+DC restoration
+--------------
+
+A photodiode only draws current out of ``iin``, so every real input carries DC. The ladder's own DC
+solution then runs INT1, INT3, INT4 and INT5 at I_B plus half of the DC and INT2 at I_B less half of
+it, and the replica never sees it. On the landed IP the edge at tt and code 27 moves from 103.7 kHz at
+zero DC to 106.4, 111.0 and 114.9 kHz at 100, 300 and 600 nA (AC deck of the extracted core with only
+the photodiode's DC changed, not rerun here). That is about 2.6 % for each 100 nA, so 1 % of edge is
+about 38 nA of DC left at ``iin``.
+
+We propose a new leaf block, ``blocks/dc_restore.spice``, a sampled current memory that sources the
+photodiode's mean current into ``iin`` so that every state runs at its zero-input bias. The block is
+not written yet. Every figure below is from a plain ngspice deck on the schematic blocks at the code
+named, with the kit's corner libraries. The loop figures come from a scratch prototype of the loop
+below, built from kit devices around the IP's own blocks, which is not the block to be committed.
+
+Mode-off range
+~~~~~~~~~~~~~~
+
+A DC sweep of the photodiode, with a copy of INT1's unit on ``iin`` as a probe, gives the transfer
+from ``iin`` to INT1's diode current. It is 0.500 to 0.503 at every corner until INT2's current
+reaches zero near 2 I_B, where the ladder leaves its operating point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - I_B
+     - INT1's Vsg at zero DC
+     - Ladder lost near
+   * - tt, 27
+     - 0.789 uA
+     - 0.280 V
+     - 1.6 uA
+   * - ss_cold, 63
+     - 1.018 uA
+     - 0.358 V
+     - 2.0 uA
+   * - ff_cold, 0
+     - 0.606 uA
+     - 0.248 V
+     - 1.2 uA
+   * - ff_hot, 0
+     - 0.651 uA
+     - 0.182 V
+     - 1.2 uA
+
+INT1's Vsg is also the drain room of any source into ``iin``. The mode-off DC range of the datasheet
+is set by the edge, well before the ladder is lost.
+
+Form
+~~~~
+
+A continuous loop that holds INT1's diode current at I_B has a unity-gain frequency of
+0.5 k gm_r / (2 pi C), where k is the gain from INT1's current to the current into the integrating
+capacitor and gm_r is the source's transconductance, 53 to 74 uS at 2.6 to 3 uA for the source below.
+A corner of 1 Hz then needs C of about 5 uF at k = 1, or 5 nF (3.3 mm2 of cap_cmim, 19 times the
+chip's 174800 um2) with the current divided by 1000 to below a nanoampere. A voltage-mode loop with
+10 pF and a loop gain of 100 needs 1.6 TOhm instead. Such a loop also needs about 0.8 s (five time
+constants) to settle from power-up, against 143.5 us to done. A sampled memory is the form that can
+be built: it samples the DC at start-up, or with the light source off, and holds it while measuring.
+
+Block
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Reason
+   * - Source M_r
+     - sg13_hv_pmos 320u/2u (16 fingers) from vdd, lv pMOS mode switch 4u/0.13u in its drain
+     - thick oxide on the held gate; W/L 160 keeps ``h`` at 0.41 V or more at ss_cold with 2 uA
+   * - Standing sink
+     - one core sink unit (sg13_hv_nmos 12u/12u on ``nbias``, lv cascode on ``ncasc``), mode switch at
+       its source
+     - M_r carries I_B plus the DC, so its gm never falls below that at I_B and an offset of either
+       sign can be restored
+   * - Sense
+     - copy of INT1's unit (sg13_lv_pmos 160u/2u, gate on ``iin``) under a pcasc cascode (8u/2u), into
+       a stacked NMOS diode pair (32 fingers of 1u/16u under 32 of 1u/2u) whose 1/32 copy, cascoded
+       from the upper diode, sinks from the error node ``e``
+     - the copy's drain sits at INT1's Vsd, and the 1/32 copy's drain at its diode's
+   * - Reference
+     - a second core sink unit pulls I_B from a stacked lv pMOS diode pair (32 fingers of 2u/4u under
+       32 of 2u/1u) whose cascoded 1/32 copy sources into ``e``
+     - INT1's zero-input bias is set by INT3's sinks on ``nbias``, so the reference follows the trial
+       codes and the bypass step with them
+   * - Hold
+     - sg13_hv_nmos 4u/0.45u from ``e`` to ``h`` with a 2u/0.45u dummy on ``h``, driven in opposite
+       phase; hold capacitance to vdd of about 5.4 pF plus M_r's gate (1.1 to 1.3 pF)
+     - no thin oxide and no pMOS on ``h``; the capacitor is referred to vdd, because one to vss turns
+       1 mV of supply into about 60 nA at ``iin``
+   * - Pre-bias
+     - a diode of M_r's size on a third sink unit, switched onto ``h`` by an sg13_hv_nmos 1u/0.45u while
+       ``cal_start`` is high; its sink is off outside start-up
+     - M_r starts at the standing current and not at zero, where its gm would be zero
+
+The hold capacitance can be a thick-oxide pMOS gate (gate on ``h``, source, drain and well on vdd) of
+about 2700 um2, which adds no cap_cmim, or 3600 um2 of cap_cmim (2.1 % of the chip's total). The
+prototype used cap_cmim 60u by 60u. At the end of a window the sample switch opens first, then the
+sense and reference branches are switched off at their sources and a pMOS pulls ``e`` to vdd. The
+sample and pre-bias switches are then off hv NMOS with their gates at vss and both terminals at 0.4 V
+or more, and the dummy has both terminals on ``h``. With the mode off, M_r's drain and the standing
+sink are cut, so only the sense copy's gate (about 1 pF, which C1's trim plate must give back), a few
+drain junctions and the mode switch's gate current (picoamperes) remain on ``iin``.
+
+Loop
+~~~~
+
+While sampling, photodiode DC raises INT1's current by half of it. The sense copy then sinks more
+from ``e`` than the reference sources, ``h`` falls, M_r's Vsg rises and it sources more into ``iin``,
+which lowers INT1's current again. The loop has one inversion (the NMOS mirror) and one integrator:
+L(s) = H1(s) m gm_r / (s C_h), with H1 the transfer from ``iin`` to INT1's current, m = 1/32 and C_h
+about 6.7 pF. The switch resistance sits in series with the current sources and not with the
+capacitor, so it adds no zero. H1 from the AC of the same deck (sense probe on ``iin``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - H1 at 10 kHz
+     - H1 at 20 kHz
+     - Peak above 30 kHz
+     - Least phase to 100 kHz
+   * - tt, 27
+     - 0.466, -13 deg
+     - 0.385, -20 deg
+     - 0.78 at 112 kHz
+     - -23 deg
+   * - ss_cold, 63
+     - 0.478, -10 deg
+     - 0.422, -18 deg
+     - 0.84 at 141 kHz
+     - -20 deg
+   * - ff_cold, 0
+     - 0.462, -14 deg
+     - 0.375, -21 deg
+     - 0.87 at 100 kHz
+     - -24 deg
+   * - ff_hot, 0
+     - 0.448, -16 deg
+     - 0.344, -20 deg
+     - 0.77 at 79 kHz
+     - -39 deg
+
+H1 keeps its phase above -90 deg up to 1 MHz. Loop gain computed from these H1 curves with the
+single-device gm of M_r (ff_cold's gm taken between tt and ss_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Crossover, margin at 2 uA
+     - Crossover, margin at zero DC
+     - Loop gain at H1's peak (2 uA)
+   * - tt, 27
+     - 20.0 kHz, 70 deg
+     - 7.1 kHz, 80 deg
+     - 0.36
+   * - ss_cold, 63
+     - 22.4 kHz, 71 deg
+     - 10.0 kHz, 80 deg
+     - 0.32
+   * - ff_cold, 0
+     - 17.8 kHz, 70 deg
+     - 5.0 kHz, 83 deg
+     - 0.36
+   * - ff_hot, 0
+     - 15.8 kHz, 70 deg
+     - 5.6 kHz, 80 deg
+     - 0.38
+
+The mirror poles lie above 10 MHz. The prototype was run as a transient of the whole IP at a fixed
+code, with the photodiode's DC present from the operating point, ``h`` pre-biased until 1 us, sampling
+from 1.1 us to 150 us and holding to 200 us (gear, reltol 1e-4). Errors are M_r's current against its
+value at 149 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code, DC
+     - Overshoot
+     - Error at 60 us, 80 us, 126 us
+     - Within 5 nA from
+     - Step at hold
+   * - tt, 27, 2 uA
+     - 71 nA at 42 us
+     - -1.6, -1.4, -0.1 nA
+     - 70 us
+     - +0.45 nA
+   * - ss_cold, 63, 2 uA
+     - 57 nA at 31 us
+     - -2.3, +0.1, 0.0 nA
+     - 46 us
+     - +0.90 nA
+   * - ff_cold, 0, 2 uA
+     - 81 nA at 36 us
+     - -7.4, -1.2, 0.0 nA
+     - 73 us
+     - +0.58 nA
+   * - ff_hot, 0, 2 uA
+     - 92 nA at 37 us
+     - +2.3, -5.7, 0.0 nA
+     - 81 us
+     - +0.20 nA
+   * - ff_hot, 0, 0.1 uA
+     - none
+     - -4.7, -1.0, 0.0 nA
+     - 59 us
+     - +0.03 nA
+   * - ff_hot, 0, zero DC
+     - none
+     - -1.4, -0.5, 0.0 nA
+     - 37 us
+     - +0.02 nA
+
+The window from the end of ``cal_start`` (17.5 us) to done (143.5 us) is 126 us. The overshoot is
+large-signal: with 2 uA of DC, INT2 starts near zero current, and the ladder's states return to their
+bias while the loop slews. During the search the bypass ties ``nbias`` to each trial code, so the
+reference, the standing sink and INT3's sinks move together and the loop sees only the ladder's lag.
+The last trial moves I_B by at most one LSB (0.87 %, 7 to 9 nA) 6 us before done. The window
+therefore ends at done and not at the fall of ``cal_fast``, so that the step of ``nbias`` when the
+bypass opens is sampled too. The whole-circuit run with the controller is left to the system bench.
+
+Accuracy
+~~~~~~~~
+
+Operating points of the prototype with sampling on give the current that M_r sources beyond the
+photodiode's DC, against INT3's sink current I_B:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - At zero DC
+     - At 2 uA
+     - Difference
+   * - tt, 27
+     - 797.6 nA (I_B 789)
+     - 796.8 nA
+     - 0.9 nA
+   * - ss_cold, 63
+     - 1019.0 nA (I_B 1018)
+     - 1017.9 nA
+     - 1.1 nA
+   * - ff_cold, 0
+     - 616.3 nA (I_B 606)
+     - 615.8 nA
+     - 0.5 nA
+   * - ff_hot, 0
+     - 671.1 nA (I_B 651)
+     - 670.2 nA
+     - 0.9 nA
+
+The offset of 1 to 20 nA at ``iin`` is the same at 0 and 2 uA, so edge_dc does not see it, but it
+moves the mode-on edge from the mode-off one by up to about 0.5 %, and mismatch adds to it. Opening
+the sample switch moved M_r by 0.02 to 0.90 nA with the dummy in place (table above). Without the
+dummy, the 4u/0.45u switch opened in 100 ns onto 6.9 pF moves ``h`` down by 236 uV (ss_cold) to 345
+uV (ff_hot), 17 nA at 2 uA against 5 nA at zero DC at ff_hot, so the dummy is needed. M_r held at
+2.65 uA with a fixed gate, against an ideal source of the same current, moves the edge by -0.03 % and
+the DC gain by -0.026 dB at ff_hot and code 0, where it has 0.17 V of drain room (single-device check
+with the 160u/4u candidate), and by -0.01 % and -0.006 dB at tt.
+
+Droop
+~~~~~
+
+With the switch set above and each terminal as in hold, the current out of ``h`` is 12.7 to 14.4 fA at
+ff_hot, 7.6 to 9.9 fA at ss_hot and 1.3 to 1.5 fA at tt, all junction leakage in the kit's model (the
+thick-oxide gate draws none). On 6.9 pF that is 1.8 to 2.1 mV/s at ff_hot, and ``h`` falls, so M_r
+sources more: about 97 nA/s at 2 uA and 29 nA/s at zero DC at ff_hot. Leakage scales with junction
+area, so minimum switches give about a third of it. The same devices with a terminal at a rail leak
+2 pA (hv NMOS at a Vgs of zero) to 7 pA (hv pMOS) at ff_hot, and a 0.3u lv switch 0.15 to 0.65 pA,
+which is why no pMOS and no lv device touches ``h``. An lv gate on ``h`` of the 12 um2 class would leak
+27 pA (tt) to 150 pA (ff_hot). With the errors above, about 0.3 s of hold at ff_hot uses the 38 nA of
+1 % of edge.
+
+Noise, headroom and supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In hold the sense copy carries no current, and only M_r and the standing sink reach ``iin``. From
+single-device .noise at ss_hot (10 Hz to 100 kHz, drain current at a fixed gate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - 0.8 uA
+     - 2.8 uA
+     - White floor against 2qI
+   * - sg13_hv_pmos 320u/2u
+     - 0.164 nA
+     - 0.308 nA
+     - 0.96 to 1.02
+   * - sg13_hv_pmos 160u/4u
+     - 0.158 nA
+     - 0.279 nA
+     - 0.80 to 0.94
+   * - sg13_lv_pmos 160u/2u
+     - 0.238 nA
+     - 0.496 nA
+     - 1.86 to 1.90
+
+The sink unit adds about 0.12 nA (its white floor of 0.47 times 2qI and 6.3e-12 A/rtHz at 10 Hz and
+1 uA, scaled to I_B), and ``nbias`` through the one extra sink is estimated at 0.05 nA2. That is about
+0.16 nA2, so the 1.61 nA of the core at ss_hot becomes about 1.66 nA, inside the 1.8 nA budget. The
+photodiode's own shot noise (0.25 nA at 2 uA over the band) is left out of noise_dc. kT/C on 6.9 pF
+and the input noise sampled over the loop's band (about 1.3 and 1 nA) are frozen at the end of each
+window and differ from one sample to the next.
+
+Headroom in the prototype with 2 uA of DC:
+
+- ss_cold, code 63: ``h`` and ``e`` at 0.409 V, the NMOS copy's cascode has 0.15 V, the pMOS copy's
+  cascode 0.30 V, the sense copy 0.334 V against INT1's 0.358 V, and the sample switch 0.69 V of gate
+  drive.
+- ff_hot, code 0: M_r has 0.17 V of drain room (above). ``h`` sits at 0.82 V (0.88 V at zero DC), the
+  pMOS copy's cascode has 0.19 V, and the NMOS diode sits at only 0.128 V, so its copy's drain is
+  16 mV above it and the sense path reads 1.1 % low. The sample switch has 0.42 to 0.48 V of gate
+  drive (11 MOhm or more at zero DC), which did not slow the prototype.
+
+With the mode off the block draws no current. With the mode on it draws I_B for the standing sink in
+hold, plus the photodiode's DC, which returns through the photodiode. While sampling the sense and
+reference add 2 I_B and the 1/32 copies, and the pre-bias I_B during ``cal_start``, about 2.5 uA plus
+the DC at tt.
+
+Design failures met in the prototype
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Over-restored by 0.38 uA.** With plain 1/32 mirrors the sense copy settled at 0.602 uA against
+  0.785 uA of reference at tt, because the kit's weak-inversion lv devices change their current
+  strongly with drain voltage and each copy sat far from its diode's Vds. A pcasc cascode on the sense
+  copy and stacked diode pairs, whose upper diode biases the copy's cascode, now hold every copy's
+  drain at its diode's.
+- **NMOS diode's cascode in triode.** A diode with its gate on its cascode's drain needs more Vgs than
+  a 64u/4u lv NMOS has at 0.7 uA (0.144 V), so the sense path still read 12 % low. The stacked pair
+  replaced it.
+- **NMOS diode at 64 mV at ff_hot.** With W/L 16 the stacked diode sat at 64 mV, below the drain
+  room its copy needs, and the loop settled 115 nA high at ff_hot, code 0. Fingers of 1u/16u raise it
+  to 0.128 V and the error to 20 nA. The block needs a still lower W/L there.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports (in order)
+   * - ``blocks/dc_restore.spice``
+     - iin nbias ncasc pcasc mode sample start vdd vss
+   * - ``blocks/batten_ladder.spice``
+     - iin iout iref clk rst_n recal restore sample code0 .. code5 done cal_limit vdd vss
+
+``restore`` is the mode pin (high is on) and is static. ``sample`` lets the chip sample again, for
+example with the light source off, and must stay high for at least 100 us. In the top level the
+block's ``sample`` is ``sample`` or not ``done``, through kit standard cells, so it samples from reset
+until done and again after every recal. Its ``start`` is the controller's ``cal_start``, which
+pre-biases ``h`` after every reset or recal, so the mode is raised before reset or followed by recal.
+The block makes its own complements with minimum inverters, as the tree does for ``fast``. The
+instance is placed after the core in ``filter.circuit()`` and in the top level, so that a mismatch
+seed keeps drawing the same DAC, tree, replica and core.
+
+Bench plan
+~~~~~~~~~~
+
+Every row runs with the mode on at the five corners, after the trim search. ngspice cannot carry a
+held node into an AC or noise analysis, so those decks first run the sampling transient and then hold
+``h`` at its final value through 1 TOhm with ``noisy=0``, a bench element that only sets the operating
+point (its corner on ``h`` is 0.02 Hz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Deck and stimulus
+     - Figure and limit
+   * - edge_dc
+     - ac bench: sampling transient at zero DC and at 2 uA, then AC
+     - f3db at 2 uA within 1 % of f3db at zero DC
+   * - ripple_dc
+     - the same AC at 2 uA
+     - ripple from 10 Hz to 90 kHz at most 1.5 dB
+   * - thd_dc
+     - thd bench: sample on 2 uA, hold, then the 50 nA, 20 kHz tone on the same DC
+     - THD below 1 %
+   * - noise_dc
+     - noise bench: held point at 2 uA, .noise with the photodiode source noiseless, an estimate
+       because the block is clocked
+     - at most 2 nA from 10 Hz to 100 kHz
+   * - restore_settle
+     - system bench with 2 uA present from the supply ramp and the controller in d_cosim
+     - DC left at ``iin`` at done, from v(iin) at done against its value after a 400 us window and
+       INT1's gm from the same deck, at most 10 nA
+   * - restore_stability
+     - AC loop gain by Tian's injection at ``h`` while sampling, at zero DC and 2 uA
+     - phase margin at least 45 deg, gain margin printed
+   * - restore_droop
+     - transient hold of 10 ms at 2 uA
+     - droop in nA/s, for the datasheet
+
+A DC step from 1 to 2 uA while sampling, in the restore_settle deck, prints the overshoot and the
+settling time. The datasheet will give the mode-off DC range, 0 to 2 uA with the mode on, the droop
+and the least sample time.
+
+Open points
+~~~~~~~~~~~
+
+- The NMOS diode at 0.128 V at ff_hot and code 0, and the 20 nA offset it leaves.
+- M_r with 0.17 V of drain room at ff_hot and code 0, across the DC range.
+- The droop at ff_hot against the hold time that a user needs, and a larger hold capacitance.
+- thd_dc inherits the core's 0.91 % at ff_cold, because the restoration returns the ladder to its
+  zero-input bias.
