@@ -1038,33 +1038,31 @@ capacitor, so it adds no zero. H1 from the AC of the same deck (sense probe on `
      - 0.77 at 79 kHz
      - -39 deg
 
-H1 keeps its phase above -90 deg up to 1 MHz. Loop gain computed from these H1 curves with the
-single-device gm of M_r (ff_cold's gm taken between tt and ss_cold):
+H1 keeps its phase above -90 deg up to 1 MHz. The loop gain of the prototype, by Tian's double
+injection between ``h`` and M_r's gate while sampling (AC at 20 points a decade, crossover at the
+first point below unity):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, code
-     - Crossover, margin at 2 uA
-     - Crossover, margin at zero DC
-     - Loop gain at H1's peak (2 uA)
+     - 2 uA: crossover, phase margin, gain margin
+     - Zero DC: crossover, phase margin, gain margin
    * - tt, 27
-     - 20.0 kHz, 70 deg
-     - 7.1 kHz, 80 deg
-     - 0.36
+     - 20.0 kHz, 67 deg, 19.6 dB
+     - 7.1 kHz, 79 deg, 29.5 dB
    * - ss_cold, 63
-     - 22.4 kHz, 71 deg
-     - 10.0 kHz, 80 deg
-     - 0.32
+     - 22.4 kHz, 69 deg, 23.1 dB
+     - 10.0 kHz, 78 deg, 29.0 dB
    * - ff_cold, 0
-     - 17.8 kHz, 70 deg
-     - 5.0 kHz, 83 deg
-     - 0.36
+     - 20.0 kHz, 67 deg, 19.4 dB
+     - 7.1 kHz, 79 deg, 30.9 dB
    * - ff_hot, 0
-     - 15.8 kHz, 70 deg
-     - 5.6 kHz, 80 deg
-     - 0.38
+     - 17.8 kHz, 66 deg, 18.5 dB
+     - 5.6 kHz, 79 deg, 27.1 dB
 
+The same figures computed from H1 and the single-device gm of M_r agree within 4 deg. At tt and 2 uA
+the loop gain is 0.35 at 100 kHz, where H1 peaks, and the phase reaches -180 deg at 158 kHz.
 The mirror poles lie above 10 MHz. The prototype was run as a transient of the whole IP at a fixed
 code, with the photodiode's DC present from the operating point, ``h`` pre-biased until 1 us, sampling
 from 1.1 us to 150 us and holding to 200 us (gear, reltol 1e-4). Errors are M_r's current against its
@@ -1230,7 +1228,9 @@ Design failures met in the prototype
   replaced it.
 - **NMOS diode at 64 mV at ff_hot.** With W/L 16 the stacked diode sat at 64 mV, below the drain
   room its copy needs, and the loop settled 115 nA high at ff_hot, code 0. Fingers of 1u/16u raise it
-  to 0.128 V and the error to 20 nA. The block needs a still lower W/L there.
+  to 0.128 V and the error to 20 nA, and fingers of 1u/32u to 0.155 V and 13 nA, which leaves 0.13 V
+  on the NMOS copy's cascode at ss_cold with 2 uA. The loop and transient figures above are with
+  1u/16u.
 
 Ports
 ~~~~~
@@ -1299,7 +1299,8 @@ and the least sample time.
 Open points
 ~~~~~~~~~~~
 
-- The NMOS diode at 0.128 V at ff_hot and code 0, and the 20 nA offset it leaves.
+- The NMOS diode's W/L, between its drain room at ff_hot and code 0 (13 to 20 nA of offset) and its
+  copy's cascode at ss_cold.
 - M_r with 0.17 V of drain room at ff_hot and code 0, across the DC range.
 - The droop at ff_hot against the hold time that a user needs, and a larger hold capacitance.
 - thd_dc inherits the core's 0.91 % at ff_cold, because the restoration returns the ladder to its
