@@ -1193,12 +1193,44 @@ single-device .noise at ss_hot (10 Hz to 100 kHz, drain current at a fixed gate)
      - 0.496 nA
      - 1.86 to 1.90
 
-The sink unit adds about 0.12 nA (its white floor of 0.47 times 2qI and 6.3e-12 A/rtHz at 10 Hz and
-1 uA, scaled to I_B), and ``nbias`` through the one extra sink is estimated at 0.05 nA2. That is about
-0.16 nA2, so the 1.61 nA of the core at ss_hot becomes about 1.66 nA, inside the 1.8 nA budget. The
-photodiode's own shot noise (0.25 nA at 2 uA over the band) is left out of noise_dc. kT/C on 6.9 pF
-and the input noise sampled over the loop's band (about 1.3 and 1 nA) are frozen at the end of each
-window and differ from one sample to the next.
+The prototype held at 2 uA (sampled at its operating point, then held as described under the bench
+plan) gives by .noise at ss_hot and code 57, on the schematic core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Input noise, 10 Hz to 100 kHz
+   * - mode off, zero DC
+     - 1.606 nA
+   * - mode on, 2 uA held
+     - 1.714 nA
+
+The difference is 0.36 nA2: M_r 0.100 (0.317 nA), the standing sink 0.019 (0.136 nA), and 0.19 from
+the ``nbias`` low-pass and the tree's master and core copy, whose noise now also reaches ``iin``
+directly through the standing sink and adds to its path through INT3. This is inside the 1.8 nA
+budget, but the standing sink is the lever if the revised core needs the room: degenerated with its
+own rhigh it would pass ``nbias`` noise smaller by (1 + gm R) squared, and ``iin`` has the drain room
+for it. The photodiode's own shot noise (0.25 nA at 2 uA over the band) is left out of noise_dc. kT/C
+on 6.9 pF and the input noise sampled over the loop's band (about 1.3 and 1 nA) are frozen at the end
+of each window and differ from one sample to the next.
+
+THD of the 50 nA, 20 kHz tone, sampled on 2 uA and held, with the tone starting 10 us after the hold
+(harmonics 2 to 10 over the last two periods of 150 us, schematic core), against the locked thd bench's
+zero-mean tone with the mode off at the same code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Mode off, zero DC
+     - Mode on, 2 uA
+   * - tt, 26
+     - 0.737 %
+     - 0.743 % (reltol 1e-4, the operating point failed at 1e-5)
+   * - ff_cold, 5
+     - 0.898 %
+     - 0.913 %
 
 Headroom in the prototype with 2 uA of DC:
 
@@ -1231,6 +1263,9 @@ Design failures met in the prototype
   to 0.128 V and the error to 20 nA, and fingers of 1u/32u to 0.155 V and 13 nA, which leaves 0.13 V
   on the NMOS copy's cascode at ss_cold with 2 uA. The loop and transient figures above are with
   1u/16u.
+- **Held node moved by the bench.** Holding ``h`` through 1 TOhm in the noise deck let the switch
+  leakage (about 10 fA at ss_hot) move it, and M_r read 3.51 uA instead of 3.00 uA, which gave 1.872 nA.
+  A 1e12 H inductor from the sampled voltage holds the operating point exactly.
 
 Ports
 ~~~~~
@@ -1258,9 +1293,9 @@ Bench plan
 ~~~~~~~~~~
 
 Every row runs with the mode on at the five corners, after the trim search. ngspice cannot carry a
-held node into an AC or noise analysis, so those decks first run the sampling transient and then hold
-``h`` at its final value through 1 TOhm with ``noisy=0``, a bench element that only sets the operating
-point (its corner on ``h`` is 0.02 Hz).
+held node into an AC or noise analysis, so those decks first find the sampled ``v(h)`` and then hold
+``h`` there through a 1e12 H inductor from a source, a bench element that only sets the operating
+point (its resonance with the hold capacitance is near 0.06 Hz, and it is noiseless).
 
 .. list-table::
    :header-rows: 1
@@ -1303,5 +1338,7 @@ Open points
   copy's cascode at ss_cold.
 - M_r with 0.17 V of drain room at ff_hot and code 0, across the DC range.
 - The droop at ff_hot against the hold time that a user needs, and a larger hold capacitance.
+- The ``nbias`` noise that the standing sink brings to ``iin`` (0.19 nA2 at ss_hot), and a degenerated
+  standing sink.
 - thd_dc inherits the core's 0.91 % at ff_cold, because the restoration returns the ladder to its
   zero-input bias.
