@@ -1154,6 +1154,30 @@ uV (ff_hot), 17 nA at 2 uA against 5 nA at zero DC at ff_hot, so the dummy is ne
 the DC gain by -0.026 dB at ff_hot and code 0, where it has 0.17 V of drain room (single-device check
 with the 160u/4u candidate), and by -0.01 % and -0.006 dB at tt.
 
+The AC of the held prototype (held as under the bench plan) at zero DC and at 2 uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - f3db, zero DC and 2 uA
+     - Ripple, 1 Hz to 90 kHz
+     - Gain at 1 Hz
+   * - tt, 27
+     - 104.640 and 104.638 kHz (-0.002 %)
+     - 1.000 and 0.963 dB
+     - -6.060 and -6.158 dB
+   * - ff_hot, 0
+     - 82.149 and 82.061 kHz (-0.11 %)
+     - 10.39 and 10.43 dB (code 0 is not ff_hot's calibrated code)
+     - -6.109 and -6.270 dB
+
+The gain at low frequency falls by 0.10 to 0.16 dB at 2 uA, against 0.006 to 0.026 dB with M_r's gate
+on a fixed source. We take the cause to be M_r's gate-drain capacitance, which lets ``h`` follow
+``iin`` by about Cgd / C_h, so that the held source acts as a conductance of about gm_r Cgd / C_h on
+``iin``. This was not checked separately. It moves no row of the mode-on list, and a larger hold
+capacitance reduces it.
+
 Droop
 ~~~~~
 
