@@ -1175,8 +1175,9 @@ The AC of the held prototype (held as under the bench plan) at zero DC and at 2 
 The gain at low frequency falls by 0.10 to 0.16 dB at 2 uA, against 0.006 to 0.026 dB with M_r's gate
 on a fixed source. We take the cause to be M_r's gate-drain capacitance, which lets ``h`` follow
 ``iin`` by about Cgd / C_h, so that the held source acts as a conductance of about gm_r Cgd / C_h on
-``iin``. This was not checked separately. It moves no row of the mode-on list, and a larger hold
-capacitance reduces it.
+``iin``. With a hold capacitor ten times larger (cap_cmim 190u by 190u) the difference at tt falls
+from 0.098 to 0.015 dB (-6.030 and -6.045 dB), which confirms it. It moves no row of the mode-on
+list, and the hold capacitance is the lever if the datasheet needs the DC gain with the mode on.
 
 Droop
 ~~~~~
