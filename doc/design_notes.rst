@@ -1063,6 +1063,7 @@ first point below unity):
 
 The same figures computed from H1 and the single-device gm of M_r agree within 4 deg. At tt and 2 uA
 the loop gain is 0.35 at 100 kHz, where H1 peaks, and the phase reaches -180 deg at 158 kHz.
+
 The prototype was also run as a transient of the whole IP at a fixed code, with the photodiode's DC
 present from the operating point, ``h`` pre-biased until 1 us, sampling from 1.1 us to 150 us and
 holding to 200 us (gear, reltol 1e-4). Errors are M_r's current against its value at 149 us:
