@@ -545,3 +545,81 @@ Found sound in the same review: the noise integration and its groups, THD, the s
 bias-at-done figures, the absence of ideal elements, the model's equations and its agreement on the
 edge, the logic bench, reset test and flow, the four planted faults, and the extracted netlist in
 every filter bench.
+
+Review of the less-capacitance revision
+---------------------------------------
+
+The revision (a branch current of 0.5 uA, the signs x = (V1, -I2, -V3, I4, V5) with NMOS inverters,
+four sinks at INT2 and INT4, a pMOS source of 2 I_B at INT3, inverter units of 0.62u/4u with 218 kOhm
+and C_unit of 23.6 pF) was given to one reviewer with no part in it, with the specification. The
+reviewer wrote the proposed core on transistors with ideal capacitors at the proposal's values, checked
+that deck against the landed core (30-seed ripple 1.331 dB against 1.33 dB signed off, noise at ss_hot
+1.619 nA against 1.61 nA), and worked the cases below. The inverter lag on transistors, the replica and
+the whole-circuit calibration were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Ripple over mismatch fails. At tt over 30 seeds the proposed core reaches 1.657 dB (seed 21,
+       median 1.049 dB) against today's 1.331 dB in the same deck. The new table is more sensitive to
+       inverter copy errors (11 % of linear-ladder draws above 1.5 dB against 2.5 %), and the narrower
+       unit raises the copy error from 1.40 to 1.72 %.
+     - high
+     - Inverter units of four times the area at the same W/L (1.24u/8u, same rhigh). The reviewer's
+       deck gives a 30-seed worst of 1.388 dB. The predistortion is redone for the longer lag.
+     - ``ripple_mismatch`` and ``dc_gain`` over 30 seeds
+   * - The whole IP's MIM stays near 232000 um2 (core about 141000, replica 76089, tree 14700)
+       against the revision's goal of 174800 um2, and 246489 um2 with a filter on the source's line.
+     - high
+     - The core's own MIM meets the kit's figure. The replica's hold and node capacitors and the nbias
+       filter can move to MOS gate capacitance, and the replica can run at 2 I_B with smaller
+       capacitors, once the decision-noise row is rerun. This is left to the calibration work and
+       the total is printed in the README.
+     - IP MIM total printed; open
+   * - The THD fit was ranked with a zero-mean drive. With DC equal to the peak, as a photodiode
+       without restoration gives, ff_cold code 7 reads 0.144 % at 50 nA and 0.882 % at 100 nA, and the
+       present rule's fit reads 0.188 % and 0.539 %, so the ranking flips.
+     - medium
+     - The fit is chosen on both drives. The locked rows keep the zero-mean drive (with the
+       restoration on the ladder runs at its zero-input bias), and the mode-off DC case is printed.
+     - ``thd``, ``thd_100na``, ``thd_dc``
+   * - A low-passed bias line for the INT3 source, built like nbias, has its pole near 1 to 2 kHz (a
+       long pMOS measures 0.7 to 1.8 MOhm), adds resistor noise (1.268 to 1.352 nA at ss_hot), takes
+       about 1 ms to settle after a supply ramp at ss_cold, skews the bias by 3 % at ff_hot, and its
+       thin-oxide source gates leak up to 142 pA.
+     - medium
+     - No filter. The source's gates sit on their own bias diode inside the core, fed from an hv unit
+       on nbias, which costs about 0.14 to 0.18 nA2.
+     - ``startup``, ``noise``
+   * - With iref at 0.5 uA the DAC reads 12.5 % high at ff_hot code 0 and 11.0 % at code 63, with
+       0.64 LSB of DNL (0.42 LSB at 0.8 uA). The excess is a fixed 45 to 70 nA, so its share grows as
+       1/iref.
+     - medium
+     - iref stays at 0.8 uA, and the tree gives the core's line 5/8 of I_DAC. The DAC's own accuracy
+       stays with the calibration work.
+     - ``tree_headroom`` and the DAC rows of the calibration work; open
+   * - Headroom figures in the proposal were wrong in direction: the INT2 and INT4 sinks keep 58 mV at
+       ss_cold code 63 (79 mV today), the inverter diode unit 33 mV at ff_hot code 0 (40 mV), the INT3
+       source and the uncascoded pMOS copies 45 and 44 mV at ff_hot code 0 (62 mV). Every margin stays
+       positive.
+     - low
+     - Notes corrected.
+     - ``core_headroom`` (open)
+   * - C_unit of 23.6 pF leaves about 4 codes at the bottom, not 7: the core's gm at tt code 27 asks
+       for 24.0 pF, and the codes needed come to about 24 (tt), 4 (ff_cold) and 54 (ss_hot), against
+       a 3-sigma mismatch spread of about 3.5 codes.
+     - low
+     - C_unit set near 24.0 to 24.3 pF from the extracted node loads.
+     - calibrated codes at every corner, ``edge_mismatch``
+
+Found sound: the balance equations have one solution (y1 = y2 = y4 = y5 = P/2, y3 = 2S - P/2), and on
+transistors the operating point matches transients from a supply ramp at ss_cold code 63, ff_hot code 0
+and tt code 27; every device keeps a positive margin at ss_cold code 63, ff_hot code 0 and the two
+supply crossings; noise 1.268 nA at ss_hot code 56, 1.31 nA with the restoration's estimate; THD at
+50 nA 0.144 % at ff_cold; DC gain within 0.246 dB of -6.02 dB over the 30 seeds; nominal ripple 0.997
+to 1.062 dB at the corners; 26 plates and five trims make 130955 um2.
