@@ -623,3 +623,92 @@ and tt code 27; every device keeps a positive margin at ss_cold code 63, ff_hot 
 supply crossings; noise 1.268 nA at ss_hot code 56, 1.31 nA with the restoration's estimate; THD at
 50 nA 0.144 % at ff_cold; DC gain within 0.246 dB of -6.02 dB over the 30 seeds; nominal ripple 0.997
 to 1.062 dB at the corners; 26 plates and five trims make 130955 um2.
+
+Review of the DC restoration
+----------------------------
+
+The proposed restoration (a sampled current memory at iin: a thick-oxide pMOS source, a standing sink
+unit on nbias, a sense copy of INT1 against a reference sink, 1/32 copies into a held node on
+thick-oxide devices, sampling while the calibration runs or a sample pin is high) was given to one
+reviewer with no part in it, with the specification. The reviewer ran a copy of the designer's
+prototype loop around the IP's schematic blocks with PWL controls, not the controller, and worked the
+cases below. The loop-gain analysis was not rerun, and nothing ran on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - After a supply ramp the held node starts at vdd, the hv NMOS pre-bias switch barely conducts,
+       and the loop's own pull-down of 0.5 I_B/32 moves it at 1.5 to 1.7 mV/us. At zero DC the source
+       carries -0.1 of 771 nA at done (ss_cold, code 26) and 116 of 881 nA (ff_hot), so the ladder
+       carries I_B as DC (about +20 % of edge). It settles after about 450 us (ss_cold) and 300 us
+       (ff_hot). With 2 uA present the error at done is only 7.6 nA, so a row run at 2 uA alone passes.
+     - high
+     - An hv pMOS pre-bias switch whose other terminal sits at or below the held node in hold, and a
+       sampling window that the controller keeps open for a fixed number of cycles after done, with a
+       ready output.
+     - ``restore_settle`` at zero DC and at 2 uA in the whole circuit from a supply ramp, every corner
+   * - The hold droops about 97 nA/s at ff_hot and 2 uA (29 nA/s at zero DC), so 1 % of edge is gone
+       after about 0.4 s, and the ladder is lost after about 14 s, while the default use samples only
+       at start-up.
+     - high
+     - Four times the hold capacitance at 1/8 copies (same loop speed, a quarter of the droop), and a
+       re-sample interval that the datasheet states as a rule.
+     - ``restore_droop``, edge at 2 uA after the stated interval
+   * - Each sample freezes the loop's noise: 2.51 nA rms at tt and 2.62 nA at ss_hot with 2 uA. Held
+       as a step sequence it adds to the 1.714 nA of ``noise_dc``: 1.81 nA at 5 Hz re-sampling, 1.90 nA
+       at 10 Hz, 2.91 nA at 100 Hz (estimate). The frozen error goes as q I_B gm_r/(H1 C_h), so only the
+       hold capacitance lowers it.
+     - high
+     - Four times the hold capacitance (about 1.3 nA per sample), and the re-sample rate stated with
+       the noise figure.
+     - ``noise_dc`` with the frozen term at the stated rate, labelled an estimate
+   * - Over 24 fixed seeds at tt the DC left at iin has a sigma of 51.7 nA (-86 to +128 nA), so the
+       mode-on edge moves from the mode-off edge by 1.3 % sigma. Most comes from the single-finger 1/32
+       copies. ``edge_dc`` compares two DC values of one seed and cannot see it.
+     - medium
+     - Larger copies at the same ratio and four reference sink units (about 0.7 % sigma, estimate).
+     - A mode-on mismatch run: zero-DC edge with the mode on against off, same seed
+   * - The standing sink sits on nbias, so every trial code is a step that the source must follow. A
+       window that ends at done leaves 9.5 to 15.6 nA at iin (ff_hot, tt, ss_hot), against 1.5 to
+       2.1 nA after 200 us.
+     - medium
+     - The window outlasts done (the first case's fix).
+     - ``restore_settle`` with the trial sequence
+   * - A window of 100 us after the DC falls from 2 uA to zero leaves 51.6 nA, and the ladder is lost
+       while the held source exceeds the DC.
+     - medium
+     - A minimum window of 150 us or more, timed by the controller. The datasheet says that the DC must
+       be sampled again after a change of ambient light.
+     - ``restore_settle`` DC steps in both directions from hold
+   * - While sampling, the output is not the filter: -33.4 dB at 1 kHz at tt with 2 uA. No pin says so.
+     - medium
+     - A ready output, low while the window is open, and a blanking time in the datasheet.
+     - A re-sample transient with a tone
+   * - Mode-off leakage into iin is nanoamperes: an lv pMOS mode switch leaks 3.09 nA at ff_hot, an lv
+       NMOS switch at the standing sink's source 0.42 to 19.8 nA.
+     - low
+     - hv devices for both mode switches.
+     - Mode-off operating point at ff_hot, current into iin printed
+   * - A thick-oxide pMOS hold capacitor of 2704 um2 spans 4.3 to 7.7 pF over Vsg 0.40 to 0.75 V, so
+       loop speed, droop and frozen noise differ between zero DC and 2 uA by 20 to 30 %.
+     - low
+     - The figures are taken on the committed capacitor.
+     - ``restore_stability``, ``restore_droop``
+   * - nbias drifts by -0.37 mV over 2 ms after the bypass opens (ff_hot), about -8 nA in the standing
+       sink at any DC.
+     - low
+     - None. The edge_dc AC takes nbias from its own operating point and states the offset.
+     - ``edge_dc``
+
+Found sound: charge injection with the dummy (+0.057 nA at 2 uA, ff_hot); the DC range while sampling
+(within 1.7 nA up to 4 uA at ss_cold code 63 and up to 6 uA at ff_hot code 0, 0.182 V of drain room
+for the source); noise at the held point (1.713 nA at ss_hot with the mode on, the worst corner); AC
+peaking of at most 0.57 dB near 20 kHz while sampling; a 1e12 H inductor that imposes the sampled
+point in AC and noise decks only (0.06 Hz resonance with the hold capacitor, noiseless), provided its
+DC current is printed and the docs say that the held point is imposed; start-up from a 10 us ramp at
+ff_hot with 2 uA (+2.2 nA at done).
