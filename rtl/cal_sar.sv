@@ -6,12 +6,14 @@ module cal_sar #(
     parameter int STARTUP_CYCLES = 16,
     parameter int TRIAL_CYCLES = 20,  // memories sample in all but the last six cycles
     parameter int FAST_TAIL = 4,      // bypass kept after the last decision
-    parameter int DONE_DELAY = 2      // cycles from fast off to done
+    parameter int DONE_DELAY = 2,     // cycles from fast off to done
+    parameter int RESTORE_CYCLES = 256
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       recal,
     input  logic       decision,
+    input  logic       sample,     // DC restoration request, asynchronous
     output logic [5:0] code,
     output logic       done,
     output logic       cal_limit,
@@ -19,7 +21,8 @@ module cal_sar #(
     output logic       cal_step,
     output logic       cal_strobe,
     output logic       cal_fast,
-    output logic       cal_start  // core pre-bias, high until the first trial
+    output logic       cal_start,  // core pre-bias, high until the first trial
+    output logic       cal_restore // DC restoration samples
 );
 
     // The step starts one cycle after the memories open and the strobe follows four cycles later.
@@ -40,6 +43,9 @@ module cal_sar #(
     logic [5:0] trial_bit;
     logic [1:0] reset_sync;
     logic [2:0] recal_sync;
+    logic [2:0] sample_sync;
+    logic [8:0] restore_count;
+    logic       request;
     logic       reset_int_n;
     logic       restart;
 
@@ -59,6 +65,30 @@ module cal_sar #(
     end
 
     assign restart = recal_sync[1] && !recal_sync[2];
+
+    // SAMPLE REQUEST SYNCHRONISER AND EDGE
+    always_ff @(posedge clk or negedge reset_int_n) begin
+        if (!reset_int_n) sample_sync <= 3'b000;
+        else              sample_sync <= {sample_sync[1:0], sample};
+    end
+
+    assign request = sample_sync[1] && !sample_sync[2];
+
+    // RESTORATION WINDOW
+    // The restoration's loop follows every trial code through nbias and is slowest at zero DC, so its
+    // window runs through the whole search and RESTORE_CYCLES past done. A request restarts the count.
+    always_ff @(posedge clk or negedge reset_int_n) begin
+        if (!reset_int_n) begin
+            cal_restore   <= 1'b1;
+            restore_count <= '0;
+        end else if (restart || request) begin
+            cal_restore   <= 1'b1;
+            restore_count <= '0;
+        end else if (cal_restore && done) begin
+            if (restore_count == 9'(RESTORE_CYCLES - 1)) cal_restore <= 1'b0;
+            else                                          restore_count <= restore_count + 1'b1;
+        end
+    end
 
     // START VALUES
     // Shared by the asynchronous reset and the recal restart, so it assigns constants only.

@@ -5,7 +5,7 @@
 module cal_sar_reset_tb;
 
     localparam real PERIOD = 1000.0;
-    localparam int OUTPUTS = 13;
+    localparam int OUTPUTS = 14;
 
     logic        rst_n;                        // unknown until the power-on reset
 
@@ -27,7 +27,8 @@ module cal_sar_reset_tb;
 
     task automatic sample();
         logic [2 * OUTPUTS - 1:0] values;
-        values = {cosim_bits, code, done, cal_limit, cal_hold, cal_step, cal_strobe, cal_fast, cal_start};
+        values = {cosim_bits, code, done, cal_limit, cal_hold, cal_step, cal_strobe, cal_fast, cal_start,
+                  cal_restore};
         for (int i = 0; i < 2 * OUTPUTS; i++) begin
             if ((values[i] === 1'bx || values[i] === 1'bz) && !seen_unknown[i]) begin
                 seen_unknown[i] = 1'b1;
@@ -51,6 +52,9 @@ module cal_sar_reset_tb;
         #(5 * PERIOD - 201);
         rst_n = 1'b1;
         repeat (160) @(negedge clk);
+        restore_request = 1'b1;
+        repeat (2) @(negedge clk);
+        restore_request = 1'b0;
         recal = 1'b1;
         repeat (3) @(negedge clk);
         recal = 1'b0;

@@ -15,6 +15,8 @@ module cal_sar_tb;
     localparam int FAST_END = SEARCH_END + 4;
     localparam int DONE_CYCLE = FAST_END + 2;
     localparam int RECAL_LATENCY = 3;          // two synchroniser stages and the edge register
+    localparam int REQUEST_LATENCY = 3;        // the same for a restoration request
+    localparam int RESTORE_CYCLES = 256;
     localparam real DONE_AFTER_RELEASE = 143500.0;
     localparam real DONE_AFTER_RECAL = 144500.0;
     localparam int REPORT_LIMIT = 20;
@@ -47,6 +49,9 @@ module cal_sar_tb;
     int  release_edges = 0;
     int  recal_wait = 0;
     int  failures = 0;
+    int  edges = 0;                            // clock edges since time zero
+    int  request_edge = -100000;               // edge at which the last request opens the window
+    int  earlier_request_edge = -100000;       // the one before, still open until the last arrives
     int  reported = 0;
     int  searches = 0;
     real start_time = 0.0;
@@ -83,16 +88,26 @@ module cal_sar_tb;
                 n < STARTUP_CYCLES};
     endfunction
 
+    // The window is open through a search and RESTORE_CYCLES past done, and for RESTORE_CYCLES
+    // from the edge at which a request arrives.
+    function automatic logic restore_expected(int n, int edge_now);
+        if (n < 0) n = 0;
+        return (n < DONE_CYCLE + RESTORE_CYCLES)
+            || (edge_now >= request_edge && edge_now < request_edge + RESTORE_CYCLES)
+            || (edge_now >= earlier_request_edge && edge_now < earlier_request_edge + RESTORE_CYCLES);
+    endfunction
+
     function automatic string output_name(int bit_index);
         case (bit_index)
-            0:       return "cal_start";
-            1:       return "cal_fast";
-            2:       return "cal_strobe";
-            3:       return "cal_step";
-            4:       return "cal_hold";
-            5:       return "cal_limit";
-            6:       return "done";
-            default: return $sformatf("code[%0d]", bit_index - 7);
+            0:       return "cal_restore";
+            1:       return "cal_start";
+            2:       return "cal_fast";
+            3:       return "cal_strobe";
+            4:       return "cal_step";
+            5:       return "cal_hold";
+            6:       return "cal_limit";
+            7:       return "done";
+            default: return $sformatf("code[%0d]", bit_index - 8);
         endcase
     endfunction
 
@@ -108,6 +123,8 @@ module cal_sar_tb;
         start_time = pending_start;
         done_after = pending_after;
     endtask
+
+    always @(posedge clk) edges++;
 
     always @(posedge clk) begin
         if (!rst_n) begin
@@ -133,13 +150,13 @@ module cal_sar_tb;
     end
 
     // CYCLE CHECKS
-    logic [12:0] outputs;
-    assign outputs = {code, done, cal_limit, cal_hold, cal_step, cal_strobe, cal_fast, cal_start};
+    logic [13:0] outputs;
+    assign outputs = {code, done, cal_limit, cal_hold, cal_step, cal_strobe, cal_fast, cal_start, cal_restore};
 
     task automatic check_outputs();
-        logic [12:0] want;
-        want = expected(cycle, search_target);
-        for (int i = 0; i < 13; i++) begin
+        logic [13:0] want;
+        want = {expected(cycle, search_target), restore_expected(cycle, edges)};
+        for (int i = 0; i < 14; i++) begin
             if (outputs[i] !== want[i])
                 fail($sformatf("%s is %b, expected %b (cycle %0d, target %0d)",
                                output_name(i), outputs[i], want[i], cycle, search_target));
@@ -185,6 +202,16 @@ module cal_sar_tb;
         recal = 1'b0;
     endtask
 
+    // Raise the restoration request at a falling clock edge and keep it high for the given cycles
+    task automatic pulse_request(int high_cycles);
+        @(negedge clk);
+        restore_request = 1'b1;
+        earlier_request_edge = request_edge;
+        request_edge = edges + REQUEST_LATENCY;
+        cycles(high_cycles);
+        restore_request = 1'b0;
+    endtask
+
     // Wait for the search now starting to end
     task automatic await_done();
         int waited = 0;
@@ -212,7 +239,7 @@ module cal_sar_tb;
         #(PERIOD / 4);
         rst_n = 1'b0;
         #1;
-        if (outputs !== {6'b100000, 7'b0010011})
+        if (outputs !== {6'b100000, 8'b00100111})
             fail($sformatf("outputs %b 1 ns after rst_n fell", outputs));
         cycles(low_cycles);
         release_reset();
@@ -252,6 +279,23 @@ module cal_sar_tb;
             if (rise + RECAL_LATENCY > DONE_CYCLE) expected_searches += 2;
             else expected_searches++;
         end
+
+        // Restoration window: closes after done, reopens on a request, a held request opens it once,
+        // a request inside the window restarts the count, and one during a search changes nothing
+        hold_for(RESTORE_CYCLES + 20);
+        if (cal_restore !== 1'b0) fail("restoration window still open long after done");
+        pulse_request(1);
+        hold_for(100);
+        pulse_request(2);
+        hold_for(RESTORE_CYCLES + 10);
+        pulse_request(RESTORE_CYCLES + 40);
+        hold_for(RESTORE_CYCLES + 10);
+        pulse_recal(6'd17, 2);
+        cycles(40);
+        pulse_request(1);
+        await_done();
+        hold_for(RESTORE_CYCLES + 10);
+        expected_searches++;
 
         // Reset with the step on, at the strobe and in the fast tail
         pulse_recal(6'd20, 2);
