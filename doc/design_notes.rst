@@ -1852,7 +1852,11 @@ wrapper's vector with the controller's outputs on every cycle. It runs:
 - a recal held high for 300 cycles, which must restart the search only once,
 - rst_n asserted with the step on, at the strobe and in the fast tail, where every output must be at
   its reset value 1 ns later with no clock edge,
-- hold phases in which the latch output toggles every cycle, while done and the code must not move.
+- hold phases in which the latch output toggles every cycle, while done and the code must not move,
+- the restoration window (``cal_restore``): open from reset release through the search and 256 cycles
+  past done, opened again for 256 cycles by a request on ``sample`` (three edges of latency, as recal),
+  restarted by a request inside the window, opened once by a request held for 296 cycles, and left
+  unchanged by a request during a search.
 
 Done must rise 143.5 us after rst_n is released at a falling clock edge, and 144.5 us after recal
 rises at a falling edge (two synchroniser stages and the edge register). cal_limit must be high at
@@ -1878,19 +1882,28 @@ flow's ``make lvs`` fails as installed and no other LVS is run on it.
      - 0
      - RTL in Icarus, same run
    * - setup_slack_ns
-     - 797.8
+     - 798.0
      - routed layout with the flow's own RC extraction, ``signoff sim ... flow --samples 0``
    * - hold_slack_ns
      - 0.244
-     - same run
+     - same run (0.2439 ns)
    * - route_violations
      - 0
      - same run
 
-The flow bench took 72 s of wall time with two cores. The routed controller has 33 flip-flops.
+Figures are from the controller with the restoration window. The earlier flow bench took 72 s of wall
+time with two cores, with 33 flip-flops. The window adds four (the request's synchroniser and
+``cal_restore``) and widens the sequencer's counter from five bits to eight, and the flow inserts 93
+hold buffers.
 
 - **Hold slack of 0.08 ns.** With HOLD_SLACK_MARGIN at 0.1 ns the worst hold path after routing was
   the removal check of the internal reset at the fast corner. A margin of 0.25 ns gives 0.244 ns.
+- **Hold repair out of buffers.** A separate nine-bit window counter with asynchronous reset added 13
+  flip-flops, and the hold repair at CTS stopped at its buffer limit (101 buffers, RSZ-0060) with 59
+  endpoints to mend, most of them removal checks on reset pins and short synchroniser paths. Without
+  the counter's reset it failed the same way (69 endpoints). The window is now timed by the
+  sequencer's own counter, which is idle in hold, so only four flip-flops are new. Setup slack 798.0 ns,
+  hold slack 0.2439 ns, no route violations.
 - **Slack rounded in the report.** The final report prints slack with two decimals, so a miss of
   4 ps would read -0.00 and pass a bound of zero. The bench takes both slacks from the flow's metrics
   file, which keeps full precision, and uses the report only to confirm that both corners were timed.

@@ -6,8 +6,7 @@ module cal_sar #(
     parameter int STARTUP_CYCLES = 16,
     parameter int TRIAL_CYCLES = 20,  // memories sample in all but the last six cycles
     parameter int FAST_TAIL = 4,      // bypass kept after the last decision
-    parameter int DONE_DELAY = 2,     // cycles from fast off to done
-    parameter int RESTORE_CYCLES = 256
+    parameter int DONE_DELAY = 2      // cycles from fast off to done
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -39,12 +38,11 @@ module cal_sar #(
     } state_t;
 
     state_t     state;
-    logic [4:0] count;
+    logic [7:0] count;             // also times the restoration window in hold
     logic [5:0] trial_bit;
     logic [1:0] reset_sync;
     logic [2:0] recal_sync;
     logic [2:0] sample_sync;
-    logic [8:0] restore_count;
     logic       request;
     logic       reset_int_n;
     logic       restart;
@@ -74,22 +72,6 @@ module cal_sar #(
 
     assign request = sample_sync[1] && !sample_sync[2];
 
-    // RESTORATION WINDOW
-    // The restoration's loop follows every trial code through nbias and is slowest at zero DC, so its
-    // window runs through the whole search and RESTORE_CYCLES past done. A request restarts the count.
-    always_ff @(posedge clk or negedge reset_int_n) begin
-        if (!reset_int_n) begin
-            cal_restore   <= 1'b1;
-            restore_count <= '0;
-        end else if (restart || request) begin
-            cal_restore   <= 1'b1;
-            restore_count <= '0;
-        end else if (cal_restore && done) begin
-            if (restore_count == 9'(RESTORE_CYCLES - 1)) cal_restore <= 1'b0;
-            else                                          restore_count <= restore_count + 1'b1;
-        end
-    end
-
     // START VALUES
     // Shared by the asynchronous reset and the recal restart, so it assigns constants only.
     task automatic load_start();
@@ -104,6 +86,7 @@ module cal_sar #(
         cal_strobe <= 1'b0;
         cal_fast   <= 1'b1;
         cal_start  <= 1'b1;
+        cal_restore <= 1'b1;
     endtask
 
     // SEQUENCER
@@ -165,6 +148,18 @@ module cal_sar #(
                         count     <= '0;
                     end else begin
                         count <= count + 1'b1;
+                    end
+                end
+
+                // The restoration's loop follows every trial code through nbias and is slowest at
+                // zero DC, so its window stays open 256 cycles past done. A request restarts it.
+                HOLD: begin
+                    if (request) begin
+                        cal_restore <= 1'b1;
+                        count       <= '0;
+                    end else if (cal_restore) begin
+                        if (count == 8'd255) cal_restore <= 1'b0;
+                        else                 count <= count + 1'b1;
                     end
                 end
 
