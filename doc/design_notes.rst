@@ -1892,9 +1892,8 @@ flow's ``make lvs`` fails as installed and no other LVS is run on it.
      - same run
 
 Figures are from the controller with the restoration window. The earlier flow bench took 72 s of wall
-time with two cores, with 33 flip-flops. The window adds four (the request's synchroniser and
-``cal_restore``) and widens the sequencer's counter from five bits to eight, and the flow inserts 93
-hold buffers.
+time with two cores, with 33 flip-flops. The window adds seven (the request's three-stage synchroniser,
+``cal_restore`` and three more bits of the sequencer's counter), and the flow inserts 93 hold buffers.
 
 - **Hold slack of 0.08 ns.** With HOLD_SLACK_MARGIN at 0.1 ns the worst hold path after routing was
   the removal check of the internal reset at the fast corner. A margin of 0.25 ns gives 0.244 ns.
@@ -1902,7 +1901,7 @@ hold buffers.
   flip-flops, and the hold repair at CTS stopped at its buffer limit (101 buffers, RSZ-0060) with 59
   endpoints to mend, most of them removal checks on reset pins and short synchroniser paths. Without
   the counter's reset it failed the same way (69 endpoints). The window is now timed by the
-  sequencer's own counter, which is idle in hold, so only four flip-flops are new. Setup slack 798.0 ns,
+  sequencer's own counter, which is idle in hold, so only seven flip-flops are new. Setup slack 798.0 ns,
   hold slack 0.2439 ns, no route violations.
 - **Slack rounded in the report.** The final report prints slack with two decimals, so a miss of
   4 ps would read -0.00 and pass a bound of zero. The bench takes both slacks from the flow's metrics
