@@ -13,14 +13,19 @@ FIT_BAND_HZ = (1.0, 300e3)
 RIPPLE_BAND_HZ = (1.0, 90e3)
 
 # DESIGN VALUES
-# Inverter time constants measured at tt on the built NMOS inverter with its real loads (INV2 and INV4
-# with two copies, INV3 with three), and each node's own gate, drain and wiring load. The wiring is the
-# extracted core's (0.74 to 1.07 pF a node), which is taken off the trim plates. C_unit puts the
-# core's 103 kHz edge at code 26 at tt, 57 at ss_hot and 5 at ff_cold, inside the DAC range by 5 to 6
-# codes at both ends.
-LAG_NS = (23.8, 27.8, 23.8)
-UNIT_PF = 37.6
-NODE_PF = (2.47, 3.24, 2.77, 3.32, 4.53)
+# Inverter time constants measured at tt, code 27, on one built inverter with its cascoded pMOS feed,
+# its copies into held nodes and wiring of 60 fF (INV2, INV4, three copies) and 40 fF (INV3, one copy).
+# Each node carries its own devices' load (tt, code 27, schematic) and the extracted core's wiring,
+# and both are taken off the plates. C_unit is the unit's gm at tt, code 27, times the time unit.
+LAG_NS = (112.6, 74.0, 112.6)
+UNIT_PF = 24.2
+DEVICE_PF = (1.72, 1.99, 4.03, 1.99, 3.75)
+WIRING_PF = (0.773, 0.738, 1.072, 0.814, 0.937)
+NODE_PF = tuple(round(device + wire, 3) for device, wire in zip(DEVICE_PF, WIRING_PF))
+# Tone peak over the least calibrated branch current (50 nA on about 0.4 uA at ff_cold), at which
+# the fits are ranked by THD.
+THD_MODULATION = 0.125
+EQUAL_COST = 1.05
 
 # CAPACITOR PLATES
 # cap_cmim is 1.5 fF/um2 and 40 aF/um of edge. Every capacitor is whole unit plates and at most one
@@ -64,27 +69,46 @@ def chebyshev(s, order=ORDER, ripple_db=RIPPLE_DB):
 
 
 # CURRENT-MODE LADDER
+# LC couplings of the state equations, g_j dX_j/dt = sum_k COUPLING[j][k] X_k, with the input at node 1 and the
+# two terminations folded into the lossy first and last integrators.
+COUPLING = np.array([
+    [0, -1, 0, 0, 0],
+    [1, 0, -1, 0, 0],
+    [0, 1, 0, -1, 0],
+    [0, 0, 1, 0, -1],
+    [0, 0, 0, 1, 0],
+])
+# Signs with which the node table takes each state, x = (V1, -I2, -V3, I4, V5).
+SIGNS = (1, -1, -1, 1, 1)
+INVERTED = (1, 2, 3)  # states with an inverter (INV2, INV3, INV4)
 
-def ladder(g, s, lag=(0.0, 0.0, 0.0)):
+
+def ladder(g, s, lag=(0.0, 0.0, 0.0), signs=SIGNS):
     """Output over input of the five lossy integrators with lagging NMOS inverters.
 
-    s and lag are in units of the filter time unit, lag is (INV2, INV3, INV4).
-    States are the diode currents y = (V1, -I2, V3, I4, V5). pMOS copies source into a node and
-    the inverters' NMOS copies sink from it, so each row reads (1 + g x) y = pulled - pushed.
+    s and lag are in units of the filter time unit, lag is (INV2, INV3, INV4). Each row reads
+    (1 + g x) y = pulled - pushed, with y_j = signs_j X_j the diode current of node j. A coupling
+    that the table takes with a positive sign is an inverter copy, which sinks from the node, so it
+    needs an inverter of the state that feeds it. Every lossless state also takes its own inverter
+    copy as its dummy term.
     """
     s = np.atleast_1d(np.asarray(s, dtype=complex))
+    signs = np.asarray(signs, dtype=float)
+    product = signs[:, None] * COUPLING * signs[None, :]
+    needed = {k for j, k in zip(*np.nonzero(product > 0))}
+    if not needed <= set(INVERTED):
+        raise ValueError(f"signs {tuple(signs)} need an inverter of state {min(needed - set(INVERTED)) + 1}")
     out = np.empty_like(s)
     for index, x in enumerate(s):
-        inv2, inv3, inv4 = (1 / (1 + x * t) for t in lag)
-        matrix = np.array([
-            [1 + g[0] * x, -inv2, 0, 0, 0],
-            [1, 1 + g[1] * x - inv2, -inv3, 0, 0],
-            [0, 1, 1 + g[2] * x - inv3, 1, 0],
-            [0, 0, -inv3, 1 + g[3] * x - inv4, 1],
-            [0, 0, 0, -inv4, 1 + g[4] * x],
-        ])
-        state = np.linalg.solve(matrix, np.array([1, 0, 0, 0, 0], dtype=complex))
-        out[index] = state[4]
+        inverter = dict(zip(INVERTED, (1 / (1 + x * t) for t in lag)))
+        matrix = np.diag(1 + np.asarray(g, dtype=complex) * x)
+        for k in INVERTED:
+            matrix[k, k] -= inverter[k]
+        for j, k in zip(*np.nonzero(product)):
+            matrix[j, k] -= product[j, k] * (inverter[k] if product[j, k] > 0 else 1)
+        drive = np.zeros(ORDER, dtype=complex)
+        drive[0] = signs[0]
+        out[index] = np.linalg.solve(matrix, drive)[4] * signs[4]
     return out
 
 
@@ -121,20 +145,21 @@ def edge_hz(g, lag=(0.0, 0.0, 0.0)):
 
 # PREDISTORTION
 
-def predistort(lag, g=None):
+def predistort(lag, g=None, signs=SIGNS, modulation=THD_MODULATION):
     """g1..g5 whose lagged ladder best matches the ideal Chebyshev magnitude in dB.
 
     The magnitude is the same for the ladder and its mirror image, and its passband is
-    insensitive to the element values, so the fit has several equal minima. We start from
-    nine points around the prototype and keep the best fit nearest to it, and of a mirror
-    pair the one with g2 below g4, so that the result is repeatable.
+    insensitive to the element values, so the fit has several equal minima, whose THD differs by up
+    to a factor of two. We start from nine points around the prototype and keep, of the minima
+    within EQUAL_COST of the best (they differ by under 0.001 dB of ripple), the one with the least THD of the log-domain model, taking the worse of a zero-mean
+    tone and one on a DC equal to its peak, as a photodiode without restoration gives.
     """
     g = np.array(g or prototype()[:ORDER])
     frequency, s = band(*FIT_BAND_HZ)
     target = 20 * np.log10(np.abs(chebyshev(s)))
 
     def error(values):
-        return 20 * np.log10(np.abs(ladder(values, s, lag))) - target
+        return 20 * np.log10(np.abs(ladder(values, s, lag, signs))) - target
 
     fits = []
     for outer in (-0.15, 0.0, 0.15):
@@ -147,21 +172,30 @@ def predistort(lag, g=None):
         raise RuntimeError("predistortion fit failed from every start")
 
     best = min(cost for cost, values in fits)
-    good = [values for cost, values in fits if cost <= best * 1.001 + 1e-12]
-    good.sort(key=lambda values: (round(float(np.linalg.norm(values / g - 1)), 6),
-                                  values[1] > values[3]))
-    return [float(value) for value in good[0]]
+    distinct = []
+    for cost, values in sorted(fits, key=lambda item: item[0]):
+        if cost <= best * EQUAL_COST + 1e-12 and not any(np.allclose(values, other, rtol=1e-3) for other in distinct):
+            distinct.append(values)
+    return [float(value) for value in min(distinct, key=lambda values: fit_thd_pct(values, signs, modulation))]
+
+
+def fit_thd_pct(g, signs=SIGNS, modulation=THD_MODULATION):
+    """Output THD of the log-domain ladder with element values G, the worse of the two drives."""
+    zero_mean = log_domain_thd_pct(signs, modulation, g=list(g))[4]
+    on_peak = log_domain_thd_pct(signs, modulation, g=list(g), offset=modulation)[4]
+    return max(zero_mean, on_peak)
 
 
 # LOG-DOMAIN DISTORTION
 
-def log_domain_thd_pct(signs, modulation, frequency_hz=20e3, g=None, periods=40):
+def log_domain_thd_pct(signs, modulation, frequency_hz=20e3, g=None, periods=40, offset=0.0):
     """THD in % of each state of the ideal ladder built from weak-inversion diodes.
 
     A diode with a capacitor on its gate follows tau dY/dt = Y/I_B (P - Y), so in units of I_B and of
     the time unit each state obeys g_j dx_j/dt = (1 + s_j x_j) f_j(x), where f_j is the LC ladder's
     right-hand side and s_j the sign with which the node table takes state j. MODULATION is the input
-    peak over I_B. The distortion therefore depends on the signs, not on the linear response.
+    peak over I_B and OFFSET the input's DC over I_B (positive draws current out of INT1, as a
+    photodiode does). The distortion therefore depends on the signs, not on the linear response.
     """
     g = np.array(g or prototype()[:ORDER])
     signs = np.array(signs, dtype=float)
@@ -169,13 +203,17 @@ def log_domain_thd_pct(signs, modulation, frequency_hz=20e3, g=None, periods=40)
 
     def slope(t, x):
         v1, i2, v3, i4, v5 = x
-        drive = modulation * math.sin(omega * t)
+        drive = offset + modulation * math.sin(omega * t)
         lc = np.array([drive - v1 - i2, v1 - v3, i2 - i4, v3 - v5, i4 - v5])
         return (1 + signs * x) * lc / g
 
     period = 2 * math.pi / omega
     stop = periods * period
-    solution = integrate.solve_ivp(slope, (0, stop), np.zeros(ORDER), max_step=period / 200,
+    # Every state of the LC ladder carries half of the input at DC.
+    start = np.full(ORDER, offset / 2)
+    if np.any(1 + signs * start <= 0):
+        raise ValueError(f"an offset of {offset} leaves a diode without current")
+    solution = integrate.solve_ivp(slope, (0, stop), start, max_step=period / 200,
                                    rtol=1e-10, atol=1e-12, dense_output=True)
     if not solution.success:
         raise RuntimeError(f"log-domain model: {solution.message}")
