@@ -113,13 +113,9 @@ def ac_run(code, name=None):
     data = folder / f"{name}.txt"
     if data.exists():
         data.unlink()
-    # With the revised core the operating point is reached only by source stepping, whose result
-    # on the bias nodes moved by up to 340 uV between attempts. A second op is a second attempt, and
-    # the bench's comparison with the trim deck still judges it.
     control = f"""
 .control
 set wr_singlescale
-op
 op
 let iref_v = v(iref)
 let rbias_v = v(rbias)

@@ -24,7 +24,7 @@ INVERTERS = ["inv2", "inv3", "inv4"]
 PHOTODIODE_LINES = ("cpd", "rpd", "vadc", "xadc")
 COLUMNS = (["code", "ib", "gm", "vsg", "out_gain"] + [f"{name}_gain" for name in INVERTERS]
            + [f"{name}_lag" for name in INVERTERS] + [f"c{index}" for index in range(1, 6)]
-           + [f"loss{index}" for index in range(1, 6)] + ["sinks"])
+           + [f"loss{index}" for index in range(1, 6)] + ["sinks", "sources"])
 
 # Inverter and output copy fits use the band where their lag shapes the edge and the ripple.
 FIT_BAND = (10e3, 1e6)
@@ -151,6 +151,14 @@ def wire_lines(lines, loads, netlist):
     return ["* DRAWN WIRING"] + added
 
 
+def sink_counts(text):
+    """Sink units at each of INT2 and INT4, which must be equal, and source units at INT3."""
+    int2, int4 = (len(names(text, rf"xsink_{node}_\d+")) for node in ("int2", "int4"))
+    if int2 != int4:
+        raise SimulationError(f"netlist: {int2} sink units at INT2 against {int4} at INT4")
+    return int2, len(names(text, r"xsource_\d+"))
+
+
 def units_deck(text, supply, adc, netlist):
     """DAC and tree at .param code, one integrator unit on its sink, the three inverters and the output copy.
 
@@ -174,8 +182,8 @@ def units_deck(text, supply, adc, netlist):
               "* INTEGRATOR UNIT",
               lift(text, "xint3_diode", {"int3": "feed"}, rename="xunit"),
               "vsink feed sink_top 0",
-              lift(text, "xsink_1_cascode", {"int3": "sink_top"}),
-              lift(text, "xsink_1", {}),
+              lift(text, "xsink_int2_1_cascode", {"int2": "sink_top"}),
+              lift(text, "xsink_int2_1", {}),
               "iprobe 0 feed dc 0 ac 1", ""]
     loads = []
     for inverter in INVERTERS:
@@ -490,7 +498,7 @@ def characterise(code):
     constants = {f"c{index}": value for index, value in enumerate(node_capacitance(values), 1)}
     gm = next(row["gm"] for row in rows if row["code"] == code)
     constants.update({f"loss{index}": value for index, value in enumerate(node_loss(values, gm), 1)})
-    constants["sinks"] = len(names(schematic, r"xsink_\d+"))
+    constants["sinks"], constants["sources"] = sink_counts(schematic)
     write_table(folder / TABLE, rows, constants,
                 f"corner {env['SIGNOFF_CORNER']}, node capacitance at code {code}; units from blocks/ladder_core.spice")
     return read_model_table(folder / TABLE)

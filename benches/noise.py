@@ -10,7 +10,9 @@ POINTS_PER_DECADE = 50
 LISTED = 6
 CORE = "ladder_core"
 CORE_INSTANCE = "xcore"
-GROUPS = ["integrators", "inverters", "sinks", "tree", "dac", "adc"]
+GROUPS = ["integrators", "source", "inverters", "sinks", "tree", "dac", "adc"]
+STATES = {"iin", "int2", "int3", "int4", "int5"}
+PMOS_GATES = STATES | {"pcasc", "start_b"}  # integrator mirrors, their cascodes and the pre-bias switches
 FLOATING = re.compile(r"rfloat\d+$")
 OUTSIDE = {"xtree": "tree", "xdac": "dac", "xadc": "adc"}
 MODELS = {"sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_nmos", "rhigh", "cap_cmim"}
@@ -64,7 +66,10 @@ def core_devices(netlist_text, cell=CORE):
 
 def classify(model, nets):
     """Noise group of one core device from its model and connectivity."""
-    if model in ("sg13_lv_pmos", "cap_cmim"):
+    if model == "sg13_lv_pmos":
+        # The INT3 source and its diode are the only pMOS whose gate is on none of these nets.
+        return "integrators" if nets[1] in PMOS_GATES else "source"
+    if model == "cap_cmim":
         return "integrators"
     if model == "sg13_hv_nmos":
         return "sinks"

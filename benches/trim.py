@@ -107,7 +107,7 @@ vstart start_level 0 {high}
 xstart start_b start_level vdd 0 sg13g2_buf_1
 
 * LOADS AND TEST CURRENTS
-cladder nbias 0 1p
+cladder nbias 0 2.5p
 iprobe 0 node pulse(0 {{probe}} {PROBE_RISE:g} 10n 10n 1 2) ac 1
 iprobe_dummy 0 dummy dc 0 ac 1
 """

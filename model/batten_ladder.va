@@ -10,8 +10,8 @@ module batten_ladder(iin, iout, vdd, vss);
     electrical inv2, inv3, inv4;            // inverter diode currents over ib
 
     // UNIT AT THE CODE
-    parameter real ib = 0.8e-6 from (0:inf);        // branch current
-    parameter real gm = 24e-6 from (0:inf);         // unit diode transconductance at ib
+    parameter real ib = 0.5e-6 from (0:inf);        // branch current
+    parameter real gm = 15e-6 from (0:inf);         // unit diode transconductance at ib
     parameter real vsg = 0.28 from [0:inf);         // unit diode Vsg at ib
 
     // NODE CAPACITANCE
@@ -37,7 +37,8 @@ module batten_ladder(iin, iout, vdd, vss);
     parameter real inv3_lag = 29e-9 from [0:inf);
     parameter real inv4_lag = 25e-9 from [0:inf);
     parameter real out_gain = 1.0 from (0:inf);
-    parameter real sinks = 2 from [0:inf);          // sink units at INT3, each at ib
+    parameter real sinks = 2 from [0:inf);          // sink units at INT2 and at INT4, each at ib
+    parameter real sources = 2 from [0:inf);        // source units at INT3, each at ib
 
     real nut;
     real y1, y2, y3, y4, y5;
@@ -68,17 +69,17 @@ module batten_ladder(iin, iout, vdd, vss);
         I(vdd, iin) <+ c1 * ddt(V(vdd, iin)) + y1 + loss1 * gm * (V(vdd, iin) - vsg);
         I(iin, vss) <+ z2;
 
-        // INT2: C2 dVsg2/dt = z2 + z3 - y1 - y2 - loss
-        I(vdd, int2) <+ c2 * ddt(V(vdd, int2)) + y2 + y1 + loss2 * gm * (V(vdd, int2) - vsg);
-        I(int2, vss) <+ z2 + z3;
+        // INT2: C2 dVsg2/dt = z2 + sinks ib - y2 - y1 - y3 - loss
+        I(vdd, int2) <+ c2 * ddt(V(vdd, int2)) + y2 + y1 + y3 + loss2 * gm * (V(vdd, int2) - vsg);
+        I(int2, vss) <+ z2 + sinks * ib;
 
-        // INT3: C3 dVsg3/dt = z3 + sinks ib - y2 - y4 - y3 - loss
-        I(vdd, int3) <+ c3 * ddt(V(vdd, int3)) + y3 + y2 + y4 + loss3 * gm * (V(vdd, int3) - vsg);
-        I(int3, vss) <+ z3 + sinks * ib;
+        // INT3: C3 dVsg3/dt = z2 + z3 + z4 - y3 - sources ib - loss
+        I(vdd, int3) <+ c3 * ddt(V(vdd, int3)) + y3 + sources * ib + loss3 * gm * (V(vdd, int3) - vsg);
+        I(int3, vss) <+ z2 + z3 + z4;
 
-        // INT4: C4 dVsg4/dt = z3 + z4 - y5 - y4 - loss
-        I(vdd, int4) <+ c4 * ddt(V(vdd, int4)) + y4 + y5 + loss4 * gm * (V(vdd, int4) - vsg);
-        I(int4, vss) <+ z3 + z4;
+        // INT4: C4 dVsg4/dt = z4 + sinks ib - y4 - y3 - y5 - loss
+        I(vdd, int4) <+ c4 * ddt(V(vdd, int4)) + y4 + y3 + y5 + loss4 * gm * (V(vdd, int4) - vsg);
+        I(int4, vss) <+ z4 + sinks * ib;
 
         // INT5: C5 dVsg5/dt = z4 - y5 - loss
         I(vdd, int5) <+ c5 * ddt(V(vdd, int5)) + y5 + loss5 * gm * (V(vdd, int5) - vsg);

@@ -94,8 +94,13 @@ def test_inverter_lines_meter_every_copy():
     assert "vload_inv2_iin load_inv2_iin_diode load_inv2_iin 0" in lines
 
 
-def test_sink_count():
-    assert len(model.names(SCHEMATIC, r"xsink_\d+")) == 2
+def test_sink_and_source_count():
+    assert model.sink_counts(SCHEMATIC) == (2, 2)
+
+
+def test_unequal_sinks_fail():
+    with pytest.raises(SimulationError, match="INT4"):
+        model.sink_counts(SCHEMATIC.replace("xsink_int4_2 ", "xspare_int4_2 "))
 
 
 def test_wiring_joins_pieces_and_skips_inner_capacitors():
@@ -155,11 +160,12 @@ def test_table_round_trip(tmp_path):
     rows = [{key: value for key, value in row(code).items() if not key.startswith("c") or key == "code"}
             for code in model.CODES]
     constants = {f"c{index}": index * 1e-11 for index in range(1, 6)}
-    model.write_table(path, rows, dict(constants, sinks=2), "test")
+    model.write_table(path, rows, dict(constants, sinks=2, sources=3), "test")
     table = model.read_model_table(path)
     assert table[63]["gm"] == pytest.approx(1.63)
     assert table[0]["c3"] == pytest.approx(3e-11)
     assert table[40]["sinks"] == 2
+    assert table[40]["sources"] == 3
 
 
 def test_table_garbled_or_short_fails(tmp_path):
@@ -180,7 +186,7 @@ def test_model_matches_the_synthesis(tmp_path):
     lag_ns = (40.0, 50.0, 40.0)
     gm, ib = 24e-6, 0.8e-6
     unit_s = synth.time_unit_s()
-    parameters = dict(ib=ib, gm=gm, vsg=0.28, out_gain=1.0, sinks=2, loss1=0, loss2=0, loss3=0, loss4=0, loss5=0,
+    parameters = dict(ib=ib, gm=gm, vsg=0.28, out_gain=1.0, sinks=2, sources=2, loss1=0, loss2=0, loss3=0, loss4=0, loss5=0,
                       inv2_gain=1.0, inv3_gain=1.0, inv4_gain=1.0,
                       inv2_lag=lag_ns[0] * 1e-9, inv3_lag=lag_ns[1] * 1e-9, inv4_lag=lag_ns[2] * 1e-9)
     parameters.update({f"c{index}": value * unit_s * gm for index, value in enumerate(g, 1)})

@@ -14,7 +14,7 @@ LISTING = (CASES / "noise2_listing.txt").read_text()
 
 def test_devices_from_a_flat_netlist():
     devices = core_devices(NETLIST)
-    assert len(devices) == 14
+    assert len(devices) == 16
     assert devices["x3"] == ("sg13_lv_pmos", ["int4", "int4", "vdd", "vdd"])
     assert devices["x1"][1] == ["vdd", "int2", "int2", "vdd"]
     assert devices["x10"] == ("rhigh", ["a3", "vss", "vss"])
@@ -26,6 +26,7 @@ def test_groups_by_model_and_nets():
     assert {name for name, group in groups.items() if group == "sinks"} == {"x11", "x12"}
     assert {name for name, group in groups.items() if group == "inverters"} == {"x8", "x9", "x10"}
     assert groups["x0"] == groups["x6"] == groups["x7"] == groups["x13"] == "integrators"
+    assert {name for name, group in groups.items() if group == "source"} == {"x14", "x15"}
 
 
 def test_device_totals_leave_out_parts():
@@ -45,15 +46,16 @@ def test_group_powers_add_up():
     assert groups["tree"] == pytest.approx(1e-20)
     assert groups["dac"] == pytest.approx(2.5e-21)
     assert groups["adc"] == pytest.approx(1e-20)
-    check_sum(groups, 4.153314e-10)
+    assert groups["source"] == pytest.approx(4e-20, rel=1e-6)
+    check_sum(groups, 4.609772e-10)
 
 
 def test_sum_off_the_input_noise_fails():
     groups = noise_groups(device_totals(LISTING), core_devices(NETLIST))
     with pytest.raises(SimulationError):
-        check_sum(groups, 2 * 4.153314e-10)
+        check_sum(groups, 2 * 4.609772e-10)
     with pytest.raises(SimulationError):
-        check_sum(groups, 0.5 * 4.153314e-10)
+        check_sum(groups, 0.5 * 4.609772e-10)
 
 
 def test_a_missing_group_fails():

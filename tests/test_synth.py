@@ -55,23 +55,51 @@ def test_capacitors_less_photodiode_and_node():
 
 
 def test_zero_lag_ladder_is_the_lc_ladder():
-    # Node table solved by hand at one frequency: (1 + g x) y = pulled - pushed on each node.
+    # Node tables solved by hand at one frequency: (1 + g x) y = pulled - pushed on each node,
+    # for x = (V1, -I2, -V3, I4, V5) and for the earlier (V1, -I2, V3, I4, V5).
     g = synth.prototype()[:5]
     x = 0.7j
+    drive = np.array([1, 0, 0, 0, 0], dtype=complex)
     y = np.linalg.solve(np.array([
+        [1 + g[0] * x, -1, 0, 0, 0],
+        [1, g[1] * x, 1, 0, 0],
+        [0, -1, g[2] * x, -1, 0],
+        [0, 0, 1, g[3] * x, 1],
+        [0, 0, 0, -1, 1 + g[4] * x],
+    ]), drive)
+    assert synth.ladder(g, x)[0] == pytest.approx(y[4], rel=1e-9)
+    earlier = np.linalg.solve(np.array([
         [1 + g[0] * x, -1, 0, 0, 0],
         [1, g[1] * x, -1, 0, 0],
         [0, 1, g[2] * x, 1, 0],
         [0, 0, -1, g[3] * x, 1],
         [0, 0, 0, -1, 1 + g[4] * x],
-    ]), np.array([1, 0, 0, 0, 0], dtype=complex))
-    assert synth.ladder(g, x)[0] == pytest.approx(y[4], rel=1e-9)
+    ]), drive)
+    assert synth.ladder(g, x, signs=(1, -1, 1, 1, 1))[0] == pytest.approx(earlier[4], rel=1e-9)
+
+
+def test_lag_acts_where_the_table_puts_each_inverter():
+    # INV3 feeds only its own dummy term in this table, so its lag leaves INT1..INT2 couplings alone
+    # and moves the response less than the same lag on INV2, which feeds three nodes.
+    g = synth.prototype()[:5]
+    x = np.array([0.5j, 1.0j])
+    plain = synth.ladder(g, x)
+    inv2 = synth.ladder(g, x, (0.05, 0.0, 0.0))
+    inv3 = synth.ladder(g, x, (0.0, 0.05, 0.0))
+    assert np.max(np.abs(inv2 - plain)) > 2 * np.max(np.abs(inv3 - plain)) > 0
+
+
+def test_a_table_that_needs_an_inverter_of_state_one_fails():
+    with pytest.raises(ValueError, match="state 1"):
+        synth.ladder(synth.prototype()[:5], 0.5j, signs=(1, 1, 1, 1, 1))
 
 
 def test_each_inverter_lag_raises_ripple():
+    # INV3 feeds only its own dummy term, so its lag raises the ripple least.
     g = synth.prototype()[:5]
-    for lag in ((0.03, 0.0, 0.0), (0.0, 0.03, 0.0), (0.0, 0.0, 0.03)):
-        assert synth.ripple_db(g, lag) > 1.05
+    assert synth.ripple_db(g, (0.03, 0.0, 0.0)) > 1.05
+    assert synth.ripple_db(g, (0.0, 0.0, 0.03)) > 1.05
+    assert 1.005 < synth.ripple_db(g, (0.0, 0.03, 0.0)) < 1.05
 
 
 def test_plate_value():
@@ -108,6 +136,28 @@ def test_log_domain_distortion_follows_the_state_signs():
     first_cut = synth.log_domain_thd_pct((1, -1, -1, 1, 1), 0.064)
     assert present[4] == pytest.approx(0.68, abs=0.02)
     assert first_cut[4] == pytest.approx(0.15, abs=0.02)
+
+
+def test_log_domain_distortion_with_the_photodiode_dc():
+    # A 50 nA tone on 50 nA of DC against the zero-mean tone, same table and element values.
+    g = [1.33031, 1.09884, 2.69562, 1.06165, 3.28460]
+    zero_mean = synth.log_domain_thd_pct(synth.SIGNS, 0.125, g=g)[4]
+    on_peak = synth.log_domain_thd_pct(synth.SIGNS, 0.125, g=g, offset=0.125)[4]
+    assert zero_mean == pytest.approx(0.251, abs=0.01)
+    assert on_peak == pytest.approx(0.116, abs=0.01)
+    with pytest.raises(ValueError):
+        synth.log_domain_thd_pct(synth.SIGNS, 0.5, offset=2.5)
+
+
+def test_predistortion_keeps_the_fit_of_least_distortion():
+    # Of the four fits of equal magnitude at the measured lags, the one with g1 below g5 has about half
+    # the THD of its mirror image.
+    lag = synth.lag_units(synth.LAG_NS)
+    shaped = synth.predistort(lag)
+    assert shaped == pytest.approx([1.330, 1.099, 2.696, 1.062, 3.285], abs=0.01)
+    mirror = list(reversed(shaped))
+    assert synth.ripple_db(mirror, lag) == pytest.approx(synth.ripple_db(shaped, lag), abs=0.02)
+    assert synth.fit_thd_pct(shaped) < 0.5 * synth.fit_thd_pct(mirror)
 
 
 def test_log_domain_distortion_scales_with_the_tone():

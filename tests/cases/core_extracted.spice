@@ -15,5 +15,7 @@ X10 a3 vss vss rhigh w=1u l=92u
 X11 int3 ncasc a4 vss sg13_lv_nmos w=4u l=1u
 X12 a4 nbias vss vss sg13_hv_nmos w=12u l=12u
 X13 int3 vdd cap_cmim w=67.3u l=67.3u
+X14 int3 a5 vdd vdd sg13_lv_pmos w=160u l=2u ng=8
+X15 a5 a5 vdd vdd sg13_lv_pmos w=160u l=2u ng=8
 C0 int3 vss 12f
 .ends ladder_core
