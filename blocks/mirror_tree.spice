@@ -56,13 +56,12 @@ xstart_inverter_p start start_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p 
 xstart_inverter_n start start_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; same
 
 * NBIAS LOW-PASS
-* Two long pMOS with their gates at vss make 40 MOhm at ff_hot and 0.8 GOhm at ss_cold, so the pole
-* stays below about 160 Hz. With four in series, as before the INT3 source, the operating point
-* converged only by source stepping and left the bias lines up to 1.5 mV off at ss_cold. The sinks on
-* nbias are thick-oxide devices because the thin-oxide units leaked 27 pA (tt) to 150 pA (ff_hot)
-* each, which these resistors turned into a volt-scale error.
-xlong1 core_diode vss lp1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 20 MOhm or more each
-xlong2 lp1 vss nbias vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same
+* One long pMOS with its gate at vss makes 20 MOhm at ff_hot and 0.4 GOhm at ss_cold, so the pole lies
+* between about 16 Hz and 320 Hz. With the INT3 source on nbias, a longer chain (four of these, or two)
+* left the operating point to source stepping, which stopped up to 1.5 mV off on the bias lines, or
+* failed at the thd bench's reltol. The sinks on nbias are thick-oxide devices because the thin-oxide
+* units leaked 27 pA (tt) to 150 pA (ff_hot) each, which this resistor turns into an error.
+xlong nbias vss core_diode vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 20 MOhm or more
 xfilter1 nbias vss cap_cmim w=70u l=70u  ; 7.35 pF
 xfilter2 nbias vss cap_cmim w=70u l=70u  ; 7.35 pF
 xfilter3 nbias vss cap_cmim w=70u l=70u  ; 7.35 pF, about 25 pF with the five sink gates
