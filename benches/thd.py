@@ -18,10 +18,8 @@ def distortion(code, peak, name):
         data.unlink()
     stop = SETTLE + PERIODS / FREQUENCY
     photodiode = f"ipd iin 0 dc 0 sin(0 {peak:g} {FREQUENCY:g})"
-    # At this reltol the operating point of the core with its INT3 source failed at tt without a shunt;
-    # 1e14 Ohm from every node moves no node of the IP by more than a few uV.
     control = f"""
-.options method=gear reltol=1e-5 abstol=1e-15 rshunt=1e14
+.options method=gear reltol=1e-5 abstol=1e-15
 .control
 set wr_singlescale
 save i(vadc)

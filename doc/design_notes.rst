@@ -1098,7 +1098,8 @@ ss_hot, 106.8 ns at ff_cold and 108.3 ns at ff_hot, each at its corner's code an
 about 0.09 dB (``synth.py``).
 
 **Figures.** ``signoff sim signoff/batten_ladder.toml BENCH --corner C --samples 0 --schematic`` at
-commit 0057a59 (the ac figures at 2808727, with the same core and two pseudo-resistors on nbias). The
+commit 0057a59 (the ac figures at 2808727, with the same core and two pseudo-resistors on nbias; thd at
+ff_cold before the bench's shunt was tried). The
 schematic has neither the node wiring nor the inverter wiring that the plates and lags are set for, so
 its ripple is high and its edge about 2 % high. The rows "wired" add the wiring of ``synth.py`` (node
 wiring and 60, 40 and 60 fF on the inverters) to the schematic, in a plain deck of the ac bench's
@@ -1177,7 +1178,8 @@ Other benches on the schematic (same command):
    * - thd, ff_cold (code 8)
      - 0.244 % at 50 nA, 0.586 % at 100 nA
    * - thd, tt (code 27)
-     - 0.192 % at 50 nA, 0.451 % at 100 nA
+     - 0.192 % at 50 nA, 0.451 % at 100 nA, with ``rshunt=1e14`` in the bench's options (see the failures
+       below); the bench as committed fails its operating point here
    * - noise, ss_hot (code 55)
      - 1.264 nA: integrator pMOS 0.983, source 0.224, inverters 0.076, sinks 0.130, tree 0.097, DAC 0.003,
        ADC diode 0.092 nA2
@@ -1293,10 +1295,15 @@ Failures met while building it:
   on nbias and the gigaohm low-pass: with an ideal current into the source's diode, a thin-oxide feed
   unit, or the bypass closed, Newton converged at once. With one pseudo-resistor in place of four
   (20 MOhm at ff_hot, 0.4 GOhm at ss_cold, pole 16 to 320 Hz) every corner converged directly at the
-  default reltol, and at 1e-5 in plain decks. The tree's noise at ss_hot is 0.097 nA2 with it. The
-  thd bench's transient still needed ``rshunt=1e14`` at tt, which moves no node by more than a few uV.
-  Two in series converged at the default reltol but not at 1e-5 (ff_cold), and the same total
-  resistance in longer devices behaved as four.
+  default reltol, and at 1e-5 in plain decks. The tree's noise at ss_hot is 0.097 nA2 with it. Two in
+  series converged at the default reltol but not at 1e-5 (ff_cold), and the same total resistance in
+  longer devices behaved as four. This is not solved: the thd bench's transient (reltol 1e-5, the
+  latch held by .ic) still fails its operating point at tt. With ``rshunt=1e14`` added to the bench's
+  options tt converged (0.192 %, below) but ff_cold then failed, and without it ff_cold gave 0.244 %.
+  The bench is left as it was, so ``thd`` fails at tt on this netlist. Nodesets on the states did not
+  help, and a nodeset on the source's diode alone did in the tt deck, which points at the source's
+  diode starting far from its bias. Every Newton failure seen needs the source's diode fed from nbias;
+  the DC balance itself is well conditioned.
 - **Fits of equal magnitude dropped.** The first ``predistort`` with the THD choice kept only fits
   within 0.1 % of the best cost and so never saw the fit of least THD, whose cost is 1.3 % higher at
   the same ripple and edge. The tolerance is now 5 %.
@@ -1304,7 +1311,8 @@ Failures met while building it:
 Open items:
 
 - ripple_mismatch misses (1.875 dB on the schematic, 1.640 dB with the estimated wiring, against
-  1.5 dB), every other row run here is met on the schematic.
+  1.5 dB). The thd bench fails its operating point at tt (above). Every other row run here is met on
+  the schematic.
 - The lags and the node wiring are estimates until the drawn core is extracted. The model's INV2 lag
   fitted on the wired schematic (119.5 ns) already differs from ``LAG_NS`` by 6 %, so the trims and
   ``LAG_NS`` must be set again from the extracted core.
