@@ -1281,9 +1281,28 @@ single devices at tt and 0.5 uA (20 seeds, plain deck) a 160u/2u pMOS copy carri
 within 0.48 % (sigma) and an uncascoded inverter copy, unit and rhigh, within 0.77 %, with about three
 quarters of the inverter's variance from the resistors (six seeds, on the built inverter). The linear
 ladder of ``synth.py`` with these errors on every copy and dummy term gives a ripple sigma near 0.06 dB,
-less than half of what the transistors show, so the main source of the spread has not been found. This
-is the first recorded attempt at the row with this core: netlist of commit 0057a59, run above, worst
-1.875 dB (1.640 dB with the estimated wiring) against 1.5 dB.
+less than half of what the transistors show, so the main source of the spread has not been found. Sample 8
+of the wired run has its INV2 copies 0.8, 1.5 and 2.9 % above their diode and INV4's dummy copy 1.7 %
+below (operating point of its ac deck).
+
+Attempts at the row with this core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Run
+     - Worst ripple over 30 samples
+   * - commit 0057a59 (rhigh 1u by 147u)
+     - the command above, schematic
+     - 1.875 dB (sample 8)
+   * - commit 0057a59 with the estimated wiring
+     - the same command on the wired copy
+     - 1.640 dB (sample 8), sigma 0.163 dB
+   * - the wired copy with every inverter and icasc resistor 2u by 294u (same 218 kOhm, twice the area),
+       not committed
+     - the same command
+     - 1.592 dB (sample 8), sigma 0.151 dB, nominal 1.021 dB
 
 Failures met while building it:
 
