@@ -42,7 +42,8 @@ xc3_trim int3 vdd cap_cmim w=61.56u l=61.56u  ; trim plate, 5.69 pF
 xsource_diode source source vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; integrator unit at I_B
 xsource_1 int3 source vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; same unit, uncascoded as the copies
 xsource_2 int3 source vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; same
-xsource_sink source nbias vss vss sg13_hv_nmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; sink unit on nbias, uncascoded, since with a cascode the operating point failed to converge
+xsource_sink_cascode source ncasc source_sink_drain vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; the sinks' cascode
+xsource_sink source_sink_drain nbias vss vss sg13_hv_nmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; sink unit, so source and sinks follow one nbias
 
 * INT4
 xint4_diode int4 int4 vdd vdd sg13_lv_pmos w=160u l=2u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u  ; same
