@@ -1321,8 +1321,16 @@ Failures met while building it:
   options tt converged (0.192 %, below) but ff_cold then failed, and without it ff_cold gave 0.244 %.
   The bench is left as it was, so ``thd`` fails at tt on this netlist. Nodesets on the states did not
   help, and a nodeset on the source's diode alone did in the tt deck, which points at the source's
-  diode starting far from its bias. Every Newton failure seen needs the source's diode fed from nbias;
-  the DC balance itself is well conditioned.
+  diode starting far from its bias. Every Newton failure seen needs the source's diode fed from
+  nbias, and the DC balance itself is well conditioned. With the cascode of the source's feed unit
+  taken out (its drain on the source's diode, commit 9041eb5) every corner converged in plain decks
+  at reltol 1e-5 and the thd bench ran at tt (0.171 % at 50 nA, 0.410 % at 100 nA) and ff_cold
+  (0.209 % and 0.518 %), but the step bench's operating point (reltol 1e-5, vntol 1e-9) then failed
+  at tt. That netlist also gave ripples of 1.116 (tt), 1.080 (ss_cold), 1.115 (ss_hot), 1.136
+  (ff_cold) and 1.234 dB (ff_hot) on the schematic with edges of 103.85 to 108.64 kHz, noise of
+  1.268 nA at ss_hot and 1.132 nA at tt, and 21.9 uA at tt. Its feed unit runs at a Vds near 0.9 V
+  against the sinks' 0.26 V, which raises the source against the sinks. The cascode is back, as the
+  revision asks, so the thd bench fails at tt and the step bench passes.
 - **Fits of equal magnitude dropped.** The first ``predistort`` with the THD choice kept only fits
   within 0.1 % of the best cost and so never saw the fit of least THD, whose cost is 1.3 % higher at
   the same ripple and edge. The tolerance is now 5 %.
