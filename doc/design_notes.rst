@@ -1344,8 +1344,11 @@ Open items:
   fitted on the wired schematic (119.5 ns) already differs from ``LAG_NS`` by 6 %, so the trims and
   ``LAG_NS`` must be set again from the extracted core.
 - ``tests/faults/inverter_copy_half_resistor.patch`` applies to the new netlist (73.5 um against
-  147 um), but whether it still fails model_edge was not run, because that needs the drawn core. INV4
-  now has three copies, so the fault moves the fitted INV4 gain by about a third of one copy's error.
+  147 um). To stand in for the drawn core, the model bench was run at tt on the wired copy and the
+  patch was applied to that copy's schematic after the bench had written its netlist, so the
+  transistors kept the whole resistor and the model lifted the half one. The model's INV4 gain read
+  1.219 and its edge 108.39 kHz against 103.50 kHz, an error of 4.73 % against the row's 3 %. The
+  run on the drawn core is still to be made.
 - The whole IP's MIM is still above 174800 um2 with the replica (76089 um2) and the tree.
 
 Verilog-A model
@@ -1448,8 +1451,8 @@ Failures met while the bench was built:
   to within 0.13 dB and the DC gain to within 0.07 dB.
 
 The planted fault ``tests/faults/inverter_copy_half_resistor.patch`` gives one INV4 copy's resistor in
-the schematic the length of one drawn half. The drawn core is unchanged, the model's INV4 gain reads
-1.31 (1.28 at ff_cold), and the model misses the transistors by 6.89 % at tt and 6.16 % at ff_cold (the
+the schematic the length of one drawn half. On the core at 0.8 uA, with the drawn core unchanged, the
+model's INV4 gain read 1.31 (1.28 at ff_cold), and the model missed the transistors by 6.89 % at tt and 6.16 % at ff_cold (the
 two corners run on a patched copy).
 
 Records on the model
