@@ -909,798 +909,451 @@ Extracted core in the benches
 Less capacitance
 ----------------
 
-The drawn core holds 286656 um2 of cap_cmim (203818 of unit plates, 15519 of trim plates, 22646 of inner
-dummies and 44672 of the 20 um edge ring) against the 174800 um2 that the kit recommends for a whole chip
-(MIM.gR). Narrower edge dummies and inner dummies without MIM save about 55000 um2, so the filter plates
-(219337 um2, 329 pF) must fall to about 150000 um2. Each time constant is C n UT / I, so the levers are the
-branch current and gm/I. This section is the proposal for the revised core. Nothing in ``blocks/`` has been
-changed for it yet, and no transistor run of the proposed core exists.
+The drawn core holds more cap_cmim than the 174800 um2 that the kit recommends for a whole chip
+(MIM.gR). Each time constant is C n UT / I, so the levers are the branch current and the inversion
+level. We built one revised core on the schematic, which is the first recorded attempt at the MIM.gR
+item. It met the capacitance and every row we ran at the five corners except ripple over mismatch
+(1.875 dB worst of 30 samples on the schematic, 1.640 dB with the estimated wiring, against 1.5 dB), and
+its operating point failed the thd bench at tt. A revision that loses a locked row is not adopted, so
+the netlists in ``blocks/`` remain the 0.8 uA core, and this section records the attempt. Its netlists stay in
+the history at the commits named below (last a55dcfe), merged without their changes. It changed the
+following:
 
-We propose:
-
-- a nominal branch current I_B of 0.5 uA (0.375 to 0.65 uA over the DAC), with iref at 0.5 uA;
-- the present integrator unit, sg13_lv_pmos 160u/2u (ng=8), in weak inversion (gm/I of 31 /V at tt,
-  inversion coefficient near 0.025);
-- the first cut's state signs x = (V1, -I2, -V3, I4, V5) with NMOS inverters, so that the integrators'
-  second harmonics cancel at the output;
-- the inverter unit narrowed with the current, 0.62u/4u with 218 kOhm of rhigh (1u by 147u), so that its
-  Vgs, drop, gm R and lag stay as they are;
-- the predistorted values g = (1.663, 1.105, 2.905, 1.070, 2.730), the one of the four equal-magnitude fits
-  with the lowest THD and, of two equal in THD, the lower noise;
-- C_unit = 23.6 pF, which gives 196.7 pF of plates (131200 um2, 26 unit plates and 5 trims).
-
-The figures below come from four sources, each named where it is used:
-
-- **device deck**: a plain ngspice deck of one sg13_lv_pmos diode fed by a current source, with one copy
-  whose drain sits 0.3 V below vdd and whose gate is held through a 1 F filter, under the kit's mos_tt,
-  mos_ss or mos_ff library at 0, 27 or 70 C. A DC sweep of the diode current (0.1 to 2.5 uA) gives Vsg and
-  gm = dI/dVsg. .noise of the copy's drain current at 0.45, 0.6, 0.8 and 1.0 uA gives the white floor (the
-  least density from 100 kHz to 1 MHz, against 2qI) and the density at 10 Hz. An AC run at 100 kHz gives the
-  capacitance of diode and copy together. Supply does not enter these figures, so each corner is one run;
-- **log-domain model**: ``log_domain_thd_pct`` of ``scripts/synth.py`` (ideal ladder, no lag), THD of the
-  output state at 20 kHz;
-- **Verilog-A model**: ``model/batten_ladder.va`` compiled by OpenVAF, with its node equations rewritten for
-  the sign table where named. ib, gm and vsg come from the device deck at the corner and code, every c_j is
-  g_j C_unit with C_unit = gm times the time unit (calibrated exactly), C1 less the photodiode's 10 pF,
-  inverter lags as named, inverter gains 1 and a node loss of 0.4 % of gm. The tone is 20 kHz after 150 us,
-  as in ``make model-records``. With today's table and values at ff_cold, code 8, it gives 0.890 % at 50 nA
-  and 1.787 % at 100 nA, against 0.874 and 1.754 % in ``doc/records/model_thd.csv`` and 0.86 and 1.74 %
-  on the transistors (last signoff run);
-- **noise model**: input-referred gains of a current injected at each node, from the linear ladder with the
-  fit's g; the pMOS devices from the device deck at the corner and current; inverters, sinks, tree, DAC and
-  ADC diode scaled from the signoff groups at ss_hot by their gains and the branch current. For today's
-  table at ss_hot, code 56, it gives 1.99 nA2 for the integrator pMOS (signoff 1.99), 0.28 for the
-  inverters (0.29), 0.024 for the sinks (0.03) and 2.59 nA2 in all (2.61).
+- the nominal branch current I_B fell from 0.8 to 0.5 uA. iref stayed at 0.8 uA, because the DAC's fixed
+  excess at ff_hot (45 to 70 nA) would grow as 1/iref, and ``mirror_tree`` gave the core's lines (the
+  core diode that sets nbias, icasc and pcasc) 5/8 of I_DAC;
+- the state signs were x = (V1, -I2, -V3, I4, V5) with NMOS inverters, so that the integrators' second
+  harmonics cancel at the output;
+- the inverter unit was 1.24u/8u with 218 kOhm of rhigh (1u by 147u), at the current density of the old
+  1u/4u unit at 0.8 uA and four times the area of a unit narrowed with the current, against copy mismatch;
+- ``predistort`` chose among the fits of equal magnitude by THD, and the plates were set for the
+  measured inverter lags.
 
 Sign table
 ~~~~~~~~~~
 
 A weak-inversion diode with its capacitor follows g_j dx_j/dt = (1 + s_j x_j) f_j(x), so the sign s_j with
-which the table takes state j sets the sign of its second harmonic. With x = (V1, -I2, -V3, I4, V5) and NMOS
-inverters (every inverted coupling is a sink):
+which the table takes state j sets the sign of its second harmonic. With the signs above every inverted
+coupling is a sink:
 
 .. list-table::
    :header-rows: 1
 
    * - Node
      - pMOS copies in
-     - Inverter copies in (sinks)
-     - Sink units
-     - Sources
+     - Inverter copies in
+     - Fixed units
      - Copies of its mirror
    * - INT1 (C1)
      - none (the photodiode sinks the signal)
      - INV2
-     - 0
-     - 0
+     -
      - to INT2
    * - INT2 (C2)
      - INT1, INT3
      - INV2 (its dummy term)
-     - 2
-     - 0
+     - 2 sinks
      - to INV2
    * - INT3 (C3)
      - none
      - INV3 (its dummy term), INV2, INV4
-     - 0
-     - pMOS, 2 I_B (two units)
+     - source of 2 I_B
      - to INT2, to INT4, to INV3
    * - INT4 (C4)
      - INT3, INT5
      - INV4 (its dummy term)
-     - 2
-     - 0
+     - 2 sinks
      - to INV4
    * - INT5 (C5)
      - none
      - INV4
-     - 0
-     - 0
+     -
      - to INT4, output
-   * - INV2 (NMOS diode)
-     - INT2
+   * - INV2, INV3, INV4 (NMOS diodes)
+     - INT2, INT3, INT4
      -
      -
-     -
-     - to INT1, INT2, INT3
-   * - INV3 (NMOS diode)
-     - INT3
-     -
-     -
-     -
-     - to INT3
-   * - INV4 (NMOS diode)
-     - INT4
-     -
-     -
-     -
-     - to INT3, INT4, INT5
+     - INV2 and INV4 three copies each, INV3 one
 
-- **DC balance** (units of I_B, pulled = pushed): INT1 1 = 1, INT2 1 + 2 = 3, INT3 3 = 1 + 2, INT4 1 + 2 =
-  3, INT5 1 = 1. Every node balances with unit ratios. The balance equations of the five diode currents have
-  a determinant of 2, so y = I_B on every diode is their only solution while the mirrors are saturated.
-- **Devices**: 13 pMOS branches as today (5 diodes, 8 copies) plus a source of two integrator units
-  (160u/2u) and its bias diode, 3 inverter diodes with 7 copies as today (INV2 and INV4 three each, INV3
-  one), and 4 sink units instead of 2. The INT3 gate carries four unit gates, INT2 and INT4 two, INT1 two
-  and INT5 three.
-- **Source against sinks**: an error of d (a fraction) in the source, or in one pair of sinks, moves every
-  state's bias by d I_B, as an error of today's two sinks does. The source's bias diode is fed from an NMOS
-  unit on nbias, so sinks and source move together, and its gate gets a low-pass like nbias.
-- **Start-up**: the sinks pull INT2 and INT4 down, so we expect both diodes to conduct at once, with every
-  other node one inverter or one copy away. This has not been run, and the pre-bias stays.
+Every node balances with unit ratios (INT2: 1 + 2 = 3, INT3: 3 = 1 + 2). With a source P and sinks S at
+each of INT2 and INT4 the diode currents are y1 = y2 = y4 = y5 = P/2 and y3 = 2S - P/2, the only
+solution while the mirrors are saturated. Of the sixteen tables worked out with NMOS inverters (the
+log-domain model at 50 nA on 0.406 uA), this one had the least THD (0.30 % against 1.33 % for the
+previous table) and needs no inverter of state 1 or 5. The next best needs INV1, INV5, six sinks and
+four units of source.
 
-We worked out every table with NMOS inverters (state 1 is taken as +V1, since flipping every sign changes
-nothing). A coupling that a table takes with a positive sign needs an inverter of the state that feeds it,
-so some tables need an inverter of state 1 or 5 (INV1, INV5), and a node whose table leaves it short of
-sinks needs a pMOS source. THD is from the log-domain model with the prototype g at 0.406 uA (ff_cold,
-code 7, of the proposal: m = 0.125 at 50 nA, 0.25 at 100 nA), noise from the noise model at ss_hot,
-code 56, of the proposal with the prototype g and the restoration's 0.12 nA2 added:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Signs
-     - Inverters (copies)
-     - Sink units
-     - Sources (I_B)
-     - THD 50 nA, %
-     - THD 100 nA, %
-     - Noise, nA
-   * - V1, I2, V3, I4, V5
-     - INV1 1, INV2 2, INV3 2, INV4 2
-     - 2 at INT1
-     - -
-     - 2.12
-     - 4.31
-     - 1.46
-   * - V1, I2, V3, I4, -V5
-     - INV1 1, INV2 2, INV3 2, INV4 1, INV5 1
-     - 2 at INT1, 2 at INT5
-     - 2 at INT4
-     - 1.39
-     - 2.81
-     - 1.54
-   * - V1, I2, V3, -I4, V5
-     - INV1 1, INV2 2, INV3 1, INV4 2, INV5 1
-     - 2 at INT1, 2 at INT5
-     - 2 at INT3
-     - 1.11
-     - 2.27
-     - 1.38
-   * - V1, I2, V3, -I4, -V5
-     - INV1 1, INV2 2, INV3 1, INV4 3
-     - 2 at INT1, 2 at INT4
-     - 2 at INT3
-     - 0.47
-     - 1.01
-     - 1.44
-   * - V1, I2, -V3, I4, V5
-     - INV1 1, INV2 1, INV3 2, INV4 3
-     - 2 at INT1, 2 at INT4
-     - 2 at INT2
-     - 1.45
-     - 2.97
-     - 1.40
-   * - V1, I2, -V3, I4, -V5
-     - INV1 1, INV2 1, INV3 2, INV4 2, INV5 1
-     - 2 at INT1, 2 at INT5
-     - 2 at INT2
-     - 0.89
-     - 1.80
-     - 1.38
-   * - V1, I2, -V3, -I4, V5
-     - INV1 1, INV2 1, INV3 3, INV4 1, INV5 1
-     - 2 at INT1, INT3, INT5
-     - 2 at INT2, INT4
-     - 0.36
-     - 0.82
-     - 1.51
-   * - V1, I2, -V3, -I4, -V5
-     - INV1 1, INV2 1, INV3 3, INV4 2
-     - 2 at INT1, 2 at INT3
-     - 2 at INT2
-     - 0.61
-     - 1.25
-     - 1.47
-   * - V1, -I2, V3, I4, V5 (today)
-     - INV2 2, INV3 3, INV4 2
-     - 2 at INT3
-     - -
-     - 1.33
-     - 2.68
-     - 1.33
-   * - V1, -I2, V3, I4, -V5
-     - INV2 2, INV3 3, INV4 1, INV5 1
-     - 2 at INT3, 2 at INT5
-     - 2 at INT4
-     - 0.81
-     - 1.65
-     - 1.39
-   * - V1, -I2, V3, -I4, V5
-     - INV2 2, INV3 2, INV4 2, INV5 1
-     - 2 at INT5
-     - -
-     - 1.15
-     - 2.31
-     - 1.23
-   * - V1, -I2, V3, -I4, -V5
-     - INV2 2, INV3 2, INV4 3
-     - 2 at INT4
-     - -
-     - 1.33
-     - 2.70
-     - 1.28
-   * - V1, -I2, -V3, I4, V5 (proposed)
-     - INV2 3, INV3 1, INV4 3
-     - 2 at INT2, 2 at INT4
-     - 2 at INT3
-     - 0.30
-     - 0.72
-     - 1.39
-   * - V1, -I2, -V3, I4, -V5
-     - INV2 3, INV3 1, INV4 2, INV5 1
-     - 2 at INT2, 2 at INT5
-     - 2 at INT3
-     - 0.49
-     - 1.05
-     - 1.34
-   * - V1, -I2, -V3, -I4, V5
-     - INV2 3, INV3 2, INV4 1, INV5 1
-     - 2 at INT2, 2 at INT5
-     - 2 at INT4
-     - 0.97
-     - 1.97
-     - 1.49
-   * - V1, -I2, -V3, -I4, -V5
-     - INV2 3, INV3 2, INV4 2
-     - 2 at INT2
-     - -
-     - 1.62
-     - 3.31
-     - 1.42
-
-The proposed table has the least THD of all sixteen and needs no fourth inverter. Only one other table keeps
-THD under 1 % at 100 nA (V1, I2, -V3, -I4, V5, 0.82 %), and it needs INV1 and INV5, six sinks, two of
-them on the input node where they reach the input at unit gain, and four units of source. Sinks and sources
-put their own noise into the node they feed. The white gains from a node to the input, band-averaged from
-10 Hz to 100 kHz with the proposed g, are 1.00 (INT1), 1.93 (INT2), 0.86 (INT3), 2.21 (INT4), 0.77 (INT5)
-and 4.73 for the output copy, and 1.00 at DC for every node. The four sinks at INT2 and INT4 therefore cost
-about 0.06 nA2 more than two at INT3, and the source at INT3 about 0.07 nA2 (noise model at ss_hot).
+The source is two integrator units whose gates sit on their own pMOS diode in the core, fed by one
+sink unit on nbias and ncasc, so that sinks and source follow one line. A low-passed line of its own
+was rejected, because a long pMOS measures 0.7 to 1.8 MOhm, which put its pole near 1 to 2 kHz, added
+resistor noise, settled in about 1 ms after a supply ramp at ss_cold and leaked up to 142 pA of gate
+current.
 
 Predistortion and THD
 ~~~~~~~~~~~~~~~~~~~~~
 
-The magnitude fit of ``predistort`` has four minima of equal cost for the proposed table, and THD differs by
-a factor of two between them, although ripple and edge are the same. ``scripts/synth.py`` keeps the one
-nearest the prototype with g2 below g4, which is the worst here. Verilog-A model with the proposed table,
-lags of 32.2, 24.2 and 32.2 ns (below), ff_cold at code 7 of the proposal (0.406 uA). Ripple and edge come
-from the linear ladder with those lags:
+The magnitude fit of ``predistort`` has four minima whose ripple and edge agree within 0.001 dB and
+0.01 kHz, and whose cost differs by 1.3 %, but whose THD differs by up to a factor of three. A drive on a
+DC equal to its peak, as a photodiode without restoration gives, ranks them differently from a
+zero-mean one. ``predistort`` therefore keeps, of the fits within 5 % of the best cost, the one whose
+worse THD of the two drives is least (``log_domain_thd_pct`` with an offset, 50 nA on 0.4 uA). The
+locked THD rows keep the zero-mean drive. At the lags of the built inverter (below):
 
 .. list-table::
    :header-rows: 1
 
    * - Fit (g1 .. g5)
-     - Ripple
-     - THD 50 nA
-     - THD 100 nA
-     - Noise at ss_hot
-   * - 2.101, 0.915, 3.161, 1.260, 2.034 (present rule)
-     - 0.998 dB
-     - 0.462 %
-     - 1.004 %
-     - 1.37 nA
-   * - 2.034, 1.260, 3.161, 0.915, 2.101
-     - 0.998 dB
-     - 0.235 %
-     - 0.598 %
-     - 1.46 nA
-   * - 2.730, 1.070, 2.905, 1.105, 1.663
-     - 0.998 dB
-     - 0.466 %
-     - 1.003 %
-     - 1.51 nA
-   * - 1.663, 1.105, 2.905, 1.070, 2.730 (proposed)
-     - 0.998 dB
-     - 0.233 %
-     - 0.595 %
-     - 1.31 nA
+     - THD zero mean
+     - THD on DC
+   * - 1.330, 1.099, 2.696, 1.062, 3.285 (kept)
+     - 0.251 %
+     - 0.116 %
+   * - 3.285, 1.062, 2.696, 1.099, 1.330
+     - 0.658 %
+     - 0.515 %
+   * - 1.848, 1.378, 3.505, 0.782, 1.958
+     - 0.399 %
+     - 0.665 %
+   * - 1.958, 0.782, 3.505, 1.378, 1.848 (the old rule, nearest the prototype)
+     - 0.566 %
+     - 0.313 %
 
-The log-domain model with the same four fits and no lag gives 0.467, 0.233, 0.467 and 0.238 %, so the
-element values and not the lags decide it. With the lags of the unit kept at 1u/4u (44.5, 31.7 and 44.5 ns)
-the four fits move, and the best gives 0.232 %, the worst 0.505 %. For today's table the present rule's fit
-is also the worst of four (0.890 against 0.749 % at ff_cold, code 8, 0.8 uA, on the Verilog-A model).
-``predistort`` should therefore choose among the fits by the THD of the log-domain model with the fit's g.
+We kept the unit, sg13_lv_pmos 160u/2u, in weak inversion (gm/I of 31 /V at tt). Units nearer moderate
+inversion (80u/4u, 48u/6u, 26u/12u) save capacitance at the same current but narrow gm's tuning range
+to 0.78 to 1.28 and less, take 38 to 146 mV more Vsg at ss_cold, and need an EKV law in the model.
+0.5 uA leaves THD at 100 nA well under 1 %, while 0.45 uA came to 0.699 % on the Verilog-A model at
+ff_cold. A lower current with the previous signs gave 1.21 % at 50 nA at 0.5 uA.
 
-With the proposed fit at 50 nA, its THD moves little with the inverters and capacitors (ff_cold, code 7):
-0.219 % with every inverter gain at 0.994, 0.225 % with INV4 at 1.01, 0.216, 0.218 and 0.212 % with C2 +3 %,
-C3 +3 % and C4 -3 %, and 0.232 and 0.234 % with every lag at 0.75 and 1.25 times.
+The attempt
+~~~~~~~~~~~
 
-Verilog-A model with the proposed table and fit at the codes that each corner and crossing needs (below):
+Unit sizes of the attempt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Count
+   * - Integrator unit, sg13_lv_pmos
+     - 160u/2u, ng=8
+     - 5 diodes, 8 copies, source of 2 units and its diode
+   * - pMOS cascode on pcasc (into INV2, INV3, INV4 and the output)
+     - 8u/2u
+     - 4
+   * - Inverter unit, sg13_lv_nmos, with rhigh in its source
+     - 1.24u/8u, rhigh 1u by 147u (218 kOhm)
+     - INV2 and INV4 a diode and three copies, INV3 a diode and one copy
+   * - Inverter cascode on icasc
+     - 2.5u/2u
+     - 10
+   * - Sink unit (sg13_hv_nmos) under its cascode on ncasc
+     - 12u/12u under 4u/1u
+     - 2 at INT2, 2 at INT4, 1 feeding the source's diode
+   * - icasc bias (``mirror_tree``)
+     - one inverter unit with its rhigh under a 10u/2u diode (ng=4), at 5/8 of I_DAC
+     -
+   * - DAC input mirror (``mirror_tree``)
+     - 8u/10u in 1 um fingers, the core, icasc and pcasc copies 5u/10u
+     -
+
+The plates are set by ``scripts/synth.py`` with C_unit = 24.2 pF (the unit's gm at tt, code 27, of
+15.2 uS times the time unit), the predistorted g above, each node's device load at tt and code 27 on
+the schematic (1.72, 1.99, 4.03, 1.99 and 3.75 pF) and the extracted wiring of the previous core
+(0.773, 0.738, 1.072, 0.814 and 0.937 pF), and C1 less the photodiode's 10 pF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Value
+     - Unit plates of 67.3 um
+     - Trim plate side
+   * - C1
+     - 19.70 pF
+     - 2
+     - 63.67 um
+   * - C2
+     - 23.86 pF
+     - 3
+     - 47.90 um
+   * - C3
+     - 60.13 pF
+     - 8
+     - 61.56 um
+   * - C4
+     - 22.89 pF
+     - 3
+     - 40.56 um
+   * - C5
+     - 74.80 pF
+     - 10
+     - 67.05 um
+
+That is 26 unit plates and five trims, 134040 um2 of filter plates (201.4 pF) against 219337 um2 before.
+
+**Inverter lag.** One inverter on transistors with its cascoded pMOS feed, its copies into held nodes,
+and the DAC and tree at the corner's code (plain deck, gain at 10 kHz and lag from the phase at
+100 kHz, against the feed's gm). At tt, code 27, the lag is 87.8 ns for INV2 and INV4 and 57.5 ns for
+INV3 without wiring, and 112.6 and 82.3 ns with 60 fF on the inverter net, with a gain of 0.994.
+``LAG_NS`` holds 112.6, 74.0 and 112.6 ns, for 60 fF of wiring on INV2 and INV4 and 40 fF on INV3,
+which the drawn core must confirm. With 60 fF the lag of INV2 is 117.8 ns at ss_cold, 116.9 ns at
+ss_hot, 106.8 ns at ff_cold and 108.3 ns at ff_hot, each at its corner's code and current. The lag is
+0.070 of the time unit, four times the old one, so each 10 ns on INV2 and INV4 moves the ripple by
+about 0.09 dB (``synth.py``).
+
+**Figures.** ``signoff sim signoff/batten_ladder.toml BENCH --corner C --samples 0 --schematic`` at
+commit 0057a59 (the ac figures at 2808727, with the same core and two pseudo-resistors on nbias; thd at
+ff_cold before the bench's shunt was tried). The
+schematic has neither the node wiring nor the inverter wiring that the plates and lags are set for, so
+its ripple is high and its edge about 2 % high. The rows "wired" add the wiring of ``synth.py`` (node
+wiring and 60, 40 and 60 fF on the inverters) to the schematic, in a plain deck of the ac bench's
+circuit at the code of its trim search.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Code
-     - I_B(code)
-     - THD 50 nA
-     - THD 100 nA
+     - Ripple
+     - Edge
+     - DC gain
+     - At 300 kHz
+     - At 500 kHz
+     - At 1 MHz
+     - Ripple, edge wired
    * - tt
      - 27
-     - 493 nA
-     - 0.186 %
-     - 0.449 %
+     - 1.245 dB
+     - 105.71 kHz
+     - -6.00 dB
+     - 62.8 dB
+     - 84.9 dB
+     - 90.7 dB
+     - 1.006 dB, 103.46 kHz
    * - ss_cold
-     - 25
-     - 484 nA
-     - 0.191 %
-     - 0.462 %
+     - 26
+     - 1.170 dB
+     - 104.61 kHz
+     - -5.98 dB
+     - 63.0 dB
+     - 84.3 dB
+     - 88.9 dB
+     - 0.982 dB, 102.63 kHz
    * - ss_hot
-     - 56
-     - 619 nA
-     - 0.145 %
-     - 0.331 %
+     - 55
+     - 1.193 dB
+     - 103.66 kHz
+     - -6.03 dB
+     - 63.3 dB
+     - 85.1 dB
+     - 90.4 dB
+     - 0.985 dB, 101.72 kHz
    * - ff_cold
-     - 7
-     - 406 nA
-     - 0.233 %
-     - 0.595 %
+     - 8
+     - 1.318 dB
+     - 108.17 kHz
+     - -5.98 dB
+     - 62.2 dB
+     - 84.5 dB
+     - 91.1 dB
+     - 1.109 dB, 105.53 kHz
    * - ff_hot
-     - 32
-     - 515 nA
-     - 0.177 %
-     - 0.422 %
-   * - ss_hot, fast passives
-     - 32
-     - 515 nA
-     - 0.178 %
-     - 0.424 %
-   * - ff_cold, slow passives
-     - 25
-     - 484 nA
-     - 0.190 %
-     - 0.460 %
+     - 28
+     - 1.359 dB
+     - 108.30 kHz
+     - -6.08 dB
+     - 62.0 dB
+     - 84.6 dB
+     - 92.3 dB
+     - 1.156 dB, 105.69 kHz
 
-The crossings ss, 1.3 V, 0 C and ff, 1.1 V, 70 C use the same devices and codes as ss_cold and ff_hot in this
-model, whose supply enters only through vsg. Today's table at 0.5 uA on the same model gives 1.21 % at
-50 nA and 2.44 % at 100 nA at ff_cold (code 7, its best fit, lags of today), so a lower current without the
-sign change misses even the specification's 1 %.
+The codes leave 8 at the bottom (ff_cold) and 8 at the top (ss_hot), so C_R stays as it is. The wired
+edge spans 101.7 to 105.7 kHz, within the row's 97 to 110 kHz but about 0.6 % outside the revision's
+103 kHz plus or minus 2 % at ff_cold and ff_hot. Its centre is 103.7 kHz, so a C_R trim alone would
+not bring both ends in.
 
-Inversion level
-~~~~~~~~~~~~~~~
-
-Candidate units of about the same gate area, from the device deck. Range is gm at codes 0 and 63 over gm at
-code 27 (tt, I_B = 0.55 uA). C_unit is the one that centres the most demanding corner and crossing
-(ss_hot and ff_cold, cap_cmim at +10 and -10 % on 92 % of each node) in the codes, relative to today's
-37.6 pF, with the margin in codes that is left at both ends. Noise is at ss, 70 C, 0.6 uA. The capacitance
-is that of diode and copy together at 0.55 uA, tt. HD2 is that of one lossy integrator (diode, copy and a
-capacitor for the time unit) driven by 50 nA at 20 kHz on 0.55 uA, tt, on the transistors:
+Other benches on the schematic (same command):
 
 .. list-table::
    :header-rows: 1
 
-   * - Unit
-     - gm/I at tt
-     - Range
-     - C_unit at 0.55 uA
-     - Margin
-     - Vsg ss_cold, code 63
-     - Vsg ff_hot, code 0
-     - White noise / 2qI
-     - At 10 Hz
-     - Gate load
-     - HD2
-   * - 160u/2u (today)
-     - 31.0 /V
-     - 0.766 to 1.307
-     - 0.689
-     - 6.5
-     - 0.348 V
-     - 0.166 V
-     - 1.88
-     - 7.4e-12 A/rtHz
-     - 1.76 pF
-     - 0.846 %
-   * - 80u/4u
-     - 28.6 /V
-     - 0.780 to 1.279
-     - 0.635
-     - 5.2
-     - 0.383 V
-     - 0.211 V
-     - 1.78
-     - 6.8e-12 A/rtHz
-     - 2.06 pF
-     - 0.782 %
-   * - 48u/6u
-     - 25.0 /V
-     - 0.797 to 1.249
-     - 0.555
-     - 3.8
-     - 0.423 V
-     - 0.255 V
-     - 1.62
-     - 6.3e-12 A/rtHz
-     - 2.31 pF
-     - 0.716 %
-   * - 26u/12u
-     - 18.1 /V
-     - 0.824 to 1.208
-     - 0.401
-     - 1.1
-     - 0.482 V
-     - 0.316 V
-     - 1.26
-     - 4.6e-12 A/rtHz
-     - 3.34 pF
-     - 0.649 %
-   * - 16u/20u
-     - 12.9 /V
-     - 0.841 to 1.185
-     - 0.288
-     - none
-     - 0.537 V
-     - 0.368 V
-     - 0.94
-     - 3.4e-12 A/rtHz
-     - 3.93 pF
-     -
+   * - Bench, corner
+     - Figures
+   * - thd, ff_cold (code 8)
+     - 0.244 % at 50 nA, 0.586 % at 100 nA
+   * - thd, tt (code 27)
+     - 0.192 % at 50 nA, 0.451 % at 100 nA, with ``rshunt=1e14`` in the bench's options (see the failures
+       below); the bench as committed fails its operating point here
+   * - noise, ss_hot (code 55)
+     - 1.264 nA: integrator pMOS 0.983, source 0.224, inverters 0.076, sinks 0.130, tree 0.097, DAC 0.003,
+       ADC diode 0.092 nA2
+   * - noise, tt (code 27)
+     - 1.127 nA
+   * - supply, tt
+     - 21.9 uA (core 7.90, tree 5.41, replica 8.59)
+   * - step, tt
+     - residual ringing 5.6e-5 %
+   * - system, tt
+     - code 28 (trim search 27), done at 143.5 us, states at done 0.90 % from settled, bias at done
+       0.10 %, tone gain -6.68 dB, edge 106.64 kHz
+   * - system, ss_hot
+     - code 56, done at 143.5 us, states at done 0.58 %, bias at done 0.075 %, tone gain -6.73 dB, edge
+       104.38 kHz
+   * - model, tt, wired schematic
+     - edge 104.69 kHz against 103.50 kHz on the transistors (1.16 %), ripple 0.99 against 1.01 dB, DC
+       gain -5.81 against -6.00 dB; fitted lags 119.5 ns (INV2, INV4) and 76.6 ns (INV3)
 
-- gm/I falls towards moderate inversion, and so does the corner spread of gm at a fixed current (0.870 to
-  1.102 of tt for 160u/2u, 0.898 to 1.079 for 26u/12u), but the range narrows faster. 26u/12u, near an
-  inversion coefficient of 1, fits the DAC with one code to spare, and 16u/20u does not fit.
-- Vsg grows by 35 mV (80u/4u) to 134 mV (26u/12u) at ss_cold, code 63, and every millivolt of it comes out
-  of the NMOS side of the integrator nodes, where the inverter copy cascodes have 61 mV and the sinks 80 mV
-  today.
-- White noise and flicker fall towards moderate inversion (4kT gamma gm in place of 2qI), but noise has
-  margin.
-- The integrator's HD2 falls by 0.92 to 0.77, close to the EKV law. There the time constant at a current
-  (1 + u) I_B scales by q(u) / q(0) / (1 + u), with q(u) = 1 + sqrt(1 + 4 IC (1 + u)), instead of
-  1 / (1 + u). This fits the runs with IC of about 0.1, 0.28 and 0.6 for 80u/4u, 48u/6u and 26u/12u. The ladder's THD
-  falls alike: the log-domain model with that law gives 0.296, 0.272, 0.248 and 0.225 % for the proposed
-  signs (prototype g, m = 0.122) at IC 0, 0.1, 0.28 and 0.6.
-- The gate load grows, and with it the share of the node that does not follow the MIM corner.
+The model bench cannot run on the plain schematic, because it takes the inverter nets' wiring from the
+simulated core, so it was run on a copy of the project whose core schematic carries the wiring above.
+The largest noise devices at ss_hot are the output copy (0.44 nA), the source's diode (0.39 nA) and
+the copies into INV4 and INV2 (0.34 and 0.30 nA). The states at done sit 0.90 % from their settled
+values at tt against the row's 1 %.
 
-We keep 160u/2u. 80u/4u at 0.55 uA gives the same plates as 160u/2u at 0.5 uA (about 132000 um2), with 38 mV
-less room at ss_cold and a diode law that the model would have to change, and its white noise per device is
-4 % higher, because its lower factor does not make up for 10 % more current.
-
-Branch current
-~~~~~~~~~~~~~~
-
-With the unit unchanged, C_unit follows I_B: 23.6 pF at 0.5 uA (gm 15.30 uS at tt, code 27, against 24.34 uS
-at 0.8 uA, code 28, device deck). The plates are sum(g) C_unit less the node loads and the photodiode's 10 pF.
-
-- 0.55 uA gives 25.9 pF and about 145900 um2, 3 % under the target, with 0.208 % at 50 nA and 0.517 % at
-  100 nA (Verilog-A model, ff_cold, code 7, the proposed fit and lags).
-- 0.5 uA gives 23.6 pF and 131200 um2, 13 % under the target, with the THD above.
-- 0.45 uA gives 21.3 pF and about 116800 um2, with 0.264 % and 0.699 % (same model, code, fit and lags).
-
-We take 0.5 uA, which leaves 13 % of the plate target and keeps THD at 100 nA well under 1 %. The white
-noise of every device falls with I_B and its flicker with I_B squared, while THD rises as 1/I_B, so the
-current is set by THD and MIM, not by noise.
-
-Calibration range
-~~~~~~~~~~~~~~~~~
-
-The code that each case needs, where gm(code) of the device deck equals the tt value scaled by the node
-capacitance (cap_cmim at +10 % for slow, -10 % for fast passives on 88 % of each node, which is the MIM share
-of the proposed core with the photodiode's 10 pF counted as the rest), with C_unit placed so that both ends
-have equal margin. The same model with today's values and tt at code 28 gives 27.2 (ss_cold), 58.5 (ss_hot),
-7.2 (ff_cold) and 32.9 (ff_hot) against the 26, 56, 9 and 29 of the signoff run, and 27.2, 32.9, 32.9 and
-27.2 at the crossings against 25, 29, 34 and 25 of ``make crossings``, so it overstates the spread by two to
-four codes:
+**Headroom.** Vds less the kit's vdsat from the operating point of the DAC, tree and core at a fixed
+code, plain deck, schematic (smallest of each group):
 
 .. list-table::
    :header-rows: 1
 
-   * - Case
-     - Code needed (model)
-     - I_B(code)
-   * - tt
-     - 26.8
-     - 492 nA
-   * - ss_cold
-     - 25.3
-     - 485 nA
-   * - ss_hot
-     - 56.0
-     - 619 nA
-   * - ff_cold
-     - 7.0
-     - 406 nA
-   * - ff_hot
-     - 32.5
-     - 517 nA
-   * - ss, 1.3 V, 0 C (slow passives)
-     - 25.3
-     - 485 nA
-   * - ff, 1.1 V, 70 C (fast passives)
-     - 32.5
-     - 517 nA
-   * - ss, 1.1 V, 70 C, fast passives
-     - 32.5
-     - 517 nA
-   * - ff, 1.3 V, 0 C, slow passives
-     - 25.4
-     - 485 nA
-
-Seven codes are left at each end, as today, because gm/I of the unit does not change between 0.5 and
-0.8 uA (31.1 and 30.6 /V at tt). The figures do not hold the DAC's own error at ff_hot (design review, case
-30), which the replica shares.
-
-Headroom
-~~~~~~~~
-
-Device decks of the 160u/2u diode and of the inverter unit (below):
-
-- ss_cold, 1.1 V, code 63 (0.65 uA): Vsg 0.345 V against 0.359 V today (1.04 uA), so every integrator node
-  sits 14 mV higher and the NMOS side gains 14 mV: about 0.075 V over vdsat on the inverter copy cascodes
-  and 0.094 V on the sinks, now at INT2 and INT4, against 0.061 and 0.080 V in the table above. The rhigh
-  drop stays at 0.19 V because R grows as I_B falls (below).
-- ff_hot, 1.3 V, code 0 (0.375 uA): Vsg 0.162 V against 0.179 V today (0.6 uA). The uncascoded pMOS copies and
-  the new source at INT3 sit at the Vsd of the diode that they feed, and the kit's vdsat in weak inversion
-  (about 0.114 V at 70 C) does not fall with the current, so their headroom falls from 0.065 V to about
-  0.048 V. A copy and its diode sit at nearly the same Vsd, so the copy ratio holds. The ff, 1.1 V, 70 C
-  crossing has the same Vsg.
-- The inverter unit keeps its Vgs because its width falls with the current (below): 0.447 V at ss_cold,
-  code 63, and 0.268 V at ff_hot, code 0, against 0.442 and 0.273 V for today's unit at today's current.
-  We therefore expect the inverter units and their cascodes to keep today's headroom (0.22 V and 0.043 V
-  over vdsat for the diode units at the two corners), which has not been run with the cascodes.
-- The pMOS cascodes into the inverter diodes (0.022 V at ss_cold, code 63) depend on the pcasc stack, which
-  scales with I_B. We expect them unchanged and have not run them.
-
-Noise
-~~~~~
-
-Noise model at ss_hot, code 56 (0.619 uA), proposed table and fit, against the signoff run of the present
-core at ss_hot (code 56 at 0.8 uA, extracted core):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Group
-     - Present core, nA2
-     - Proposal, nA2
-   * - Integrator pMOS (with the source at INT3 in the proposal)
-     - 1.99
-     - 1.17
-   * - Inverters with resistors
-     - 0.29
-     - 0.12
-   * - Sink units
-     - 0.03
-     - 0.08
-   * - Tree
-     - 0.16
-     - 0.14
-   * - DAC
-     - 0.003
-     - 0.002
-   * - ADC diode
-     - 0.14
-     - 0.09
-   * - DC restoration
-     -
-     - 0.12
-   * - Total
-     - 2.61 (1.61 nA)
-     - 1.73 (1.31 nA)
-
-The other corners give 1.18 nA (tt, code 27), 1.17 nA (ss_cold, 25), 1.08 nA (ff_cold, 7) and 1.20 nA
-(ff_hot, 32). The tree's share assumes that the source's bias line carries nbias's noise, which reaches
-the input with 1.56 times the gain of today's two sinks below 100 Hz. A source from an independent line
-would give about the same. With the signs the pMOS group moves from 1.25 nA2 (today's table) to 1.33 nA2
-(proposed table, prototype g), and the proposed fit takes it to 1.17 nA2.
-
-Inverters and lag
-~~~~~~~~~~~~~~~~~
-
-The inverter lag is about C_inv (R + n UT / I). If the unit stays at 1u/4u and R grows as 1/I_B to keep the
-drop, both terms grow by 1.6, the lag reaches about 44.5 ns (INV2, INV4) and 32 ns (INV3), and the unit's
-Vgs falls by 34 mV at ff_hot, code 0 (0.239 V at 0.375 uA), which the diode unit cannot spare (0.043 V
-over vdsat there today). We therefore narrow the unit with the current, to 0.62u/4u, and lengthen each
-rhigh from 92 to 147 um (136 to 218 kOhm), with the cascodes narrowed alike (2.5u/2u) and the icasc bias
-unit built the same way. The unit then runs at today's current density. Device deck (one unit with its
-rhigh, diode-connected):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Unit
-     - Vgs
-     - Drop
-     - gm/I
-     - gm R
-     - 1/gm_eff
-   * - tt, nominal
-     - 1u/4u, 92u at 0.8 uA
-     - 0.360 V
-     - 0.109 V
-     - 10.7 /V
-     - 1.17
-     - 253 kOhm
-   * -
-     - 0.62u/4u, 147u at 0.5 uA
-     - 0.360 V
-     - 0.109 V
-     - 10.7 /V
-     - 1.16
-     - 405 kOhm
-   * - ss_cold, code 63
-     - 1u/4u, 92u at 1.04 uA
-     - 0.442 V
-     - 0.188 V
-     - 9.5 /V
-     - 1.80
-     - 282 kOhm
-   * -
-     - 0.62u/4u, 147u at 0.65 uA
-     - 0.447 V
-     - 0.188 V
-     - 9.5 /V
-     - 1.78
-     - 452 kOhm
-   * - ff_hot, code 0
-     - 1u/4u, 92u at 0.6 uA
-     - 0.273 V
+   * - Device
+     - ss_cold, code 63
+     - ff_hot, code 0
+   * - integrator pMOS diodes, copies and the source
+     - 0.251 V
+     - 0.047 V
+   * - cascoded pMOS copies (unit)
+     - 0.232 V
+     - 0.076 V
+   * - pMOS cascodes into the inverter diodes and the output
      - 0.055 V
-     - 11.4 /V
-     - 0.63
-     - 238 kOhm
-   * -
-     - 0.62u/4u, 147u at 0.375 uA
-     - 0.268 V
-     - 0.055 V
-     - 11.4 /V
-     - 0.63
-     - 382 kOhm
-   * - ss_hot, code 56
-     - 1u/4u, 92u at 0.99 uA
-     - 0.415 V
-     - 0.152 V
-     - 8.4 /V
-     - 1.28
-     - 274 kOhm
-   * -
-     - 0.62u/4u, 147u at 0.619 uA
-     - 0.419 V
-     - 0.152 V
-     - 8.4 /V
-     - 1.27
-     - 439 kOhm
+     - 0.645 V
+   * - inverter diode units
+     - 0.197 V
+     - 0.034 V
+   * - inverter copy units
+     - 0.206 V
+     - 0.062 V
+   * - inverter diode cascodes (inside the diode)
+     - -0.051 V
+     - -0.073 V
+   * - inverter copy cascodes
+     - 0.090 V
+     - 0.706 V
+   * - sink units at INT2, INT4 and the source's feed
+     - 0.113 V
+     - 0.123 V
+   * - sink cascodes
+     - 0.396 V
+     - 0.737 V
+   * - tree copy into icasc
+     - 0.003 V
+     - 0.654 V
+   * - tree icasc diode
+     - 0.224 V
+     - 0.019 V
 
-1/gm_eff grows by 1.6 while the device capacitance falls to 0.62 of today's, so only the wiring's share of
-C_inv (30 fF in the schematic estimate of ``LAG_NS``) grows. Split from today's 23.8 ns (two copies) and
-27.8 ns (three copies) into about 32 fF of the diode side, 16 fF a copy and 30 fF of wiring, this gives
-about 32.2 ns for INV2 and INV4 (three copies now) and 24.2 ns for INV3 (one copy), or 0.020 and 0.015 of
-the time unit against 0.015 and 0.017 today. ``predistort`` with a ``ladder`` that takes the sign table
-then gives 0.998 dB of ripple and 102.98 kHz, and with every lag at 0.75 or 1.25 times 1.074 and 1.021 dB
-(today's table and lags: 1.065 and 1.018 dB). The extracted wiring (42 to 85 fF on the inverter nets) will
-lengthen the lags that the model bench fits (50 to 62 ns today) by more than the schematic's. The gate area
-falls from 4 to 2.5 um2, so each unit's Vth mismatch grows by 1.27 times, while the longer resistor's
-mismatch falls to 0.79 times. We have not computed the copy gain's mismatch, and the ripple and DC gain
-over mismatch must be rerun once the inverters are built. All lags must be measured on the built inverter
-before the plates are set.
+Every device that must be saturated is, but with less room than at 0.8 uA in two places: the uncascoded
+pMOS copies and the source at ff_hot and code 0 (0.047 V, against 0.065 V before), and the inverter
+diode unit there (0.034 V, against 0.043 V). The tree's copy into icasc has 3 mV left at ss_cold and
+code 63 (-11 mV before).
 
-Budget
-~~~~~~
+**Mismatch.** ``signoff sim signoff/batten_ladder.toml ac --corner tt --samples 30 --schematic -j 2``:
+the ripple over mismatch misses the row.
 
 .. list-table::
    :header-rows: 1
 
-   * - Quantity
-     - Present core (source)
-     - Proposal (source)
-     - Budget
-   * - MIM of the filter plates
-     - 219337 um2 (drawn core)
-     - 131200 um2 (scripts/synth.py plates, estimated node loads)
-     - about 150000 um2
-   * - Core MIM with dummies
-     - 286656 um2 (drawn core)
-     - 131200 um2 and the edge ring, about 141000 um2 if the narrowed ring shrinks with the array (estimate)
-     - 174800 um2
-   * - THD, 50 nA, worst
-     - 0.86 % ff_cold (transistors)
-     - 0.233 % ff_cold (Verilog-A model)
-     - 0.7 %
-   * - THD, 100 nA, worst
-     - 1.74 % ff_cold (transistors)
-     - 0.595 % ff_cold (Verilog-A model)
-     - 1 % (stretch)
-   * - Input noise, worst
-     - 1.61 nA ss_hot (transistors, extracted core)
-     - 1.31 nA ss_hot with restoration (noise model)
-     - 1.8 nA
-   * - Supply current at tt
-     - 25.5 uA (transistors)
-     - at most 23.1 uA: core 7.9 uA against 10.3 uA, the rest unchanged (estimate)
-     - 25 uA
-   * - Codes ss_hot and ff_cold
-     - 56 and 9 (transistors)
-     - 56.0 and 7.0 (device deck model), 7 codes at each end
-     - 0 to 63
-   * - Codes at the four crossings
-     - 25, 29, 34, 25 (transistors)
-     - 25.3, 32.5, 32.5, 25.4 (device deck model)
-     - 0 to 63
-   * - Integrator Vsg, ss_cold, code 63
-     - 0.359 V (device deck)
-     - 0.345 V (device deck)
-     - NMOS side keeps its room
-   * - pMOS copy Vsd, ff_hot, code 0
-     - 0.179 V, 0.065 V over vdsat
-     - 0.162 V, about 0.048 V over vdsat (device deck)
-     - saturated
-   * - Inverter unit Vgs, ff_hot, code 0 and ss_cold, code 63
-     - 0.273 and 0.442 V (device deck)
-     - 0.268 and 0.447 V (device deck)
-     - as today
-   * - Inverter lag at tt, INV2 and INV4, INV3
-     - 23.8 and 27.8 ns (schematic)
-     - about 32.2 and 24.2 ns (estimate)
-     - predistorted
+   * - Core
+     - Ripple (30 samples)
+     - DC gain
+     - Edge
+     - Codes
+   * - schematic
+     - 1.025 to 1.875 dB, sigma 0.208 dB, 3 above 1.5 dB (worst sample 8)
+     - -6.136 to -5.750 dB
+     - 102.24 to 109.39 kHz
+     - 23 to 30
+   * - schematic with the wiring of ``synth.py``
+     - 0.927 to 1.640 dB, sigma 0.163 dB, 1 above 1.5 dB (sample 8)
+     - -6.136 to -5.750 dB
+     - 100.00 to 106.86 kHz
+     - 23 to 30
 
-The calibrated edge is set by the replica and is not changed by this proposal.
+The second run is the same command on the copy of the project whose core carries the estimated wiring.
+Sample 8 keeps its gain (-5.98 dB) and edge (104.7 kHz), so its excess is the Q of one section. On
+single devices at tt and 0.5 uA (20 seeds, plain deck) a 160u/2u pMOS copy carries its diode's current
+within 0.48 % (sigma) and an uncascoded inverter copy, unit and rhigh, within 0.77 %, with about three
+quarters of the inverter's variance from the resistors (six seeds, on the built inverter). The linear
+ladder of ``synth.py`` with these errors on every copy and dummy term gives a ripple sigma near 0.06 dB,
+less than half of what the transistors show, so the main source of the spread has not been found. Sample 8
+of the wired run has its INV2 copies 0.8, 1.5 and 2.9 % above their diode and INV4's dummy copy 1.7 %
+below (operating point of its ac deck).
 
-Rejected alternatives
-~~~~~~~~~~~~~~~~~~~~~
+Attempts at the row with this core:
 
-- **A lower current alone.** Today's table at 0.5 uA gives 1.21 % at 50 nA with its best fit (Verilog-A
-  model, ff_cold). To stay under 0.7 % at 50 nA it needs about 0.85 uA nominal, so it saves nothing.
-- **Moderate inversion alone.** 48u/6u at 0.8 uA gives 0.749 of today's C_unit (about 158000 um2 of plates),
-  about 0.76 % at 50 nA with today's table (0.89 % times the integrator's 0.85), and 80 mV more Vsg at
-  ss_cold, which puts the inverter copy cascodes 19 mV out of saturation. 26u/12u gives 0.517, but less
-  than one code of margin and 146 mV more Vsg.
-- **Moderate inversion with the new signs.** 80u/4u at 0.55 uA gives the same plates as the proposal, 38 mV
-  more Vsg at ss_cold, 5.2 codes of margin, an EKV law in the model, and no noise gain once the current is
-  10 % higher.
-- **Other sign tables.** The next best (0.36 % against 0.30 % at 50 nA, log-domain model) needs INV1 and
-  INV5, six sinks with two on the input node, and four units of source. The other two tables with three
-  inverters have at least 4.4 times the THD of the proposed one.
-- **pMOS inverters**, with which the first cut realised these signs: a degenerated pMOS copy into an
-  integrator node is left 0.04 to 0.15 V of Vsd at ss_hot and ff_hot (design review, case 12).
-- **A pseudo-differential core** (two ladders of opposite signs, outputs subtracted) cancels every even
-  harmonic but doubles the capacitors and the noise power.
-- **0.45 uA.** About 11 % less MIM than 0.5 uA, with 0.699 % at 100 nA (Verilog-A model, ff_cold), which
-  leaves little of the stretch row's margin for the transistors.
-- **The inverter unit kept at 1u/4u.** Lags of about 44.5 and 32 ns, and 34 mV less Vgs at ff_hot, code 0,
-  where the inverter diode unit has 0.043 V today.
+.. list-table::
+   :header-rows: 1
 
-Consequences for the rest of the IP
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   * - Netlist
+     - Run
+     - Worst ripple over 30 samples
+   * - commit 0057a59 (rhigh 1u by 147u)
+     - the command above, schematic
+     - 1.875 dB (sample 8)
+   * - commit 0057a59 with the estimated wiring
+     - the same command on the wired copy
+     - 1.640 dB (sample 8), sigma 0.163 dB
+   * - the wired copy with every inverter and icasc resistor 2u by 294u (same 218 kOhm, twice the area),
+       not committed
+     - the same command
+     - 1.592 dB (sample 8), sigma 0.151 dB, nominal 1.021 dB
 
-- **Capacitors.** ``scripts/synth.py`` with C_unit = 23.6 pF, the proposed g and node loads estimated
-  from today's (2.55, 2.58, 4.56, 2.56, 4.53 pF, one unit gate of about 0.85 pF moved per copy) gives C1 to C5
-  of 26.7, 23.5, 64.0, 22.7 and 59.9 pF: 3, 3, 9, 3 and 8 unit plates of 67.3 um with trims of 64.6, 45.3,
-  42.8, 38.9 and 60.2 um. The photodiode's 10 pF is now 25 % of node 1, so at the passive corners C1 moves
-  by about 2.5 % against the others. The ladder then gives 1.00 and 1.07 dB of ripple and 103.08 and
-  102.84 kHz (cap_cmim +10 and -10 %), against 1.00 and 1.07 dB with the fit of g1 = 2.034. The trims are
-  set from the extracted core as before.
-- **synth.py.** ``ladder`` must take the sign table, ``predistort`` must choose its fit by THD, and
-  ``LAG_NS``, ``UNIT_PF`` and ``NODE_PF`` change. ``log_domain_thd_pct`` already takes the signs and g.
-- **Replica.** It keeps the filter's unit, and C_R follows C_unit and the replica's current. Run at today's
-  1.6 uA (3.2 I_B), its C_R (45.7 pF), hold capacitors and decision noise stay as they are, and only the
-  tree's ratio to it changes. Run at 2 I_B (1.0 uA), it saves about 0.375 of its MIM, but the part of the
-  decision noise that the node integrates grows as 1/sqrt(I), and that row stands at 0.98 LSB. Its node must
-  carry the core's mix: 196.7 of the proposal's 223.6 pF of node capacitance are MIM (88 %) against 93 %
-  today. With the replica at 1.6 uA the IP holds about 232000 um2 of MIM (core about 141000, replica 76089,
-  tree 14700), against the goal of 174800 um2, so the replica is the next lever.
-- **DAC and tree.** iref falls to 0.5 uA with every DAC and tree ratio kept. nbias now drives four sinks,
-  and the tree gains one output for the source at INT3, a pMOS diode at I_B fed from an NMOS unit on nbias,
-  with its own low-pass. ladder_core gains that port. The icasc bias unit narrows with the inverter unit.
-- **Verilog-A model.** The node equations follow the new table (sinks at INT2 and INT4, a source of 2 I_B
-  at INT3, INV2 and INV4 with three copies). The diode law stays exponential, since the unit stays in weak
-  inversion.
-- **Layout.** The integrator rows stay as drawn. INT3's row grows by the two source units, the sink array
-  by two units, the inverter rows narrow with their units and grow by one copy each at INV2 and INV4 (two
-  fewer at INV3), and the plate array falls from 45 to 26 unit plates.
+Failures met while building it:
 
-Open: the proposed core has not been run on transistors. The lags, node loads and supply are estimates,
-and the Verilog-A figures use lags, gains and node losses set by hand, not fitted by the model bench.
+- **Operating point with the INT3 source.** With the source's diode fed from nbias, the operating point
+  of every filter deck failed Newton and gmin stepping and was reached by source stepping, which
+  stopped within reltol but 0.06 to 1.5 mV off on the bias lines. The ac bench then saw iref and
+  rbias differ from the trim deck's by 56 uV (tt, ff_cold) to 1.53 mV (ss_cold) and stopped, and the
+  thd bench's operating point failed at its reltol of 1e-5. The trouble needed both the source's feed
+  on nbias and the gigaohm low-pass: with an ideal current into the source's diode, a thin-oxide feed
+  unit, or the bypass closed, Newton converged at once. With one pseudo-resistor in place of four
+  (20 MOhm at ff_hot, 0.4 GOhm at ss_cold, pole 16 to 320 Hz) every corner converged directly at the
+  default reltol, and at 1e-5 in plain decks. The tree's noise at ss_hot is 0.097 nA2 with it. Two in
+  series converged at the default reltol but not at 1e-5 (ff_cold), and the same total resistance in
+  longer devices behaved as four. This is not solved: the thd bench's transient (reltol 1e-5, the
+  latch held by .ic) still fails its operating point at tt. With ``rshunt=1e14`` added to the bench's
+  options tt converged (0.192 %, below) but ff_cold then failed, and without it ff_cold gave 0.244 %.
+  The bench is left as it was, so ``thd`` fails at tt on this netlist. Nodesets on the states did not
+  help, and a nodeset on the source's diode alone did in the tt deck, which points at the source's
+  diode starting far from its bias. Every Newton failure seen needs the source's diode fed from
+  nbias, and the DC balance itself is well conditioned. With the cascode of the source's feed unit
+  taken out (its drain on the source's diode, commit 9041eb5) every corner converged in plain decks
+  at reltol 1e-5 and the thd bench ran at tt (0.171 % at 50 nA, 0.410 % at 100 nA) and ff_cold
+  (0.209 % and 0.518 %), but the step bench's operating point (reltol 1e-5, vntol 1e-9) then failed
+  at tt. That netlist also gave ripples of 1.116 (tt), 1.080 (ss_cold), 1.115 (ss_hot), 1.136
+  (ff_cold) and 1.234 dB (ff_hot) on the schematic with edges of 103.85 to 108.64 kHz, noise of
+  1.268 nA at ss_hot and 1.132 nA at tt, and 21.9 uA at tt. Its feed unit runs at a Vds near 0.9 V
+  against the sinks' 0.26 V, which raises the source against the sinks. The cascode is back, as the
+  revision asks, so the thd bench fails at tt and the step bench passes.
+- **Fits of equal magnitude dropped.** The first ``predistort`` with the THD choice kept only fits
+  within 0.1 % of the best cost and so never saw the fit of least THD, whose cost is 1.3 % higher at
+  the same ripple and edge. The tolerance is now 5 %.
+
+Open items:
+
+- ripple_mismatch misses (1.875 dB on the schematic, 1.640 dB with the estimated wiring, against
+  1.5 dB). The thd bench fails its operating point at tt (above). Every other row run here is met on
+  the schematic.
+- The lags and the node wiring are estimates until the drawn core is extracted. The model's INV2 lag
+  fitted on the wired schematic (119.5 ns) already differs from ``LAG_NS`` by 6 %, so the trims and
+  ``LAG_NS`` must be set again from the extracted core.
+- ``tests/faults/inverter_copy_half_resistor.patch`` applies to the new netlist (73.5 um against
+  147 um). To stand in for the drawn core, the model bench was run at tt on the wired copy and the
+  patch was applied to that copy's schematic after the bench had written its netlist, so the
+  transistors kept the whole resistor and the model lifted the half one. The model's INV4 gain read
+  1.219 and its edge 108.39 kHz against 103.50 kHz, an error of 4.73 % against the row's 3 %. The
+  run on the drawn core is still to be made.
+- The whole IP's MIM is still above 174800 um2 with the replica (76089 um2) and the tree.
 
 Verilog-A model
 ---------------
