@@ -8,7 +8,8 @@ AC_POINTS_PER_DECADE = 200
 AC_START = 1.0
 AC_STOP = 1e6
 PHOTODIODE = "ipd iin 0 dc 0 ac 1"
-BLOCKS = ["core", "dac", "tree", "replica", "latch"]
+BLOCKS = ["core", "dac", "tree", "replica", "latch", "restore"]
+RESTORE_OFF = {"mode": "0", "sample": "0", "start": "0"}
 
 
 def code_bits(code):
@@ -21,8 +22,8 @@ def blocks():
     """Instance lines of the IP's blocks, in the order that every deck of a mismatch sample uses.
 
     The kit draws each device's mismatch in the order in which the deck instantiates it, so the
-    trim deck and the filter decks place the same blocks first and in this order, with the core
-    last and every bench element after them. A seed then gives one chip in every deck.
+    trim deck and the filter decks place the same blocks first and in this order, then the core and
+    the restoration, and every bench element after them. A seed then gives one chip in every deck.
     """
     return [
         "* DEVICE",
@@ -37,12 +38,19 @@ def core():
     return ["xcore iin iout nbias ncasc icasc pcasc pstart start_b vdd_core 0 ladder_core"]
 
 
-def circuit(code, photodiode=PHOTODIODE, supply=None):
+def restoration():
+    """The DC restoration, placed after the core so that a seed keeps drawing the same chip."""
+    return ["xrestore iin nbias ncasc pcasc restore_mode restore_sample restore_start vdd_restore 0 dc_restore"]
+
+
+def circuit(code, photodiode=PHOTODIODE, supply=None, restore=None):
     """SPICE lines for the whole IP at CODE, with the bench's photodiode, reference and ADC.
 
     PHOTODIODE is the source element between iin and 0, so that each bench picks its own
     stimulus. The replica is held (memories open, no step) and the latch idles, as the
-    controller leaves them after calibration.
+    controller leaves them after calibration. RESTORE gives the source values of the
+    restoration's mode, sample and start inputs, each a SPICE source value in volts; by
+    default the mode is off.
     """
     supply = vdd() if supply is None else supply
     edge = 200e-12
@@ -53,7 +61,7 @@ def circuit(code, photodiode=PHOTODIODE, supply=None):
     lines += ["* SUPPLY", f"vsupply vdd 0 {supply:.6g}", f"vbench bench 0 {supply:.6g}"]
     lines += [f"vmeter_{block} vdd vdd_{block} 0" for block in BLOCKS]
     lines.append("")
-    lines += blocks() + core()
+    lines += blocks() + core() + restoration()
     lines.append("")
 
     # The reference and the drive cells hang on their own bench rail, so that the
@@ -66,6 +74,12 @@ def circuit(code, photodiode=PHOTODIODE, supply=None):
         lines.append(f"xcode{bit} code{bit} code_source{bit} bench 0 sg13g2_buf_1")
     lines += ["vfast fast_source 0 0", "xfast fast fast_source bench 0 sg13g2_buf_1",
               f"vstart start_source 0 {supply:.6g}", "xstart start_b start_source bench 0 sg13g2_buf_1"]
+    restore = restore or RESTORE_OFF
+    if set(restore) != set(RESTORE_OFF):
+        raise SimulationError(f"restoration inputs {sorted(restore)}, {sorted(RESTORE_OFF)} expected")
+    for pin, value in restore.items():
+        lines.append(f"vrestore_{pin} restore_{pin}_source 0 {value}")
+        lines.append(f"xrestore_{pin} restore_{pin} restore_{pin}_source bench 0 sg13g2_buf_1")
 
     # The memories sample for the first microseconds and then hold, so that no gate floats.
     lines += [

@@ -34,15 +34,23 @@ def prepare_logic():
     shutil.copyfile(LOGIC, Path(environment()["SIGNOFF_DIR"]) / LOGIC.name)
 
 
-def fixture(supply, tone=0.0, recal=()):
-    """Bench around the top level: photodiode, reference, clock, reset, recal and ADC diode.
+def pulses(times, level, edge):
+    """PWL points of pulses from 0 to LEVEL, one for each (rise, fall) pair of TIMES."""
+    points = "0 0"
+    for rise, fall in times:
+        points += f" {rise:.9g} 0 {rise + edge:.9g} {level} {fall:.9g} {level} {fall + edge:.9g} 0"
+    return points
 
-    recal holds (rise, fall) times of recal pulses.
+
+def fixture(supply, tone=0.0, recal=(), restore=False, dc=0.0, sample=()):
+    """Bench around the top level: photodiode, reference, clock, reset, recal, restoration pins and ADC diode.
+
+    recal and sample hold (rise, fall) times of pulses on those pins; restore sets the mode pin, and dc
+    is the photodiode's mean current.
     """
     edge = 200e-12
-    recal_points = "0 0"
-    for rise, fall in recal:
-        recal_points += f" {rise:.9g} 0 {rise + edge:.9g} {supply} {fall:.9g} {supply} {fall + edge:.9g} 0"
+    recal_points = pulses(recal, supply, edge)
+    sample_points = pulses(sample, supply, edge)
     return f"""
 .include {TOP}
 .options method=gear reltol=1e-4
@@ -51,7 +59,7 @@ def fixture(supply, tone=0.0, recal=()):
 vsupply vdd 0 pwl(0 0 {RAMP:.9g} {supply})
 
 * PHOTODIODE
-ipd iin 0 sin(0 {tone:.9g} {TONE_FREQUENCY:.9g})
+ipd iin 0 sin({dc:.9g} {tone:.9g} {TONE_FREQUENCY:.9g})
 cpd iin 0 10p
 rpd iin 0 1g
 
@@ -61,16 +69,21 @@ iref vdd iref pwl(0 0 {RAMP:.9g} {IREF:g})
 rref vdd iref 100meg
 cref vdd iref 1p
 
-* CLOCK, RESET AND RECAL
+* CLOCK, RESET, RECAL AND RESTORATION
 vclock clock_source 0 pulse(0 {supply} 0.5u {edge} {edge} {0.5e-6 - edge:.9g} 1u)
 vreset reset_source 0 pwl(0 0 {RELEASE:.9g} 0 {RELEASE + edge:.9g} {supply})
 vrecal recal_source 0 pwl({recal_points})
 xclock clk clock_source vdd 0 sg13g2_buf_1
 xreset rst_n reset_source vdd 0 sg13g2_buf_1
 xrecal recal recal_source vdd 0 sg13g2_buf_1
+vrestore restore_source 0 {supply if restore else 0}
+vsample sample_source 0 pwl({sample_points})
+xrestore restore restore_source vdd 0 sg13g2_buf_1
+xsample sample sample_source vdd 0 sg13g2_buf_1
 
 * DEVICE
-xdut iin iout iref clk rst_n recal code0 code1 code2 code3 code4 code5 done cal_limit vdd 0 batten_ladder
+xdut iin iout iref clk rst_n recal restore sample code0 code1 code2 code3 code4 code5 done cal_limit restore_ready
++ vdd 0 batten_ladder
 
 * ADC INPUT MIRROR
 vadc iout adc 0

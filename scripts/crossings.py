@@ -8,8 +8,8 @@ OUT = Path("build/crossings")
 CROSSINGS = ["ss_cold_high", "ff_hot_low", "ss_hot_fast_passives", "ff_cold_slow_passives"]
 
 # The shortest bench of each block: trim for the calibration blocks, ac for core, DAC and tree,
-# and the whole circuit at the crossing with the least headroom.
-RUNS = [("trim", CROSSINGS), ("ac", CROSSINGS), ("system", ["ff_hot_low"])]
+# the whole circuit at the crossing with the least headroom, and the restoration with its mode on.
+RUNS = [("trim", CROSSINGS), ("ac", CROSSINGS), ("system", ["ff_hot_low"]), ("restore", CROSSINGS)]
 
 
 def pending_rows(text):
