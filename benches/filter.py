@@ -9,7 +9,7 @@ AC_START = 1.0
 AC_STOP = 1e6
 PHOTODIODE = "ipd iin 0 dc 0 ac 1"
 BLOCKS = ["core", "dac", "tree", "replica", "latch", "restore"]
-RESTORE_OFF = {"mode": "0", "sample": "0", "start": "0"}
+RESTORE_OFF = {"mode": "0", "sample": "0", "start": "0", "boost": "0"}
 
 
 def code_bits(code):
@@ -40,7 +40,8 @@ def core():
 
 def restoration():
     """The DC restoration, placed after the core so that a seed keeps drawing the same chip."""
-    return ["xrestore iin nbias ncasc pcasc restore_mode restore_sample restore_start vdd_restore 0 dc_restore"]
+    return ["xrestore iin nbias ncasc pcasc restore_mode restore_sample restore_start restore_boost vdd_restore 0 "
+            "dc_restore"]
 
 
 def circuit(code, photodiode=PHOTODIODE, supply=None, restore=None):
@@ -49,7 +50,7 @@ def circuit(code, photodiode=PHOTODIODE, supply=None, restore=None):
     PHOTODIODE is the source element between iin and 0, so that each bench picks its own
     stimulus. The replica is held (memories open, no step) and the latch idles, as the
     controller leaves them after calibration. RESTORE gives the source values of the
-    restoration's mode, sample and start inputs, each a SPICE source value in volts; by
+    restoration's mode, sample, start and boost inputs, each a SPICE source value in volts; by
     default the mode is off.
     """
     supply = vdd() if supply is None else supply

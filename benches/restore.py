@@ -192,8 +192,9 @@ lhold hold_source held {HOLD_L:g}
 """
 
 
-def controls(supply, sample=False):
-    return {"mode": f"{supply:.6g}", "sample": f"{supply:.6g}" if sample else "0", "start": "0"}
+def controls(supply, sample=False, boost=False):
+    high = f"{supply:.6g}"
+    return {"mode": high, "sample": high if sample else "0", "start": "0", "boost": high if boost else "0"}
 
 
 def sampled_hold(code, dc, name):
@@ -209,6 +210,7 @@ def sampled_hold(code, dc, name):
         "mode": f"{supply:.6g}",
         "sample": f"pwl(0 {supply:.6g} {WINDOW_END:.9g} {supply:.6g} {WINDOW_END + EDGE:.9g} 0)",
         "start": "0",
+        "boost": "0",
     }
     control = f"""
 .options method=gear reltol=1e-4
@@ -279,6 +281,7 @@ def held_distortion(code, name):
         "mode": f"{supply:.6g}",
         "sample": f"pwl(0 {supply:.6g} {WINDOW_END:.9g} {supply:.6g} {WINDOW_END + EDGE:.9g} 0)",
         "start": "0",
+        "boost": "0",
     }
     body = circuit(code, photodiode=photodiode, restore=restore) + f"""
 .options method=gear reltol=1e-4 abstol=1e-15
@@ -341,7 +344,7 @@ print onoise_total
     return gm * total
 
 
-def loop_gain(netlist, code, dc, name):
+def loop_gain(netlist, code, dc, name, boost=False):
     """Loop gain while sampling, broken at the source's gate."""
     folder = Path(environment()["SIGNOFF_DIR"])
     paths = [folder / f"{name}_{run}.txt" for run in ("voltage", "current")]
@@ -355,7 +358,7 @@ let v_imag = imag(v(gate))
 let i_real = real(i(vinject))
 let i_imag = imag(i(vinject))
 wrdata {path.name} v_real v_imag i_real i_imag""")
-    body = held_circuit(netlist, code, f"ipd iin 0 dc {dc:g}", controls(vdd(), sample=True),
+    body = held_circuit(netlist, code, f"ipd iin 0 dc {dc:g}", controls(vdd(), sample=True, boost=boost),
                         split_gate=True) + f"""
 * LOOP PROBE
 * Tian's double injection at the source's gate, held node on the driving side.
@@ -461,6 +464,11 @@ def filter_rows():
         emit(f"phase_margin_{tag}_deg", margin)
         emit(f"crossover_{tag}_khz", crossover * 1e-3)
     emit("restore_phase_margin_deg", min(margins))
+    for dc in (0.0, DC):
+        frequency, gain = loop_gain(netlist, code, dc, f"restore_loop_boost_{label(dc)}", boost=True)
+        margin, crossover = phase_margin_deg(frequency, gain)
+        emit(f"phase_margin_boost_{label(dc)}_deg", margin)
+        emit(f"crossover_boost_{label(dc)}_khz", crossover * 1e-3)
 
     # DC RANGES
     off = [mode_off_edge(code, dc, f"restore_off_{dc * 1e9:.0f}na") for dc in RANGE_OFF]

@@ -9,7 +9,7 @@ xreplica rbias sbias ncasc reset reset_b step step_b node dummy vdd vss replica
 xlatch node dummy strobe decision decision_b vdd vss strongarm
 xcore iin iout nbias ncasc icasc pcasc pstart start_b vdd vss ladder_core
 * The restoration comes after the core, so the blocks above keep their mismatch draws.
-xrestore iin nbias ncasc pcasc restore_mode restore_sample restore_start vdd vss dc_restore
+xrestore iin nbias ncasc pcasc restore_mode restore_sample restore_start restore_boost vdd vss dc_restore
 
 * CALIBRATION LOGIC
 * The bridges and the d_cosim instance are referred to ground, so vss must be the bench's node 0.
@@ -47,10 +47,13 @@ xfast fast cell_fast vdd vss sg13g2_buf_1
 xstart_b start_b cell_start vdd vss sg13g2_inv_1
 
 * RESTORATION CONTROLS
-* With restore low the block is cut from iin and never samples or pre-biases.
+* With restore low the block is cut from iin and never samples or pre-biases. The loop runs
+* boosted until done.
 xrestore_mode restore_mode restore vdd vss sg13g2_buf_1
 xrestore_sample restore_sample cell_restore restore vdd vss sg13g2_and2_1
 xrestore_start restore_start cell_start restore vdd vss sg13g2_and2_1
+xdone_b done_b cell_done vdd vss sg13g2_inv_1
+xrestore_boost restore_boost done_b restore vdd vss sg13g2_and2_1
 
 * OUTPUT PINS
 xpin0 code0 cell_code0 vdd vss sg13g2_buf_1

@@ -1,4 +1,4 @@
-.subckt dc_restore iin nbias ncasc pcasc mode sample start vdd vss
+.subckt dc_restore iin nbias ncasc pcasc mode sample start boost vdd vss
 
 * CONTROL INVERTERS
 * The error node's pull-up takes a twice-inverted sample, so it acts only after the sample switch has opened.
@@ -8,6 +8,8 @@ xsample_inverter_p sample_b sample vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3
 xsample_inverter_n sample_b sample vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; same
 xlate_inverter_p sample_late sample_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
 xlate_inverter_n sample_late sample_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; same
+xboost_inverter_p boost_b boost vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
+xboost_inverter_n boost_b boost vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; same
 
 * RESTORING SOURCE
 * With the mode off its gate is pulled to vdd through the pre-bias switches, so the source is its own
@@ -30,6 +32,9 @@ xsense_diode_cascode sense_stack sense_stack sense_diode vss sg13_lv_nmos w=32u 
 xsense_diode sense_diode sense_diode vss vss sg13_lv_nmos w=32u l=16u ng=32 as=5.78p ad=5.44p ps=45.56u pd=42.88u  ; 1u/16u fingers lift the diode to 0.13 V at ff_hot, the copy's drain room
 xsense_copy sense_copy_mid sense_diode vss vss sg13_lv_nmos w=4u l=16u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u  ; four of the 32 fingers, 1/8
 xsense_copy_cascode error sense_stack sense_copy_mid vss sg13_lv_nmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u  ; holds the copy at its diode's drain voltage
+xsense_boost sense_boost_mid sense_diode vss vss sg13_lv_nmos w=12u l=16u ng=12 as=2.38p ad=2.04p ps=19.04u pd=16.32u  ; twelve more fingers while boost is high
+xsense_boost_cascode sense_boost_drain sense_stack sense_boost_mid vss sg13_lv_nmos w=12u l=2u ng=12 as=2.38p ad=2.04p ps=19.04u pd=16.32u  ; same
+xsense_boost_switch error boost sense_boost_drain vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; on the error node only, never on hold
 
 * REFERENCE
 * Four core sink units on nbias, two in series and two such pairs in parallel, follow I_B through every
@@ -45,6 +50,14 @@ xreference_diode_cascode reference_drain reference_drain reference_diode vdd sg1
 xreference_diode reference_diode reference_diode vdd vdd sg13_lv_pmos w=64u l=4u ng=32 as=11.56p ad=10.88p ps=79.56u pd=74.88u  ; 32 fingers of 2u/4u
 xreference_copy reference_copy_mid reference_diode vdd vdd sg13_lv_pmos w=8u l=4u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u  ; four of the 32 fingers, 1/8
 xreference_copy_cascode error reference_drain reference_copy_mid vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u  ; holds the copy at its diode's drain voltage
+xreference_boost reference_boost_mid reference_diode vdd vdd sg13_lv_pmos w=24u l=4u ng=12 as=4.76p ad=4.08p ps=33.04u pd=28.32u  ; twelve more fingers while boost is high
+xreference_boost_cascode reference_boost_drain reference_drain reference_boost_mid vdd sg13_lv_pmos w=24u l=1u ng=12 as=4.76p ad=4.08p ps=33.04u pd=28.32u  ; same
+xreference_boost_switch error boost_b reference_boost_drain vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same
+
+* BOOST
+* Through the search both copies grow to 16 of 32 fingers, so the loop slews four times faster from
+* the vdd that a supply ramp leaves on hold. The pMOS pre-bias switches cannot pull hold below about
+* 0.85 V at ss_cold, where the source needs 0.43 V. The last 256 cycles run at 1/8.
 
 * SAMPLE AND HOLD
 * No thin oxide and no pMOS with a terminal above hold touches the held node. In hold the error node is
