@@ -197,6 +197,27 @@ def controls(supply, sample=False, boost=False):
     return {"mode": high, "sample": high if sample else "0", "start": "0", "boost": high if boost else "0"}
 
 
+def prebias_level(code, dc, name):
+    """Hold voltage with the pre-bias on, a start for the closed loop's operating point."""
+    supply = vdd()
+    restore = {"mode": f"{supply:.6g}", "sample": "0", "start": f"{supply:.6g}", "boost": "0"}
+    body = circuit(code, photodiode=f"ipd iin 0 dc {dc:g}", restore=restore) + """
+.control
+op
+let level = v(xrestore.hold)
+print level
+.endc
+"""
+    (level,) = need(figures(run_deck(name, body)), "level")
+    return level
+
+
+def nodeset(level, node="xrestore.hold"):
+    # The closed loop's operating point fails from a cold start at ff_cold, so it starts from the
+    # pre-biased level.
+    return f".nodeset v({node})={level:.6g}\n"
+
+
 def sampled_hold(code, dc, name):
     """Held voltage and net source current after a sampling window at DC, from a transient.
 
@@ -224,7 +245,9 @@ meas tran net_held find net at={SAMPLE_STOP:.9g}
 meas tran net_early find net at={SETTLE_MARGIN:.9g}
 .endc
 """
-    values = figures(run_deck(name, circuit(code, photodiode=f"ipd iin 0 dc {dc:g}", restore=restore) + control))
+    start = nodeset(prebias_level(code, dc, name + "_prebias"))
+    body = circuit(code, photodiode=f"ipd iin 0 dc {dc:g}", restore=restore) + start + control
+    values = figures(run_deck(name, body))
     return need(values, "held", "net_sampling", "net_held", "net_early")
 
 
@@ -283,7 +306,8 @@ def held_distortion(code, name):
         "start": "0",
         "boost": "0",
     }
-    body = circuit(code, photodiode=photodiode, restore=restore) + f"""
+    body = circuit(code, photodiode=photodiode, restore=restore) + nodeset(prebias_level(code, DC, name + "_prebias"))
+    body += f"""
 .options method=gear reltol=1e-4 abstol=1e-15
 .control
 set wr_singlescale
@@ -327,7 +351,8 @@ print all
 
 def sampling_noise(code, name):
     """Rms of the hold node while sampling at DC, and the source's gm: the noise that each sample freezes."""
-    body = circuit(code, photodiode=f"ipd iin 0 dc {DC:g} ac 1", restore=controls(vdd(), sample=True)) + f"""
+    body = circuit(code, photodiode=f"ipd iin 0 dc {DC:g} ac 1", restore=controls(vdd(), sample=True))
+    body += nodeset(prebias_level(code, DC, name + "_prebias")) + f"""
 .control
 op
 let gm = @n.xrestore.xsource.nsg13_hv_pmos[gm]
@@ -359,7 +384,7 @@ let i_real = real(i(vinject))
 let i_imag = imag(i(vinject))
 wrdata {path.name} v_real v_imag i_real i_imag""")
     body = held_circuit(netlist, code, f"ipd iin 0 dc {dc:g}", controls(vdd(), sample=True, boost=boost),
-                        split_gate=True) + f"""
+                        split_gate=True) + nodeset(prebias_level(code, dc, name + "_prebias"), "held") + f"""
 * LOOP PROBE
 * Tian's double injection at the source's gate, held node on the driving side.
 vinject held gate dc 0 ac 1
@@ -395,7 +420,8 @@ wrdata {data.name} gain
 
 def sampled_point(code, dc, name):
     """Hold voltage of the settled loop from the operating point with the window open."""
-    body = circuit(code, photodiode=f"ipd iin 0 dc {dc:g}", restore=controls(vdd(), sample=True)) + """
+    body = circuit(code, photodiode=f"ipd iin 0 dc {dc:g}", restore=controls(vdd(), sample=True))
+    body += nodeset(prebias_level(code, dc, name + "_prebias")) + """
 .control
 op
 let held = v(xrestore.hold)

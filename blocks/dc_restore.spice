@@ -88,6 +88,6 @@ xprebias_sink_start prebias_source start prebias_foot vss sg13_lv_nmos w=4u l=0.
 xprebias_sink_mode prebias_foot mode vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; and with the mode on
 xprebias_switch_diode prebias select_b prebias_middle vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; from the diode
 xprebias_pulldown prebias_middle select_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; middle node at vss in hold
-xprebias_switch_hold prebias_middle select_b hold vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; onto hold
+xprebias_switch_hold prebias_middle select_b hold vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; onto hold; narrow, because its junction on hold leaks into it from the well
 
 .ends dc_restore
