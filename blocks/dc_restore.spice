@@ -32,6 +32,9 @@ xsense_diode_cascode sense_stack sense_stack sense_diode vss sg13_lv_nmos w=32u 
 xsense_diode sense_diode sense_diode vss vss sg13_lv_nmos w=32u l=16u ng=32 as=5.78p ad=5.44p ps=45.56u pd=42.88u  ; 1u/16u fingers lift the diode to 0.13 V at ff_hot, the copy's drain room
 xsense_copy sense_copy_mid sense_diode vss vss sg13_lv_nmos w=4u l=16u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u  ; four of the 32 fingers, 1/8
 xsense_copy_cascode error sense_stack sense_copy_mid vss sg13_lv_nmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u  ; holds the copy at its diode's drain voltage
+* Until done both copies grow to 16 of 32 fingers, so the loop slews four times faster from the vdd
+* that a supply ramp leaves on hold. The pMOS pre-bias cannot pull hold below about 0.85 V at ss_cold,
+* where the source needs 0.43 V. The last 256 cycles run at 1/8.
 xsense_boost sense_boost_mid sense_diode vss vss sg13_lv_nmos w=12u l=16u ng=12 as=2.38p ad=2.04p ps=19.04u pd=16.32u  ; twelve more fingers while boost is high
 xsense_boost_cascode sense_boost_drain sense_stack sense_boost_mid vss sg13_lv_nmos w=12u l=2u ng=12 as=2.38p ad=2.04p ps=19.04u pd=16.32u  ; same
 xsense_boost_switch error boost sense_boost_drain vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; on the error node only, never on hold
@@ -53,11 +56,6 @@ xreference_copy_cascode error reference_drain reference_copy_mid vdd sg13_lv_pmo
 xreference_boost reference_boost_mid reference_diode vdd vdd sg13_lv_pmos w=24u l=4u ng=12 as=4.76p ad=4.08p ps=33.04u pd=28.32u  ; twelve more fingers while boost is high
 xreference_boost_cascode reference_boost_drain reference_drain reference_boost_mid vdd sg13_lv_pmos w=24u l=1u ng=12 as=4.76p ad=4.08p ps=33.04u pd=28.32u  ; same
 xreference_boost_switch error boost_b reference_boost_drain vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same
-
-* BOOST
-* Through the search both copies grow to 16 of 32 fingers, so the loop slews four times faster from
-* the vdd that a supply ramp leaves on hold. The pMOS pre-bias switches cannot pull hold below about
-* 0.85 V at ss_cold, where the source needs 0.43 V. The last 256 cycles run at 1/8.
 
 * SAMPLE AND HOLD
 * No thin oxide and no pMOS with a terminal above hold touches the held node. In hold the error node is
