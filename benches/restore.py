@@ -16,6 +16,7 @@ CELL = "dc_restore"
 DC = 2e-6                          # the photodiode's DC of every mode-on row
 EDGE = 200e-12
 WINDOW_END = 20e-6
+PREBIAS_END = 0.5e-6
 SAMPLE_STOP = 30e-6
 HOLD_L = 1e12                      # imposes the held point; resonates near 0.05 Hz with the hold capacitance
 RIPPLE_BAND = (10.0, 90e3)
@@ -213,8 +214,8 @@ print level
 
 
 def nodeset(level, node="xrestore.hold"):
-    # The closed loop's operating point fails from a cold start at ff_cold, so it starts from the
-    # pre-biased level.
+    # The closed loop's operating point fails from a cold start at ff_cold, so it starts from a level
+    # near its solution: the sampled hold voltage, or the pre-biased one.
     return f".nodeset v({node})={level:.6g}\n"
 
 
@@ -222,17 +223,13 @@ def sampled_hold(code, dc, name):
     """Held voltage and net source current after a sampling window at DC, from a transient.
 
     The window is open at the operating point, so the loop starts settled, and the transient takes the
-    hold step. Its settling from a supply ramp is the whole-circuit bench's. The filter deck has no
-    bypass of the nbias low-pass, so pre-biasing here would kick nbias for milliseconds, which the chip
-    avoids by pre-biasing during the search.
+    hold step. Its settling from a supply ramp is the whole-circuit bench's. Where the closed loop's
+    operating point does not converge (ff_cold), the pre-bias holds hold at the operating point and is
+    released at PREBIAS_END. The filter deck has no bypass of the nbias low-pass, so the pre-bias is
+    otherwise left off: its sink's switch kicks nbias for milliseconds, which the chip avoids by
+    pre-biasing during the search.
     """
     supply = vdd()
-    restore = {
-        "mode": f"{supply:.6g}",
-        "sample": f"pwl(0 {supply:.6g} {WINDOW_END:.9g} {supply:.6g} {WINDOW_END + EDGE:.9g} 0)",
-        "start": "0",
-        "boost": "0",
-    }
     control = f"""
 .options method=gear reltol=1e-4
 .control
@@ -245,10 +242,19 @@ meas tran net_held find net at={SAMPLE_STOP:.9g}
 meas tran net_early find net at={SETTLE_MARGIN:.9g}
 .endc
 """
-    start = nodeset(prebias_level(code, dc, name + "_prebias"))
-    body = circuit(code, photodiode=f"ipd iin 0 dc {dc:g}", restore=restore) + start + control
-    values = figures(run_deck(name, body))
-    return need(values, "held", "net_sampling", "net_held", "net_early")
+    sample = f"pwl(0 {supply:.6g} {WINDOW_END:.9g} {supply:.6g} {WINDOW_END + EDGE:.9g} 0)"
+    starts = ["0", f"pwl(0 {supply:.6g} {PREBIAS_END:.9g} {supply:.6g} {PREBIAS_END + EDGE:.9g} 0)"]
+    for attempt, start in enumerate(starts):
+        restore = {"mode": f"{supply:.6g}", "sample": sample, "start": start, "boost": "0"}
+        body = circuit(code, photodiode=f"ipd iin 0 dc {dc:g}", restore=restore) + control
+        try:
+            values = figures(run_deck(name, body))
+        except SimulationError:
+            if attempt == len(starts) - 1:
+                raise
+            continue
+        emit(f"prebiased_{label(dc)}", attempt)
+        return need(values, "held", "net_sampling", "net_held", "net_early")
 
 
 def held_ac(netlist, code, dc, level, name):
@@ -286,7 +292,7 @@ print hold_impedance
     return table[:, 0], table[:, 1], hold_current, gm, source - standing, capacitance
 
 
-def held_distortion(code, name):
+def held_distortion(code, level, name):
     """THD of the tone on DC after the loop has sampled the DC and holds it.
 
     The window is open at the operating point and closes before the tone starts. A holding inductor
@@ -306,7 +312,7 @@ def held_distortion(code, name):
         "start": "0",
         "boost": "0",
     }
-    body = circuit(code, photodiode=photodiode, restore=restore) + nodeset(prebias_level(code, DC, name + "_prebias"))
+    body = circuit(code, photodiode=photodiode, restore=restore) + nodeset(level)
     body += f"""
 .options method=gear reltol=1e-4 abstol=1e-15
 .control
@@ -349,10 +355,10 @@ print all
     return in_rms, groups, sorted(restore.items(), key=lambda item: -item[1])[:3]
 
 
-def sampling_noise(code, name):
+def sampling_noise(code, level, name):
     """Rms of the hold node while sampling at DC, and the source's gm: the noise that each sample freezes."""
     body = circuit(code, photodiode=f"ipd iin 0 dc {DC:g} ac 1", restore=controls(vdd(), sample=True))
-    body += nodeset(prebias_level(code, DC, name + "_prebias")) + f"""
+    body += nodeset(level) + f"""
 .control
 op
 let gm = @n.xrestore.xsource.nsg13_hv_pmos[gm]
@@ -369,7 +375,7 @@ print onoise_total
     return gm * total
 
 
-def loop_gain(netlist, code, dc, name, boost=False):
+def loop_gain(netlist, code, dc, level, name, boost=False):
     """Loop gain while sampling, broken at the source's gate."""
     folder = Path(environment()["SIGNOFF_DIR"])
     paths = [folder / f"{name}_{run}.txt" for run in ("voltage", "current")]
@@ -384,7 +390,7 @@ let i_real = real(i(vinject))
 let i_imag = imag(i(vinject))
 wrdata {path.name} v_real v_imag i_real i_imag""")
     body = held_circuit(netlist, code, f"ipd iin 0 dc {dc:g}", controls(vdd(), sample=True, boost=boost),
-                        split_gate=True) + nodeset(prebias_level(code, dc, name + "_prebias"), "held") + f"""
+                        split_gate=True) + nodeset(level, "held") + f"""
 * LOOP PROBE
 * Tian's double injection at the source's gate, held node on the driving side.
 vinject held gate dc 0 ac 1
@@ -418,10 +424,15 @@ wrdata {data.name} gain
     return f3db_khz(table[:, 0], table[:, 1])
 
 
-def sampled_point(code, dc, name):
-    """Hold voltage of the settled loop from the operating point with the window open."""
+def sampled_point(code, dc, name, level=None):
+    """Hold voltage of the settled loop from the operating point with the window open.
+
+    LEVEL starts the operating point; by default it is the pre-biased level.
+    """
     body = circuit(code, photodiode=f"ipd iin 0 dc {dc:g}", restore=controls(vdd(), sample=True))
-    body += nodeset(prebias_level(code, dc, name + "_prebias")) + """
+    if level is None:
+        level = prebias_level(code, dc, name + "_prebias")
+    body += nodeset(level) + """
 .control
 op
 let held = v(xrestore.hold)
@@ -445,10 +456,12 @@ def filter_rows():
 
     # SAMPLED POINTS AND AC
     edges = {}
+    levels = {}
     for dc in (0.0, DC):
         tag = label(dc)
         held, sampling, after, early = sampled_hold(code, dc, f"restore_sample_{tag}")
         emit(f"held_v_{tag}", held)
+        levels[dc] = held
         emit(f"hold_step_{tag}_na", (after - sampling) * 1e9)
         emit(f"window_drift_{tag}_na", (sampling - early) * 1e9)
         emit(f"offset_{tag}_na", (after - dc) * 1e9)
@@ -467,9 +480,9 @@ def filter_rows():
     emit("edge_dc_pct", edge_shift_pct(edges[DC], edges[0.0]))
 
     # DISTORTION AND NOISE AT THE HELD POINT
-    emit("thd_dc_pct", held_distortion(code, "restore_thd"))
+    emit("thd_dc_pct", held_distortion(code, held_dc, "restore_thd"))
     in_rms, groups, loudest = held_noise(netlist, code, held_dc, "restore_noise")
-    frozen = sampling_noise(code, "restore_frozen")
+    frozen = sampling_noise(code, held_dc, "restore_frozen")
     frozen_band = held_noise_band(frozen, RESAMPLE_HZ)
     emit("noise_held_na", in_rms * 1e9)
     emit("noise_frozen_sample_na", frozen * 1e9)
@@ -484,14 +497,14 @@ def filter_rows():
     margins = []
     for dc in (0.0, DC):
         tag = label(dc)
-        frequency, gain = loop_gain(netlist, code, dc, f"restore_loop_{tag}")
+        frequency, gain = loop_gain(netlist, code, dc, levels[dc], f"restore_loop_{tag}")
         margin, crossover = phase_margin_deg(frequency, gain)
         margins.append(margin)
         emit(f"phase_margin_{tag}_deg", margin)
         emit(f"crossover_{tag}_khz", crossover * 1e-3)
     emit("restore_phase_margin_deg", min(margins))
     for dc in (0.0, DC):
-        frequency, gain = loop_gain(netlist, code, dc, f"restore_loop_boost_{label(dc)}", boost=True)
+        frequency, gain = loop_gain(netlist, code, dc, levels[dc], f"restore_loop_boost_{label(dc)}", boost=True)
         margin, crossover = phase_margin_deg(frequency, gain)
         emit(f"phase_margin_boost_{label(dc)}_deg", margin)
         emit(f"crossover_boost_{label(dc)}_khz", crossover * 1e-3)
@@ -501,7 +514,7 @@ def filter_rows():
     emit("dc_range_off_na", 1e9 * largest_dc_inside(RANGE_OFF, off))
     on = [edges[0.0]]
     for dc in RANGE_ON[1:]:
-        held, _ = sampled_point(code, dc, f"restore_point_{label(dc)}")
+        held, _ = sampled_point(code, dc, f"restore_point_{label(dc)}", levels[DC])
         frequency, gain, *_ = held_ac(netlist, code, dc, held, f"restore_on_{label(dc)}")
         on.append(f3db_khz(frequency, gain))
         emit(f"f3db_{label(dc)}_khz", on[-1])
