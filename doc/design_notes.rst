@@ -1916,62 +1916,16 @@ DC restoration
 
 A photodiode only draws current out of ``iin``, so every real input carries DC. The ladder's own DC
 solution then runs INT1, INT3, INT4 and INT5 at I_B plus half of the DC and INT2 at I_B less half of
-it, and the replica never sees it. On the landed IP the edge at tt and code 27 moves from 103.7 kHz at
+it, and the replica never sees it. On the landed IP the edge at tt and code 27 moved from 103.7 kHz at
 zero DC to 106.4, 111.0 and 114.9 kHz at 100, 300 and 600 nA (AC deck of the extracted core with only
-the photodiode's DC changed, not rerun here). That is about 2.6 % for each 100 nA, so 1 % of edge is
-about 38 nA of DC left at ``iin``.
+the photodiode's DC changed, not rerun here). That is about 2.6 % for each 100 nA, so 1 % of edge is about 38 nA of
+DC left at ``iin``.
 
-We propose a new leaf block, ``blocks/dc_restore.spice``, a sampled current memory that sources the
-photodiode's mean current into ``iin`` so that every state runs at its zero-input bias. The block is
-not written yet. Every figure below is from a plain ngspice deck on the schematic blocks at the code
-named, with the kit's corner libraries. The loop figures come from a scratch prototype of the loop
-below, built from kit devices around the IP's own blocks, which is not the block to be committed.
-
-Mode-off range
-~~~~~~~~~~~~~~
-
-A DC sweep of the photodiode, with a copy of INT1's unit on ``iin`` as a probe, gives the transfer
-from ``iin`` to INT1's diode current. It is 0.500 to 0.503 at every corner until INT2's current
-reaches zero near 2 I_B, where the ladder leaves its operating point:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, code
-     - I_B
-     - INT1's Vsg at zero DC
-     - Ladder lost near
-   * - tt, 27
-     - 0.789 uA
-     - 0.280 V
-     - 1.6 uA
-   * - ss_cold, 63
-     - 1.018 uA
-     - 0.358 V
-     - 2.0 uA
-   * - ff_cold, 0
-     - 0.606 uA
-     - 0.248 V
-     - 1.2 uA
-   * - ff_hot, 0
-     - 0.651 uA
-     - 0.182 V
-     - 1.2 uA
-
-INT1's Vsg is also the drain room of any source into ``iin``. The mode-off DC range of the datasheet
-is set by the edge, well before the ladder is lost.
-
-Form
-~~~~
-
-A continuous loop that holds INT1's diode current at I_B has a unity-gain frequency of
-0.5 k gm_r / (2 pi C), where k is the gain from INT1's current to the current into the integrating
-capacitor and gm_r is the source's transconductance, 53 to 74 uS at 2.6 to 3 uA for the source below.
-A corner of 1 Hz then needs C of about 5 uF at k = 1, or 5 nF (3.3 mm2 of cap_cmim, 19 times the
-chip's 174800 um2) with the current divided by 1000 to below a nanoampere. A voltage-mode loop with
-10 pF and a loop gain of 100 needs 1.6 TOhm instead. Such a loop also needs about 0.8 s (five time
-constants) to settle from power-up, against 143.5 us to done. A sampled memory is the form that can
-be built: it samples the DC at start-up, or with the light source off, and holds it while measuring.
+``blocks/dc_restore.spice`` is a sampled current memory at ``iin``. While its window is open, a loop
+sources the photodiode's mean current into ``iin`` until INT1's diode carries its zero-input bias
+I_B. The window then closes and the source's gate is held on a capacitor. A continuous loop was
+rejected: a corner of 1 Hz needs about 5 uF at unity current gain, or 5 nF (19 times the chip's
+MIM) with the current divided by 1000, and it would take about 0.8 s to settle from power-up.
 
 Block
 ~~~~~
@@ -1982,338 +1936,59 @@ Block
    * - Part
      - Devices
      - Reason
-   * - Source M_r
-     - sg13_hv_pmos 320u/2u (16 fingers) from vdd, lv pMOS mode switch 4u/0.13u in its drain
-     - thick oxide on the held gate; W/L 160 keeps ``h`` at 0.41 V or more at ss_cold with 2 uA
+   * - Source
+     - sg13_hv_pmos 320u/2u (16 fingers) from vdd into ``iin``, gate on ``hold``
+     - thick oxide on the held gate; W/L 160 keeps 0.17 V of drain room at ff_hot with 2.8 uA
    * - Standing sink
-     - one core sink unit (sg13_hv_nmos 12u/12u on ``nbias``, lv cascode on ``ncasc``), mode switch at
-       its source
-     - M_r carries I_B plus the DC, so its gm never falls below that at I_B and an offset of either
+     - one core sink unit (sg13_hv_nmos 12u/12u on ``nbias`` under the lv cascode on ``ncasc``), hv
+       NMOS mode switch 10u/0.45u in its source
+     - the source carries I_B beyond the DC, so its gm never falls to zero and an offset of either
        sign can be restored
    * - Sense
-     - copy of INT1's unit (sg13_lv_pmos 160u/2u, gate on ``iin``) under a pcasc cascode (8u/2u), into
-       a stacked NMOS diode pair (32 fingers of 1u/16u under 32 of 1u/2u) whose 1/32 copy, cascoded
-       from the upper diode, sinks from the error node ``e``
-     - the copy's drain sits at INT1's Vsd, and the 1/32 copy's drain at its diode's
+     - copy of INT1's unit (sg13_lv_pmos 160u/2u, gate on ``iin``) under a ``pcasc`` cascode, into a
+       stacked NMOS diode pair (32 fingers of 1u/16u under 32 of 1u/2u), whose four-finger copy (1/8)
+       sinks from the error node
+     - the copy's drain sits at INT1's Vsd and the 1/8 copy's drain at its diode's
    * - Reference
-     - a second core sink unit pulls I_B from a stacked lv pMOS diode pair (32 fingers of 2u/4u under
-       32 of 2u/1u) whose cascoded 1/32 copy sources into ``e``
-     - INT1's zero-input bias is set by INT3's sinks on ``nbias``, so the reference follows the trial
-       codes and the bypass step with them
-   * - Hold
-     - sg13_hv_nmos 4u/0.45u from ``e`` to ``h`` with a 2u/0.45u dummy on ``h``, driven in opposite
-       phase; hold capacitance to vdd of about 5.4 pF plus M_r's gate (1.1 to 1.3 pF)
-     - no thin oxide and no pMOS on ``h``; the capacitor is referred to vdd, because one to vss turns
-       1 mV of supply into about 60 nA at ``iin``
+     - four core sink units on ``nbias`` (two in series, two such pairs in parallel) pull I_B from a
+       stacked lv pMOS diode pair (32 fingers of 2u/4u under 32 of 2u/1u), whose four-finger copy
+       sources into the error node
+     - INT1's zero-input bias is set by INT3's sinks on ``nbias``, so the reference follows every trial
+       code; four units against mismatch
+   * - Sample and hold
+     - sg13_hv_nmos 4u/0.45u from the error node to ``hold``, 2u/0.45u dummy on ``hold`` in opposite
+       phase, four cap_cmim 60u by 60u from ``hold`` to vdd (21.6 pF, 14400 um2)
+     - no thin oxide and no pMOS with a terminal above ``hold`` touches it; the capacitor is referred to
+       vdd, because one to vss turns each mV of supply into tens of nA at ``iin``
+   * - Boost
+     - twelve more fingers on each copy (16 of 32 in all), switched onto the error node until done
+     - the loop slews four times faster from the vdd that a supply ramp leaves on ``hold``; the last
+       256 cycles of the window run at 1/8
    * - Pre-bias
-     - a diode of M_r's size on a third sink unit, switched onto ``h`` by an sg13_hv_nmos 1u/0.45u while
-       ``cal_start`` is high; its sink is off outside start-up
-     - M_r starts at the standing current and not at zero, where its gm would be zero
+     - a diode of the source's size on a core sink unit, two hv pMOS in series onto ``hold`` (4u/0.45u
+       from the diode, 0.5u/0.45u onto ``hold``), their middle node pulled to vss by an hv NMOS
+       1u/0.45u outside start
+     - a supply ramp leaves ``hold`` at vdd, where an NMOS switch has no gate drive; in hold the switch
+       on ``hold`` has its far terminal at vss, and it is narrow because its junction on ``hold`` leaks
+       into it from the well
 
-The hold capacitance can be a thick-oxide pMOS gate (gate on ``h``, source, drain and well on vdd) of
-about 2700 um2, which adds no cap_cmim, or 3600 um2 of cap_cmim (2.1 % of the chip's total). The
-prototype used cap_cmim 60u by 60u. At the end of a window the sample switch opens first, then the
-sense and reference branches are switched off at their sources and a pMOS pulls ``e`` to vdd. The
-sample and pre-bias switches are then off hv NMOS with their gates at vss and both terminals at 0.4 V
-or more, and the dummy has both terminals on ``h``. With the mode off, M_r's drain and the standing
-sink are cut, so only the sense copy's gate (about 1 pF, which C1's trim plate must give back), a few
-drain junctions and the mode switch's gate current (picoamperes) remain on ``iin``.
+In hold the error node is pulled to vdd, so the open sample switch has its source on ``hold`` and a
+negative Vgs. Sense and reference keep running through hold and are switched off only with the mode,
+because switching the sinks on ``nbias`` kicks a line whose low-pass takes milliseconds to recover.
+With the mode off the pre-bias switches stay on and a pull-up takes ``hold`` to vdd, so the source is
+its own thick-oxide mode switch. Every current is a copy of the core's own unit on ``nbias``, so the
+block follows I_B and the calibration codes.
 
-Loop
-~~~~
+While sampling, photodiode DC raises INT1's current by half of it. The sense copy then sinks more from
+the error node than the reference sources, ``hold`` falls and the source sources more into ``iin``,
+which lowers INT1's current again. The loop gain is L(s) = H1(s) m gm_r / (s C_h), with H1 the
+transfer from ``iin`` to INT1's current (0.5 at low frequency, peaking to about 0.8 near the edge in
+the prototype's AC), m = 1/8 and C_h the hold node's capacitance (23.0 pF at tt, taken by AC on the
+committed block). Four times the first prototype's capacitance at four times its copy ratio keeps the
+loop's speed and divides the droop for a given leakage and the noise frozen at each sample by four.
 
-While sampling, photodiode DC raises INT1's current by half of it. The sense copy then sinks more
-from ``e`` than the reference sources, ``h`` falls, M_r's Vsg rises and it sources more into ``iin``,
-which lowers INT1's current again. The loop has one inversion (the NMOS mirror) and one integrator:
-L(s) = H1(s) m gm_r / (s C_h), with H1 the transfer from ``iin`` to INT1's current, m = 1/32 and C_h
-about 6.7 pF. The switch resistance sits in series with the current sources and not with the
-capacitor, so it adds no zero. H1 from the AC of the same deck (sense probe on ``iin``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, code
-     - H1 at 10 kHz
-     - H1 at 20 kHz
-     - Peak above 30 kHz
-     - Least phase to 100 kHz
-   * - tt, 27
-     - 0.466, -13 deg
-     - 0.385, -20 deg
-     - 0.78 at 112 kHz
-     - -23 deg
-   * - ss_cold, 63
-     - 0.478, -10 deg
-     - 0.422, -18 deg
-     - 0.84 at 141 kHz
-     - -20 deg
-   * - ff_cold, 0
-     - 0.462, -14 deg
-     - 0.375, -21 deg
-     - 0.87 at 100 kHz
-     - -24 deg
-   * - ff_hot, 0
-     - 0.448, -16 deg
-     - 0.344, -20 deg
-     - 0.77 at 79 kHz
-     - -39 deg
-
-H1 keeps its phase above -90 deg up to 1 MHz. The loop gain of the prototype, by Tian's double
-injection between ``h`` and M_r's gate while sampling (AC at 20 points a decade, crossover at the
-first point below unity):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, code
-     - 2 uA: crossover, phase margin, gain margin
-     - Zero DC: crossover, phase margin, gain margin
-   * - tt, 27
-     - 20.0 kHz, 67 deg, 19.6 dB
-     - 7.1 kHz, 79 deg, 29.5 dB
-   * - ss_cold, 63
-     - 22.4 kHz, 69 deg, 23.1 dB
-     - 10.0 kHz, 78 deg, 29.0 dB
-   * - ff_cold, 0
-     - 20.0 kHz, 67 deg, 19.4 dB
-     - 7.1 kHz, 79 deg, 30.9 dB
-   * - ff_hot, 0
-     - 17.8 kHz, 66 deg, 18.5 dB
-     - 5.6 kHz, 79 deg, 27.1 dB
-
-The same figures computed from H1 and the single-device gm of M_r agree within 4 deg. At tt and 2 uA
-the loop gain is 0.35 at 100 kHz, where H1 peaks, and the phase reaches -180 deg at 158 kHz.
-
-The prototype was also run as a transient of the whole IP at a fixed code, with the photodiode's DC
-present from the operating point, ``h`` pre-biased until 1 us, sampling from 1.1 us to 150 us and
-holding to 200 us (gear, reltol 1e-4). Errors are M_r's current against its value at 149 us:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, code, DC
-     - Overshoot
-     - Error at 60 us, 80 us, 126 us
-     - Within 5 nA from
-     - Step at hold
-   * - tt, 27, 2 uA
-     - 71 nA at 42 us
-     - -1.6, -1.4, -0.1 nA
-     - 70 us
-     - +0.45 nA
-   * - ss_cold, 63, 2 uA
-     - 57 nA at 31 us
-     - -2.3, +0.1, 0.0 nA
-     - 46 us
-     - +0.90 nA
-   * - ff_cold, 0, 2 uA
-     - 81 nA at 36 us
-     - -7.4, -1.2, 0.0 nA
-     - 73 us
-     - +0.58 nA
-   * - ff_hot, 0, 2 uA
-     - 92 nA at 37 us
-     - +2.3, -5.7, 0.0 nA
-     - 81 us
-     - +0.20 nA
-   * - ff_hot, 0, 0.1 uA
-     - none
-     - -4.7, -1.0, 0.0 nA
-     - 59 us
-     - +0.03 nA
-   * - ff_hot, 0, zero DC
-     - none
-     - -1.4, -0.5, 0.0 nA
-     - 37 us
-     - +0.02 nA
-
-The window from the end of ``cal_start`` (17.5 us) to done (143.5 us) is 126 us. The overshoot is
-large-signal: with 2 uA of DC, INT2 starts near zero current, and the ladder's states return to their
-bias while the loop slews. During the search the bypass ties ``nbias`` to each trial code, so the
-reference, the standing sink and INT3's sinks move together and the loop sees only the ladder's lag.
-The last trial moves I_B by at most one LSB (0.87 %, 7 to 9 nA) 6 us before done. The window
-therefore ends at done and not at the fall of ``cal_fast``, so that the step of ``nbias`` when the
-bypass opens is sampled too. The whole-circuit run with the controller is left to the system bench.
-
-Accuracy
-~~~~~~~~
-
-Operating points of the prototype with sampling on give the current that M_r sources beyond the
-photodiode's DC, against INT3's sink current I_B:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, code
-     - At zero DC
-     - At 2 uA
-     - Difference
-   * - tt, 27
-     - 797.6 nA (I_B 789)
-     - 796.8 nA
-     - 0.9 nA
-   * - ss_cold, 63
-     - 1019.0 nA (I_B 1018)
-     - 1017.9 nA
-     - 1.1 nA
-   * - ff_cold, 0
-     - 616.3 nA (I_B 606)
-     - 615.8 nA
-     - 0.5 nA
-   * - ff_hot, 0
-     - 671.1 nA (I_B 651)
-     - 670.2 nA
-     - 0.9 nA
-
-The offset of 1 to 20 nA at ``iin`` is the same at 0 and 2 uA, so edge_dc does not see it, but it
-moves the mode-on edge from the mode-off one by up to about 0.5 %, and mismatch adds to it. Opening
-the sample switch moved M_r by 0.02 to 0.90 nA with the dummy in place (table above). Without the
-dummy, the 4u/0.45u switch opened in 100 ns onto 6.9 pF moves ``h`` down by 236 uV (ss_cold) to 345
-uV (ff_hot), 17 nA at 2 uA against 5 nA at zero DC at ff_hot, so the dummy is needed. M_r held at
-2.65 uA with a fixed gate, against an ideal source of the same current, moves the edge by -0.03 % and
-the DC gain by -0.026 dB at ff_hot and code 0, where it has 0.17 V of drain room (single-device check
-with the 160u/4u candidate), and by -0.01 % and -0.006 dB at tt.
-
-The AC of the held prototype (held as under the bench plan) at zero DC and at 2 uA:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, code
-     - f3db, zero DC and 2 uA
-     - Ripple, 1 Hz to 90 kHz
-     - Gain at 1 Hz
-   * - tt, 27
-     - 104.640 and 104.638 kHz (-0.002 %)
-     - 1.000 and 0.963 dB
-     - -6.060 and -6.158 dB
-   * - ff_hot, 0
-     - 82.149 and 82.061 kHz (-0.11 %)
-     - 10.39 and 10.43 dB (code 0 is not ff_hot's calibrated code)
-     - -6.109 and -6.270 dB
-
-The gain at low frequency falls by 0.10 to 0.16 dB at 2 uA, against 0.006 to 0.026 dB with M_r's gate
-on a fixed source. We take the cause to be M_r's gate-drain capacitance, which lets ``h`` follow
-``iin`` by about Cgd / C_h, so that the held source acts as a conductance of about gm_r Cgd / C_h on
-``iin``. With a hold capacitor ten times larger (cap_cmim 190u by 190u) the difference at tt falls
-from 0.098 to 0.015 dB (-6.030 and -6.045 dB), which confirms it. It moves no row of the mode-on
-list, and the hold capacitance is the lever if the datasheet needs the DC gain with the mode on.
-
-Droop
-~~~~~
-
-With the switch set above and each terminal as in hold, the current out of ``h`` is 12.7 to 14.4 fA at
-ff_hot, 7.6 to 9.9 fA at ss_hot and 1.3 to 1.5 fA at tt, all junction leakage in the kit's model (the
-thick-oxide gate draws none). On 6.9 pF that is 1.8 to 2.1 mV/s at ff_hot, and ``h`` falls, so M_r
-sources more: about 97 nA/s at 2 uA and 29 nA/s at zero DC at ff_hot. Leakage scales with junction
-area, so minimum switches give about a third of it. The same devices with a terminal at a rail leak
-2 pA (hv NMOS at a Vgs of zero) to 7 pA (hv pMOS) at ff_hot, and a 0.3u lv switch 0.15 to 0.65 pA,
-which is why no pMOS and no lv device touches ``h``. An lv gate on ``h`` of the 12 um2 class would leak
-27 pA (tt) to 150 pA (ff_hot). With the errors above, about 0.3 s of hold at ff_hot uses the 38 nA of
-1 % of edge.
-
-Noise, headroom and supply
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In hold the sense copy carries no current, and only M_r and the standing sink reach ``iin``. From
-single-device .noise at ss_hot (10 Hz to 100 kHz, drain current at a fixed gate):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Device
-     - 0.8 uA
-     - 2.8 uA
-     - White floor against 2qI
-   * - sg13_hv_pmos 320u/2u
-     - 0.164 nA
-     - 0.308 nA
-     - 0.96 to 1.02
-   * - sg13_hv_pmos 160u/4u
-     - 0.158 nA
-     - 0.279 nA
-     - 0.80 to 0.94
-   * - sg13_lv_pmos 160u/2u
-     - 0.238 nA
-     - 0.496 nA
-     - 1.86 to 1.90
-
-The prototype held at 2 uA (sampled at its operating point, then held as described under the bench
-plan) gives by .noise at ss_hot and code 57, on the schematic core:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Input noise, 10 Hz to 100 kHz
-   * - mode off, zero DC
-     - 1.606 nA
-   * - mode on, 2 uA held
-     - 1.714 nA
-
-The difference is 0.36 nA2: M_r 0.100 (0.317 nA), the standing sink 0.019 (0.136 nA), and 0.19 from
-the ``nbias`` low-pass and the tree's master and core copy, whose noise now also reaches ``iin``
-directly through the standing sink and adds to its path through INT3. This is inside the 1.8 nA
-budget, but the standing sink is the lever if the revised core needs the room: degenerated with its
-own rhigh it would pass ``nbias`` noise smaller by (1 + gm R) squared, and ``iin`` has the drain room
-for it. The photodiode's own shot noise (0.25 nA at 2 uA over the band) is left out of noise_dc. kT/C
-on 6.9 pF and the input noise sampled over the loop's band (about 1.3 and 1 nA) are frozen at the end
-of each window and differ from one sample to the next.
-
-THD of the 50 nA, 20 kHz tone, sampled on 2 uA and held, with the tone starting 10 us after the hold
-(harmonics 2 to 10 over the last two periods of 150 us, schematic core), against the locked thd bench's
-zero-mean tone with the mode off at the same code:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, code
-     - Mode off, zero DC
-     - Mode on, 2 uA
-   * - tt, 26
-     - 0.737 %
-     - 0.743 % (reltol 1e-4, the operating point failed at 1e-5)
-   * - ff_cold, 5
-     - 0.898 %
-     - 0.913 %
-
-Headroom in the prototype with 2 uA of DC:
-
-- ss_cold, code 63: ``h`` and ``e`` at 0.409 V, the NMOS copy's cascode has 0.15 V, the pMOS copy's
-  cascode 0.30 V, the sense copy 0.334 V against INT1's 0.358 V, and the sample switch 0.69 V of gate
-  drive.
-- ff_hot, code 0: M_r has 0.17 V of drain room (above). ``h`` sits at 0.82 V (0.88 V at zero DC), the
-  pMOS copy's cascode has 0.19 V, and the NMOS diode sits at only 0.128 V, so its copy's drain is
-  16 mV above it and the sense path reads 1.1 % low. The sample switch has 0.42 to 0.48 V of gate
-  drive (11 MOhm or more at zero DC), which did not slow the prototype.
-
-With the mode off the block draws no current. With the mode on it draws I_B for the standing sink in
-hold, plus the photodiode's DC, which returns through the photodiode. While sampling the sense and
-reference add 2 I_B and the 1/32 copies, and the pre-bias I_B during ``cal_start``, about 2.5 uA plus
-the DC at tt.
-
-Design failures met in the prototype
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-- **Over-restored by 0.38 uA.** With plain 1/32 mirrors the sense copy settled at 0.602 uA against
-  0.785 uA of reference at tt, because the kit's weak-inversion lv devices change their current
-  strongly with drain voltage and each copy sat far from its diode's Vds. A pcasc cascode on the sense
-  copy and stacked diode pairs, whose upper diode biases the copy's cascode, now hold every copy's
-  drain at its diode's.
-- **NMOS diode's cascode in triode.** A diode with its gate on its cascode's drain needs more Vgs than
-  a 64u/4u lv NMOS has at 0.7 uA (0.144 V), so the sense path still read 12 % low. The stacked pair
-  replaced it.
-- **NMOS diode at 64 mV at ff_hot.** With W/L 16 the stacked diode sat at 64 mV, below the drain
-  room its copy needs, and the loop settled 115 nA high at ff_hot, code 0. Fingers of 1u/16u raise it
-  to 0.128 V and the error to 20 nA, and fingers of 1u/32u to 0.155 V and 13 nA, which leaves 0.13 V
-  on the NMOS copy's cascode at ss_cold with 2 uA. The loop and transient figures above are with
-  1u/16u.
-- **Held node moved by the bench.** Holding ``h`` through 1 TOhm in the noise deck let the switch
-  leakage (about 10 fA at ss_hot) move it, and M_r read 3.51 uA instead of 3.00 uA, which gave 1.872 nA.
-  A 1e12 H inductor from the sampled voltage holds the operating point exactly.
-
-Ports
-~~~~~
+Ports and pins
+~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -2321,69 +1996,338 @@ Ports
    * - Block
      - Ports (in order)
    * - ``blocks/dc_restore.spice``
-     - iin nbias ncasc pcasc mode sample start vdd vss
+     - iin nbias ncasc pcasc mode sample start boost vdd vss
    * - ``blocks/batten_ladder.spice``
-     - iin iout iref clk rst_n recal restore sample code0 .. code5 done cal_limit vdd vss
-
-``restore`` is the mode pin (high is on) and is static. ``sample`` lets the chip sample again, for
-example with the light source off, and must stay high for at least 100 us. In the top level the
-block's ``sample`` is ``sample`` or not ``done``, through kit standard cells, so it samples from reset
-until done and again after every recal. Its ``start`` is the controller's ``cal_start``, which
-pre-biases ``h`` after every reset or recal, so the mode is raised before reset or followed by recal.
-The block makes its own complements with minimum inverters, as the tree does for ``fast``. The
-instance is placed after the core in ``filter.circuit()`` and in the top level, so that a mismatch
-seed keeps drawing the same DAC, tree, replica and core.
-
-Bench plan
-~~~~~~~~~~
-
-Every row runs with the mode on at the five corners, after the trim search. ngspice cannot carry a
-held node into an AC or noise analysis, so those decks first find the sampled ``v(h)`` and then hold
-``h`` there through a 1e12 H inductor from a source, a bench element that only sets the operating
-point (its resonance with the hold capacitance is near 0.06 Hz, and it is noiseless).
+     - iin iout iref clk rst_n recal restore sample code0 .. code5 done cal_limit restore_ready vdd vss
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Deck and stimulus
-     - Figure and limit
-   * - edge_dc
-     - ac bench: sampling transient at zero DC and at 2 uA, then AC
-     - f3db at 2 uA within 1 % of f3db at zero DC
-   * - ripple_dc
-     - the same AC at 2 uA
-     - ripple from 10 Hz to 90 kHz at most 1.5 dB
-   * - thd_dc
-     - thd bench: sample on 2 uA, hold, then the 50 nA, 20 kHz tone on the same DC
-     - THD below 1 %
-   * - noise_dc
-     - noise bench: held point at 2 uA, .noise with the photodiode source noiseless, an estimate
-       because the block is clocked
-     - at most 2 nA from 10 Hz to 100 kHz
-   * - restore_settle
-     - system bench with 2 uA present from the supply ramp and the controller in d_cosim
-     - DC left at ``iin`` at done, from v(iin) at done against its value after a 400 us window and
-       INT1's gm from the same deck, at most 10 nA
-   * - restore_stability
-     - AC loop gain by Tian's injection at ``h`` while sampling, at zero DC and 2 uA
-     - phase margin at least 45 deg, gain margin printed
-   * - restore_droop
-     - transient hold of 10 ms at 2 uA
-     - droop in nA/s, for the datasheet
+   * - Pin
+     - Direction
+     - Function
+   * - ``restore``
+     - in, static
+     - mode; high turns the restoration on
+   * - ``sample``
+     - in, asynchronous
+     - a rising edge opens the window again for 256 clock cycles (synchronised by the controller)
+   * - ``restore_ready``
+     - out
+     - high while the window is closed; the output is not the filter while it is low
 
-A DC step from 1 to 2 uA while sampling, in the restore_settle deck, prints the overshoot and the
-settling time. The datasheet will give the mode-off DC range, 0 to 2 uA with the mode on, the droop
-and the least sample time.
+The controller's ``cal_restore`` is high from reset release (and from a recal restart) until 256
+cycles after done rises, and for 256 cycles after each request on ``sample``. In the top level the
+block's ``sample`` is ``cal_restore`` and ``restore`` (sg13g2_and2_1), its ``start`` is ``cal_start``
+and ``restore``, its ``boost`` is ``restore`` and not ``done``, its ``mode`` is ``restore`` through a
+buffer, and ``restore_ready`` is ``cal_restore`` through an sg13g2_inv_1. The pre-bias thus runs
+during the start-up cycles of every search and the boost through the search, while the bypass of the
+``nbias`` low-pass is closed, and the window outlasts done so that the last trial code and the bypass
+step are sampled too. The instance is placed after the core in the top level and in
+``filter.circuit()``, so that a mismatch seed keeps drawing the same DAC, tree, replica and core.
+
+Benches
+~~~~~~~
+
+The command bench ``benches/restore.py`` runs the trim search and then its decks at the trim code
+with the mode on:
+
+- a sampling transient at zero DC and at 2 uA, with the window open at the operating point and closed
+  at 20 us, which gives the held voltage and the hold step;
+- AC at each held point, for ``edge_dc`` and ``ripple_dc`` (10 Hz to 90 kHz). The held point is
+  imposed: ``hold`` is brought out of a copy of the block and tied through a 1e12 H inductor to a
+  source at the sampled voltage. The inductor only sets the operating point (it resonates near
+  0.05 Hz with the hold capacitance and is noiseless), and its DC current is the hold node's leakage,
+  which the bench prints and turns into the droop with the source's gm and C_h;
+- a tone of 50 nA at 20 kHz on 2 uA, sampled at the operating point, held from 20 us and read after
+  150 us more (``thd_dc``). A holding inductor stalls a transient, because L/dt swamps the matrix, and
+  the closed loop's operating point fails at the thd bench's reltol of 1e-5, so this deck runs at 1e-4;
+- .noise at the held 2 uA point, photodiode noiseless (``noise_dc``), an estimate because the block
+  is clocked. The noise that each sample freezes is the rms of the source's current while sampling
+  (.noise of ``hold`` from 0.1 Hz to 100 MHz times gm_r); held as independent steps at a re-sample
+  rate of 1 Hz, its share in the band is that of a zero-order hold, 2 sigma^2 T sinc^2(pi f T), and
+  it is added to the held noise;
+- the loop gain while sampling by Tian's double injection at the source's gate (a copy of the block
+  with that gate brought out), at zero DC and 2 uA (``restore_stability``), and with the boost on;
+- the mode-off edge at 0, 100, 200 and 400 nA and the mode-on edge at 3 and 4 uA (held at the loop's
+  operating point with the window open), for the DC ranges. A range that holds at the last run is
+  printed as that run's DC, so it is a lower bound.
+
+The closed loop's operating point did not converge from a cold start at ff_cold. The decks with the
+window open therefore start from the sampled hold voltage (a ``.nodeset``), and where the sampling
+transient itself fails to start, the pre-bias holds ``hold`` at the operating point and is released
+at 0.5 us (printed as ``prebiased_zero`` and ``prebiased_2ua``).
+
+``python3 benches/restore.py system`` (bench ``restore_system``) runs the whole circuit with the
+controller in d_cosim from a supply ramp with the mode on, at zero DC and at 2 uA, for 436 us. The
+``restore_settle`` rows take the net current that the block sources into ``iin`` beyond the DC 1 us
+before ``restore_ready`` rises, against the same current of the settled loop (operating point of the
+filter deck with the window open, at the code that the logic held). Their limit of 10 nA is a quarter
+of the 38 nA that moves the edge by 1 %, which leaves the rest to the static offset and mismatch.
+Each run takes about 17 minutes, so these rows are judged at ss_cold and ff_hot only.
+
+As built
+~~~~~~~~
+
+Every figure below is from the extracted core with the other blocks as schematics, made by
+``signoff sim signoff/batten_ladder.toml restore --corner C --samples 0`` at each corner after
+``make all``. The held point of the AC and noise decks is imposed as described under Benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Code (trim search)
+     - 27
+     - 26
+     - 55
+     - 8
+     - 28
+   * - Edge at zero DC and 2 uA, kHz
+     - 104.14 and 104.14
+     - 103.25 and no value
+     - 102.29 and 102.31
+     - no value and no value
+     - 107.45 and 107.53
+   * - ``edge_dc``, %
+     - 0.003
+     - no value
+     - 0.014
+     - no value
+     - 0.073
+   * - ``ripple_dc``, dB
+     - 1.004
+     - no value
+     - 1.104
+     - no value
+     - 0.971
+   * - ``thd_dc``, %
+     - 0.721
+     - no value
+     - 0.584
+     - no value
+     - 0.634
+   * - Noise held, frozen per sample, frozen in band, nA
+     - 1.525 and 1.74 and 0.175
+     - no value and no value and no value
+     - 1.702 and 1.82 and 0.183
+     - no value and no value and no value
+     - 1.602 and 1.80 and 0.181
+   * - ``noise_dc``, nA
+     - 1.535
+     - no value
+     - 1.712
+     - no value
+     - 1.612
+   * - Phase margin at zero DC and 2 uA, deg
+     - 78.7 and 68.3
+     - no value and no value
+     - 78.9 and 69.2
+     - no value and no value
+     - 79.6 and 68.6
+   * - Crossover at zero DC and 2 uA, kHz
+     - 7.75 and 20.3
+     - no value and no value
+     - 7.32 and 17.8
+     - no value and no value
+     - 7.06 and 20.1
+   * - Boosted phase margin at zero DC and 2 uA, deg
+     - 64.8 and 61.2
+     - no value and no value
+     - 63.7 and 60.8
+     - no value and no value
+     - 59.4 and 56.7
+   * - Hold current at 2 uA, fA
+     - -1.45
+     - no value
+     - -0.04
+     - no value
+     - -7.92
+   * - C_h, pF
+     - 23.00
+     - no value
+     - 25.13
+     - no value
+     - 20.87
+   * - Droop at 2 uA, nA/s
+     - -3.89
+     - no value
+     - -0.09
+     - no value
+     - -21.02
+   * - Static offset at zero DC and 2 uA, nA
+     - -13.0 and -14.0
+     - -24.6 and no value
+     - -21.7 and -23.1
+     - -13.7 and no value
+     - -34.6 and -38.8
+   * - Hold step at zero DC and 2 uA, nA
+     - 0.005 and 0.014
+     - 0.004 and no value
+     - 0.004 and 0.010
+     - 1.135 and no value
+     - 0.005 and 0.016
+   * - Mode-off DC range, nA
+     - 259
+     - no value
+     - 400 or more
+     - no value
+     - 137
+   * - Mode-on edge at 4 uA, kHz
+     - 104.13
+     - no value
+     - 102.31
+     - no value
+     - 107.55
+   * - Mode-on DC range (edge within 1 % of zero DC), uA
+     - 4 or more
+     - no value
+     - 4 or more
+     - no value
+     - 4 or more
+   * - Restoration's own noise, nA2
+     - 0.108
+     - no value
+     - 0.118
+     - no value
+     - 0.110
+
+For the datasheet, from the corners that gave values: the mode-off DC range (largest DC with the edge
+inside 97 to 110 kHz) is 137 nA, set by ff_hot; with the mode on the edge stays within 1 % of its
+zero-DC value up to 4 uA, the largest DC run. The droop at 2 uA is -0.09 nA/s at ss_hot and
+-21.0 nA/s at ff_hot (negative: ``hold`` rises and the source sources less), so one second of hold at
+ff_hot moves 21 nA, about 0.55 % of edge; the datasheet's rule is to sample again at least once a
+second and after every change of ambient light, which is the re-sample rate of ``noise_dc``. The
+noise groups at the held 2 uA point (nA2, tt, ss_hot, ff_hot) are integrators 1.53, 2.00, 1.59,
+inverters 0.26, 0.29, 0.37, tree 0.28, 0.33, 0.34, ADC diode 0.12, 0.14, 0.12 and the restoration's
+own devices 0.11, 0.12, 0.11, of which the source gives 0.31 nA and the standing sink 0.12 nA at tt.
+
+The whole circuit with the controller, from a supply ramp (``signoff sim signoff/batten_ladder.toml
+restore_system --corner C --samples 0``), errors against the settled loop at the held code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, DC
+     - Code held
+     - Error at done
+     - Error when the window closes
+     - Window after done
+   * - ss_cold, zero DC
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ss_cold, 2 uA
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ff_hot, zero DC
+     - 29
+     - +36.49 nA
+     - +0.046 nA
+     - 256 us
+   * - ff_hot, 2 uA
+     - 29
+     - +36.42 nA
+     - -0.003 nA
+     - 256 us
+
+At ff_hot the error at done is about +36 nA at both DC values, which the 256 cycles at 1/8 remove;
+its cause was not examined. Earlier blocks in the same bench: with the pMOS
+pre-bias alone, ss_cold at zero DC gave -740.2 nA at done and -37.0 nA at the close, and ff_hot
++0.55 and +0.04 nA; with the boost and the wide pre-bias switch, ss_cold at zero DC gave +1.34 and
++0.047 nA.
+
+Design failures met
+~~~~~~~~~~~~~~~~~~~
+
+In the prototype (schematic blocks, plain decks):
+
+- **Over-restored by 0.38 uA.** With plain 1/32 mirrors the sense copy settled at 0.602 uA against
+  0.785 uA of reference at tt, because the kit's weak-inversion lv devices change their current
+  strongly with drain voltage. A ``pcasc`` cascode on the sense copy and stacked diode pairs, whose
+  upper diode biases the copy's cascode, hold every copy's drain at its diode's.
+- **NMOS diode at 64 mV at ff_hot.** With fingers of W/L 16 the stacked diode sat below the drain room
+  that its copy needs, and the loop settled 115 nA high at ff_hot, code 0. Fingers of 1u/16u raise it
+  to 0.128 V and the error to 20 nA.
+- **Held node moved by the bench.** Holding ``hold`` through 1 TOhm let the switch leakage move it, and
+  the source read 3.51 uA instead of 3.00 uA. A 1e12 H inductor holds the operating point exactly.
+
+In the committed block (``signoff sim signoff/batten_ladder.toml BENCH --corner C --samples 0``,
+extracted core):
+
+- **Hold step of -47.7 nA.** The first block switched sense and reference off in hold. Cutting the
+  four reference sinks kicked ``nbias`` through their gate charge, and the low-pass left the step in
+  the standing sink and the core (restore, tt, zero DC). Sense and reference now run through hold and
+  are switched by the mode only; the hold step is 0.005 nA.
+- **Mode-off operating point lost.** A mode switch in the source's source left a node between two off
+  pMOS, and with the mode off the ac bench at tt stopped with NaN node voltages (the system bench's AC
+  gave an edge of 0.012 kHz from the same failure). The series switch is gone; with the mode off the
+  source's gate is pulled to vdd, so the source is its own thick-oxide switch. A pre-bias diode with
+  a switched source stopped the THD deck's operating point in the same way, so the diode sits on vdd
+  and two switches in series reach ``hold``.
+- **Transient stalled by the holding inductor.** With the 1e12 H inductor in a transient the step fell
+  to 6e-20 s at the first edge, because L/dt swamps the matrix. The THD deck samples at the operating
+  point and holds from 20 us instead.
+- **Closed-loop operating point at reltol 1e-5.** The THD deck with the window open at the operating
+  point did not converge at the thd bench's reltol of 1e-5, and runs at 1e-4.
+- **Pre-bias short of the held level at ss_cold.** After a supply ramp the whole circuit at ss_cold and
+  zero DC left the source 740 nA short at done and 37 nA short when the window closed (restore_system,
+  ss_cold, pMOS pre-bias only). The hv pMOS switches with their gates at vss stop conducting once
+  ``hold`` falls to about 0.85 V, while the source needs 0.43 V at I_B; an hv NMOS has no drive there
+  either, and thin oxide on ``hold`` is excluded by leakage. At ff_hot the same block gave +0.55 nA at
+  done and +0.04 nA at the close. Through the search (``boost``, high until done) both copies now grow
+  from 4 to 16 of their diode's 32 fingers, so the loop slews four times faster. The last 256 cycles
+  run at 1/8, and the boosted loop keeps 61 deg of phase margin at tt and 2 uA (75 kHz crossover).
+- **Loop gain of the wrong sign.** The first loop-gain formula gave -0.56 on a loop of known return
+  ratio 9.09. The bench now uses Middlebrook's combination of the voltage and current ratios, checked
+  against the direct return ratio of the same loop (``tests/cases/restore_loop.sp``).
+- **Frozen noise of 328 nA.** ngspice prints ``onoise_total`` as an rms value, and the first bench took
+  its square root again. It reads 1.74 nA at tt.
+- **Closed loop without an operating point at ss_cold and ff_cold.** With the final block the
+  sampling transient at ss_cold and 2 uA did not find its operating point, with the window open, with
+  a ``.nodeset`` of ``hold``, with the pre-biased start, nor with gmin 1e-15 and more gmin steps. At
+  ff_cold the window-open start failed as well, and the pre-biased start, which kicks ``nbias`` in a
+  filter deck without the bypass, left the sampled point 9.9 nA from the held AC deck's (-13.65
+  against -3.79 nA), so the bench stopped. The restore bench gives no value at these two corners. The
+  same bench at ss_cold on the block with the 4u/0.45u pre-bias switch (one commit earlier) converged
+  and gave ``edge_dc`` 0.010 %, ``ripple_dc`` 1.134 dB, ``thd_dc`` 0.731 %, ``noise_dc`` 1.504 nA,
+  a phase margin of 68.7 deg at 2 uA and a mode-off range of 324 nA. This is open.
 
 Open points
 ~~~~~~~~~~~
 
-- The NMOS diode's W/L, between its drain room at ff_hot and code 0 (13 to 20 nA of offset) and its
-  copy's cascode at ss_cold.
-- M_r with 0.17 V of drain room at ff_hot and code 0, across the DC range.
-- The droop at ff_hot against the hold time that a user needs, and a larger hold capacitance.
-- The ``nbias`` noise that the standing sink brings to ``iin`` (0.19 nA2 at ss_hot), and a degenerated
-  standing sink.
-- thd_dc inherits the core's 0.91 % at ff_cold, because the restoration returns the ladder to its
-  zero-input bias.
+- The restore bench gives no value at ss_cold and ff_cold (design failures above), so its rows fail
+  there. The closed loop needs a start that converges without kicking ``nbias``, for example the
+  bypass closed during a pre-biased start, as in the chip.
+- The core is being revised to 0.5 uA with a new sign table. The block follows I_B through ``nbias``,
+  but these figures will move: the source's gm at zero DC and with it the crossover (7.5 to 8 kHz now)
+  and the frozen noise, the static offset (about 1.6 % of I_B), H1 and its peaking near the edge and
+  so the phase margins, the mode-off DC range (about proportional to I_B), and the 38 nA that make 1 %
+  of edge, on which the settle limit rests (about 24 nA at 0.5 uA, which would halve the limit's
+  margin). The sense copy must stay a copy of INT1's unit, and the NMOS sense diode carries I_B/32
+  per finger, so its drain room at ff_hot shrinks with I_B.
+- With the mode off the sense copy's gate stays on ``iin``: the mode-off edge at tt moved from
+  103.89 to 103.78 kHz and the attenuation at 1 MHz from 97.0 to 94.4 dB (ac bench, tt, main against
+  this branch). C1's trim plate can give the gate back in the revised core.
+- ``restore_settle`` runs at ss_cold and ff_hot only, and the other corners and the crossings of the
+  whole circuit with the mode on were not run. At ff_hot the error at done is about +36 nA.
+- Not run: a mode-on mismatch run (the zero-DC edge with the mode on against off on the same seed), DC
+  steps in both directions from hold followed by a ``sample`` request, a re-sample with a tone (the
+  blanking time that ``restore_ready`` marks), and the restore bench at the crossings (``make
+  crossings`` now covers it).
+- The static offset (-13 nA at tt, -25 nA at ss_cold) is the same at 0 and 2 uA, so ``edge_dc`` does
+  not see it; it moves the mode-on edge by up to about 0.6 % against the mode-off one.
+- With the mode on the block draws about 3.3 I_B in hold (standing sink, sense, reference and the
+  copies) plus the photodiode's DC, which returns through the photodiode; the supply row is judged
+  with the mode off.
+- The hold capacitor is 14400 um2 of cap_cmim. With the core's aim of about 141000 um2 that is
+  155400 um2 before the replica and tree, against 174800 um2 for a whole chip. A thick-oxide MOS gate
+  would save it at the cost of a capacitance that varies with the held voltage.
