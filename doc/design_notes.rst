@@ -2207,6 +2207,12 @@ noise groups at the held 2 uA point (nA2, tt, ss_hot, ff_hot) are integrators 1.
 inverters 0.26, 0.29, 0.37, tree 0.28, 0.33, 0.34, ADC diode 0.12, 0.14, 0.12 and the restoration's
 own devices 0.11, 0.12, 0.11, of which the source gives 0.31 nA and the standing sink 0.12 nA at tt.
 
+With the mode off, as every locked row is judged, ``signoff sim signoff/batten_ladder.toml system
+--corner tt --samples 0`` met every row (done at 143.5 us, code 28, edge 104.65 kHz, start-up 0.49 %,
+bias at done 0.094 %, tone gain -6.675 dB), and the ac bench at tt gave -6.0206 dB, 1.012 dB of
+ripple, 63.87 dB at 300 kHz and 103.78 kHz, against 103.89 kHz, 1.013 dB and 63.74 dB on main
+before the block was added.
+
 The whole circuit with the controller, from a supply ramp (``signoff sim signoff/batten_ladder.toml
 restore_system --corner C --samples 0``), errors against the settled loop at the held code:
 
