@@ -2274,8 +2274,8 @@ extracted core):
   the standing sink and the core (restore, tt, zero DC). Sense and reference now run through hold and
   are switched by the mode only; the hold step is 0.005 nA.
 - **Mode-off operating point lost.** A mode switch in the source's source left a node between two off
-  pMOS, and with the mode off the ac bench at tt stopped with NaN node voltages (the system bench's AC
-  gave an edge of 0.012 kHz from the same failure). The series switch is gone; with the mode off the
+  pMOS, and with the mode off the ac bench at tt stopped with NaN node voltages; the system bench's AC
+  at the held code gave an edge of 0.012 kHz on the same block. The series switch is gone; with the mode off the
   source's gate is pulled to vdd, so the source is its own thick-oxide switch. A pre-bias diode with
   a switched source stopped the THD deck's operating point in the same way, so the diode sits on vdd
   and two switches in series reach ``hold``.
@@ -2292,7 +2292,11 @@ extracted core):
   done and +0.04 nA at the close. Through the search (``boost``, high until done) both copies now grow
   from 4 to 16 of their diode's 32 fingers, so the loop slews four times faster. The last 256 cycles
   run at 1/8, and the boosted loop keeps 61 deg of phase margin at tt and 2 uA (75 kHz crossover).
-- **Loop gain of the wrong sign.** The first loop-gain formula gave -0.56 on a loop of known return
+- **Droop of -165 nA/s at ff_hot.** With a 4u/0.45u hv pMOS pre-bias switch on ``hold``, 62 fA
+  flowed into ``hold`` at ff_hot and 2 uA (41 fA at ss_hot), which we take to be the switch's junction
+  to its well at vdd, since no other pMOS touches ``hold``; the droop was -92.5 nA/s at ss_hot and
+  -165 nA/s at ff_hot. A 0.5u/0.45u switch gives 7.9 fA, -0.09 nA/s at ss_hot and -21.0 nA/s at ff_hot.
+- **Loop-gain formula.** The first loop-gain formula gave -0.56 on a loop of known return
   ratio 9.09. The bench now uses Middlebrook's combination of the voltage and current ratios, checked
   against the direct return ratio of the same loop (``tests/cases/restore_loop.sp``).
 - **Frozen noise of 328 nA.** ngspice prints ``onoise_total`` as an rms value, and the first bench took
