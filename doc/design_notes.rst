@@ -2225,15 +2225,15 @@ restore_system --corner C --samples 0``), errors against the settled loop at the
      - Error when the window closes
      - Window after done
    * - ss_cold, zero DC
-     - not run
-     - not run
-     - not run
-     - not run
+     - 26
+     - +1.33 nA
+     - +0.047 nA
+     - 256 us
    * - ss_cold, 2 uA
-     - not run
-     - not run
-     - not run
-     - not run
+     - 26
+     - +10.43 nA
+     - +0.000 nA
+     - 256 us
    * - ff_hot, zero DC
      - 29
      - +36.49 nA
@@ -2245,11 +2245,10 @@ restore_system --corner C --samples 0``), errors against the settled loop at the
      - -0.003 nA
      - 256 us
 
-At ff_hot the error at done is about +36 nA at both DC values, which the 256 cycles at 1/8 remove;
-its cause was not examined. Earlier blocks in the same bench: with the pMOS
-pre-bias alone, ss_cold at zero DC gave -740.2 nA at done and -37.0 nA at the close, and ff_hot
-+0.55 and +0.04 nA; with the boost and the wide pre-bias switch, ss_cold at zero DC gave +1.34 and
-+0.047 nA.
+At ff_hot the error at done is about +36 nA at both DC values, which the 256 cycles at 1/8
+remove; its cause was not examined. Earlier blocks in the same bench: with the pMOS pre-bias alone,
+ss_cold at zero DC gave -740.2 nA at done and -37.0 nA at the close, and ff_hot +0.55 and +0.04 nA;
+with the boost and the wide pre-bias switch, ss_cold at zero DC gave +1.34 and +0.047 nA.
 
 Design failures met
 ~~~~~~~~~~~~~~~~~~~
