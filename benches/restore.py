@@ -1,4 +1,5 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -522,15 +523,10 @@ def filter_rows():
     emit("dc_range_on_ua", 1e6 * largest_dc_inside(currents, on, reference=edges[0.0], share_pct=RANGE_ON_PCT))
 
 
-def system_settle():
-    """Whole circuit with the controller: the DC left at iin when the window closes, at zero DC and DC."""
-    supply = vdd()
-    prepare_logic()
-    code_seen = None
-    for dc in (0.0, DC):
-        tag = label(dc)
-        stop = RELEASE + 150e-6 + SETTLE_AFTER_DONE
-        control = f"""
+def settle_run(supply, dc):
+    """One whole-circuit run from the supply ramp: the measured times, the net currents and the code."""
+    stop = RELEASE + 150e-6 + SETTLE_AFTER_DONE
+    control = f"""
 .control
 save v(done) v(restore_ready) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) @n.xdut.xrestore.xsource.nsg13_hv_pmos[ids] @n.xdut.xrestore.xstanding.nsg13_hv_nmos[ids]
 tran 20n {stop:.9g} 0 200n
@@ -544,8 +540,23 @@ meas tran net_done find net at=$&t_done
 {code_measures(stop - 1e-6)}
 .endc
 """
-        body = fixture(supply, restore=True, dc=dc) + control
-        values = figures(run_deck(f"restore_system_{tag}", body, timeout=3600))
+    body = fixture(supply, restore=True, dc=dc) + control
+    return figures(run_deck(f"restore_system_{label(dc)}", body, timeout=3600))
+
+
+def system_settle():
+    """Whole circuit with the controller: the DC left at iin when the window closes, at zero DC and DC."""
+    supply = vdd()
+    prepare_logic()
+
+    # The two runs take about 17 minutes each, so they run side by side, one ngspice thread each.
+    currents = (0.0, DC)
+    with ThreadPoolExecutor(max_workers=len(currents)) as pool:
+        runs = list(pool.map(lambda dc: settle_run(supply, dc), currents))
+
+    code_seen = None
+    for dc, values in zip(currents, runs):
+        tag = label(dc)
         t_release, t_done, t_closed, closed, at_done = need(
             values, "t_release", "t_done", "t_closed", "net_closed", "net_done")
         code = read_code(values, supply)
