@@ -3,9 +3,9 @@ set integrator_unit {w 20 l 2 fingers 8}       ;# sg13_lv_pmos 160u/2u ng=8
 set pmos_cascode {w 8 l 2 fingers 1}           ;# sg13_lv_pmos 8u/2u on pcasc
 set output_trim {w 20 l 20 fingers 1}          ;# sg13_lv_pmos beside the output copy
 set prebias_switch {w 0.5 l 0.13 fingers 1}    ;# sg13_lv_pmos from pstart
-set inverter_unit {w 1 l 4 fingers 1}          ;# sg13_lv_nmos, source on rhigh
+set inverter_unit {w 1.24 l 8 fingers 1}       ;# sg13_lv_nmos, source on rhigh
 set inverter_cascode {w 4 l 2 fingers 1}       ;# sg13_lv_nmos on icasc
-set inverter_resistor {w 1 l 92}               ;# rhigh, drawn as two series halves
+set inverter_resistor {w 1 l 147}              ;# rhigh, drawn as two series halves
 set sink_unit {w 12 l 12 fingers 1}            ;# sg13_hv_nmos on nbias
 set sink_cascode {w 4 l 1 fingers 1}           ;# sg13_lv_nmos on ncasc
 
@@ -13,14 +13,14 @@ set sink_cascode {w 4 l 1 fingers 1}           ;# sg13_lv_nmos on ncasc
 # Whole unit plates and the trim plate side (0 for none) of C1 to C5.
 set plate_side 67.3
 set plates {
-    iin   9 60.31
-    int2  4 55.74
-    int3 16 62.46
-    int4  6 41.54
-    int5 10 56.42
+    iin   3 62.0
+    int2  3 40.0
+    int3  9 55.0
+    int4  3 35.0
+    int5  8 60.0
 }
 set array_columns 5
-set array_rows 11
+set array_rows 7
 # The top plates of side-by-side cells couple by about 3 fF, which from INT1
 # to INT5 bypasses the whole ladder, so these never share a cell edge.
 set plates_apart {{iin int5}}
@@ -32,11 +32,12 @@ set edge_dummy 2.0
 # TOPOLOGY
 # pMOS mirrors: gate node and the drain of every unit, diode first.
 set pmos_mirrors {
-    iin  {iin int2}
-    int2 {int2 int3 int2_copy}
-    int3 {int3 int3_copy}
-    int4 {int4 int3 int4_copy}
-    int5 {int5 int4 iout_copy}
+    iin    {iin int2}
+    int2   {int2 int2_copy}
+    int3   {int3 int2 int4 int3_copy}
+    int4   {int4 int4_copy}
+    int5   {int5 int4 iout_copy}
+    source {source int3 int3}
 }
 # Cascodes between a copy and the diode it feeds.
 set pmos_cascodes {
@@ -49,12 +50,13 @@ set output_trim_drain iout_copy
 set prebias_nodes {iin int2 int3 int4 int5}
 # NMOS inverters: diode node and the output of every unit, diode first.
 set inverters {
-    inv2 {inv2 iin int2}
-    inv3 {inv3 int2 int3 int4}
-    inv4 {inv4 int4 int5}
+    inv2 {inv2 iin int2 int3}
+    inv3 {inv3 int3}
+    inv4 {inv4 int3 int4 int5}
 }
-set sink_node int3
-set sink_count 2
+# Sink units: the node each one pulls from.  The last feeds the diode of
+# the pMOS source into INT3.
+set sinks {int2 int2 int4 int4 source}
 # The output trunk runs between two vss trunks, furthest from the rows.
 set shield_net vss
 set shielded_nets {iout}
@@ -136,6 +138,23 @@ proc centroid_order {units count} {
         lappend order {*}$seq
     }
     return $order
+}
+
+# Units of the same net at mirrored slots, a leftover unit in the middle.
+proc symmetric_order {nets} {
+    set left {}
+    set middle {}
+    set right {}
+    foreach net [uniq $nets] {
+        set members [lsearch -all -exact $nets $net]
+        while {[llength $members] > 1} {
+            lappend left [lindex $members 0]
+            lappend right [lindex $members 1]
+            set members [lrange $members 2 end]
+        }
+        lappend middle {*}$members
+    }
+    return [concat $left $middle [lreverse $right]]
 }
 
 # MOS ROW
@@ -606,17 +625,34 @@ proc line_of {net column} {
 }
 
 # TRANSISTOR BLOCK
-# Rows are stacked under the plate array, their trunks packed leftwards
-# from the rows, clear of the vdd lines and far from the node lines.
-set rows_x0 [expr {$array_x0 + 2 * $pitch_x + 14.0}]
-set y [expr {$array_y1 - 30.0}]
+# Rows are stacked under the plate array in two columns.  The left stack
+# (pMOS rows and sinks) packs its trunks leftwards from its rows, the right
+# stack (inverters) rightwards from its own.  Trunks keep clear of the vdd
+# lines and far from the node lines.
+set top_y [expr {$array_y1 - 30.0}]
+set stack_x0 [dict create left [expr {$array_x0 + 2 * $pitch_x + 14.0}]]
+set stack_y [dict create]
+set stack left
+set rows_x0 [dict get $stack_x0 left]
+set y $top_y
+set row_stack [dict create]
 
-proc next_trunk {} {
+proc start_stack {name x0} {
+    global stack stack_x0 stack_y rows_x0 y top_y
+    dict set stack_y $stack $y
+    set stack $name
+    dict set stack_x0 $name $x0
+    set rows_x0 $x0
+    set y $top_y
+}
+
+proc next_trunk {side} {
     global trunk_next line_x node_line_x trunk_pitch trunk_width node_clearance
+    set step [expr {$side eq "left" ? -$trunk_pitch : $trunk_pitch}]
     set far [expr {$node_clearance + $trunk_width - 1e-6}]
     while 1 {
-        set x $trunk_next
-        set trunk_next [expr {$trunk_next - $trunk_pitch}]
+        set x [dict get $trunk_next $side]
+        dict set trunk_next $side [expr {$x + $step}]
         set clear 1
         foreach lx $line_x {
             if {abs($lx - $x) < $trunk_pitch - 1e-6} { set clear 0; break }
@@ -627,13 +663,30 @@ proc next_trunk {} {
         if {$clear} { return $x }
     }
 }
-set trunk_next [expr {$rows_x0 - 2.0}]
 
 proc place_mos {row kind dev gates strips tie shared} {
-    global y rows row_gap rows_x0
+    global y rows row_gap rows_x0 row_stack stack
     set w [dict get $dev w]
     mos_row $row $kind $w [dict get $dev l] $gates $strips $rows_x0 [expr {$y - $w - 3.0}] $tie $shared
+    dict set row_stack $row $stack
     set y [expr {[dict get $rows $row bottom] - $row_gap}]
+}
+
+# left and right ends of a stack's rows and tracks
+proc stack_span {name} {
+    global rows row_stack
+    set x1 ""
+    dict for {row info} $rows {
+        if {[dict get $row_stack $row] ne $name} continue
+        set xs {}
+        if {[dict exists $info bbox]} { lappend xs {*}[lrange [dict get $info bbox] 0 0] [lindex [dict get $info bbox] 2] }
+        foreach track [dict get $info tracks] { lappend xs {*}[lrange $track 2 3] }
+        foreach x $xs {
+            if {$x1 eq "" || $x < $x1} { set x1 $x }
+            if {![info exists x2] || $x > $x2} { set x2 $x }
+        }
+    }
+    return [list $x1 $x2]
 }
 
 # pMOS mirrors: pairs of fingers share a drain, dummies at both ends
@@ -692,6 +745,32 @@ lappend gates vdd
 lappend strips vdd vdd
 place_mos prebias sg13_lv_pmos $prebias_switch $gates $strips vdd 0
 
+# sinks, the units of each node placed symmetrically about the row centre
+set units [symmetric_order $sinks]
+set gates [list vss]
+set strips [list vss vss]
+foreach unit $units {
+    lappend gates ncasc
+    lappend strips [lindex $sinks $unit] sink_y$unit
+}
+lappend gates vss
+lappend strips vss vss
+place_mos sink_cascodes sg13_lv_nmos $sink_cascode $gates $strips vss 0
+
+set sink_finger [dict create w [expr {double([dict get $sink_unit w]) / [dict get $sink_unit fingers]}] l [dict get $sink_unit l]]
+set gates [list vss]
+set strips [list vss vss]
+foreach unit $units {
+    lappend gates nbias
+    lappend strips sink_y$unit vss
+}
+lappend gates vss
+lappend strips vss vss
+place_mos sinks sg13_hv_nmos $sink_finger $gates $strips vss 0
+
+# the inverters in their own stack, right of everything drawn so far
+start_stack right [expr {[lindex [stack_span left] 1] + 4.0}]
+
 # NMOS inverters: cascode row, unit row and resistor row for each
 set r_len [expr {[dict get $inverter_resistor l] / 2.0}]
 foreach {diode outputs} $inverters {
@@ -733,34 +812,16 @@ foreach {diode outputs} $inverters {
     lappend ends {vss vss}
     resistor_row ${diode}_resistors [dict get $inverter_resistor w] $r_len $ends $rows_x0 \
         [expr {$y - $r_len - 6.0}] 2.5
+    dict set row_stack ${diode}_resistors $stack
     set y [expr {[dict get $rows ${diode}_resistors bottom] - $row_gap}]
 }
 
-# sinks on int3
-set units {}
-for {set k 0} {$k < $sink_count} {incr k} { lappend units $k }
-set gates [list vss]
-set strips [list vss vss]
-foreach unit [centroid_order $units [dict get $sink_cascode fingers]] {
-    lappend gates ncasc
-    lappend strips $sink_node sink_y$unit
+dict set stack_y $stack $y
+set block_y0 [tcl::mathfunc::min {*}[dict values $stack_y]]
+dict for {name bottom} $stack_y {
+    lassign [stack_span $name] x1 x2
+    puts [format "stack %s: x %.1f to %.1f, %.1f um tall" $name $x1 $x2 [expr {$top_y - $bottom}]]
 }
-lappend gates vss
-lappend strips vss vss
-place_mos sink_cascodes sg13_lv_nmos $sink_cascode $gates $strips vss 0
-
-set sink_finger [dict create w [expr {double([dict get $sink_unit w]) / [dict get $sink_unit fingers]}] l [dict get $sink_unit l]]
-set gates [list vss]
-set strips [list vss vss]
-foreach unit [centroid_order $units [dict get $sink_unit fingers]] {
-    lappend gates nbias
-    lappend strips sink_y$unit vss
-}
-lappend gates vss
-lappend strips vss vss
-place_mos sinks sg13_hv_nmos $sink_finger $gates $strips vss 0
-set block_y0 $y
-puts [format "transistor block: %.1f um tall" [expr {$array_y1 - 30.0 - $block_y0}]]
 
 # CONNECTIONS
 # Node and vdd tracks drop onto the nearest metal4 line of their net, every
@@ -769,8 +830,11 @@ set net_rows [dict create]
 dict for {row info} $rows {
     foreach net [row_nets $row] { dict lappend net_rows $net $row }
 }
+# A track never reaches across the other stack.
+set right_x0 [dict get $stack_x0 right]
+set left_x1 [lindex [stack_span left] 1]
 set trunk_of [dict create]
-set trunk_nets {}
+set trunk_nets [dict create]
 dict for {net members} $net_rows {
     if {[dict exists $lines $net]} {
         foreach row $members {
@@ -781,25 +845,42 @@ dict for {net members} $net_rows {
             set mid [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
             set best ""
             foreach lx [dict get $lines $net] {
+                if {[dict get $row_stack $row] eq "left" ? $lx > $right_x0 - 2.0 : $lx < $left_x1 + 2.0} continue
                 if {$best eq "" || abs($lx - $mid) < abs($best - $mid)} { set best $lx }
             }
             tap_track $row $net $best
         }
         continue
     }
-    if {[llength $members] < 2 && [lsearch -exact $ports $net] < 0} continue
-    lappend trunk_nets $net
+    set sides {}
+    foreach row $members { lappend sides [dict get $row_stack $row] }
+    set sides [uniq $sides]
+    foreach side $sides {
+        set own [llength [lsearch -all -exact [lmap row $members {dict get $row_stack $row}] $side]]
+        if {$own < 2 && [llength $sides] < 2 && [lsearch -exact $ports $net] < 0} continue
+        dict lappend trunk_nets $side $net
+    }
 }
-set order {}
-foreach net $trunk_nets {
-    if {$net ne $shield_net && [lsearch -exact $shielded_nets $net] < 0} { lappend order $net }
-}
-foreach net $shielded_nets { lappend order $shield_net $net }
-lappend order $shield_net
-foreach net $order {
-    set x [next_trunk]
-    dict lappend trunk_of $net $x
-    foreach row [dict get $net_rows $net] { tap_track $row $net $x }
+set trunk_next [dict create left [expr {[dict get $stack_x0 left] - 2.0}] \
+    right [expr {[lindex [stack_span right] 1] + 2.0}]]
+set trunk_side [dict create]
+dict for {side nets} $trunk_nets {
+    set order {}
+    set guarded {}
+    foreach net $nets {
+        if {[lsearch -exact $shielded_nets $net] >= 0} { lappend guarded $net; continue }
+        if {$net ne $shield_net || [llength $guarded] == 0} { lappend order $net }
+    }
+    foreach net $guarded { lappend order $shield_net $net }
+    if {[llength $guarded]} { lappend order $shield_net }
+    foreach net $order {
+        set x [next_trunk $side]
+        dict lappend trunk_of $net $x
+        if {![dict exists $trunk_side $net $side]} { dict set trunk_side $net $side $x }
+        foreach row [dict get $net_rows $net] {
+            if {[dict get $row_stack $row] eq $side} { tap_track $row $net $x }
+        }
+    }
 }
 
 # The tie track runs beside a shielded track as far as it goes.
@@ -940,9 +1021,14 @@ puts [format "mim total: %.0f um2" $mim_total]
 
 # LINES, TRUNKS AND PORTS
 # The node lines of all columns meet on metal3 links under the array.
-set link_y [expr {$core_y0 - 1.0}]
-foreach net $nodes {
-    set xs [dict get $lines $net]
+# Nets with rows in both stacks join their two trunks the same way.
+set link_y [expr {min($core_y0, $block_y0) - 1.0}]
+set links {}
+foreach net $nodes { lappend links [dict get $lines $net] }
+dict for {net sides} $trunk_side {
+    if {[dict size $sides] > 1} { lappend links [lsort -real [dict values $sides]] }
+}
+foreach xs $links {
     rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$link_y - 0.22}] [expr {[lindex $xs end] + 0.3}] [expr {$link_y + 0.22}]
     foreach x $xs {
         via via3 $x $link_y
