@@ -469,17 +469,6 @@ proc plate_map {columns rows plates apart} {
     }
     set spare {}
     if {![dict exists $map "0 0"]} { lappend spare {0 0} }
-    foreach {first second} $odd {
-        set triple [zero_triple $free]
-        foreach cell $triple {
-            lassign $cell i j
-            dict set map $cell $first
-            dict set map [list [expr {-$i}] [expr {-$j}]] $second
-            set free [drop_pair $free $cell]
-        }
-        dict incr need $first -3
-        dict incr need $second -3
-    }
 
     # trim plates take the centre if it is free, then the innermost pairs
     set trims {}
@@ -505,6 +494,18 @@ proc plate_map {columns rows plates apart} {
             }
             if {!$placed} { lappend spare $cell }
         }
+    }
+
+    foreach {first second} $odd {
+        set triple [zero_triple $free]
+        foreach cell $triple {
+            lassign $cell i j
+            dict set map $cell $first
+            dict set map [list [expr {-$i}] [expr {-$j}]] $second
+            set free [drop_pair $free $cell]
+        }
+        dict incr need $first -3
+        dict incr need $second -3
     }
 
     # deal the pairs, inner first, to whichever capacitor is furthest behind
