@@ -60,6 +60,9 @@ set sinks {int2 int2 int4 int4 source}
 # The output trunk runs between two vss trunks, furthest from the rows.
 set shield_net vss
 set shielded_nets {iout}
+# Nets whose trunks get a shield trunk on either side: the inverter diodes,
+# which are high-impedance, and the copies that cross between the stacks.
+set guarded_nets {inv2 inv3 inv4 int2_copy int3_copy int4_copy iout_copy}
 
 set nodes {iin int2 int3 int4 int5}
 set ports {iin iout nbias ncasc icasc pcasc pstart start_b vdd vss}
@@ -74,6 +77,7 @@ set island_channel 5.4
 set line_offset 3.0
 set line_pitch 4.0
 set trunk_width 0.44
+set link_pitch 3.0
 set node_clearance 2.5                         ;# least gap from a trunk to a node line
 set top_plate_inset 0.8                        ;# TopMetal1 inside a unit plate's Metal5
 set dummy_frame 20.0                           ;# band of a dummy cell's metal frame
@@ -709,28 +713,6 @@ foreach {gate drains} $pmos_mirrors {
     puts "row mirror_$gate: dummy $order dummy"
 }
 
-# pMOS cascodes: separate diffusion, one finger each per pass.  Every other
-# finger is drawn mirrored, so drains face in pairs.  A shielded drain comes
-# first and faces a dummy's drain instead of another cascode's.
-set gates [list vdd]
-set strips [list vdd vdd]
-set units {}
-dict for {unit drain} $pmos_cascodes {
-    if {[lsearch -exact $shielded_nets $drain] < 0} {
-        lappend units $unit
-        continue
-    }
-    lappend gates pcasc vdd
-    lappend strips $drain $unit vdd vdd
-}
-foreach unit [centroid_order $units [dict get $pmos_cascode fingers]] {
-    lappend gates pcasc
-    lappend strips [dict get $pmos_cascodes $unit] $unit
-}
-lappend gates vdd
-lappend strips vdd vdd
-place_mos pmos_cascodes sg13_lv_pmos $pmos_cascode $gates $strips vdd 0
-
 # output trim device, a single long finger beside the output copy
 place_mos output_trim sg13_lv_pmos $output_trim [list vdd int5 vdd] \
     [list vdd vdd $output_trim_drain vdd vdd vdd] vdd 0
@@ -769,52 +751,92 @@ lappend gates vss
 lappend strips vss vss
 place_mos sinks sg13_hv_nmos $sink_finger $gates $strips vss 0
 
-# the inverters in their own stack, right of everything drawn so far
-start_stack right [expr {[lindex [stack_span left] 1] + 4.0}]
-
 # NMOS inverters: cascode row, unit row and resistor row for each
-set r_len [expr {[dict get $inverter_resistor l] / 2.0}]
-foreach {diode outputs} $inverters {
+proc place_inverter {diode outputs order} {
+    global inverter_cascode inverter_unit inverter_resistor rows rows_x0 y row_gap row_stack stack
     set units {}
     set index 0
     foreach out $outputs { lappend units $index; incr index }
-
-    set gates [list vss]
-    set strips [list vss vss]
-    foreach unit [centroid_order $units [dict get $inverter_cascode fingers]] {
-        lappend gates icasc
-        lappend strips [lindex $outputs $unit] ${diode}_x$unit
-    }
-    lappend gates vss
-    lappend strips vss vss
-    place_mos ${diode}_cascodes sg13_lv_nmos $inverter_cascode $gates $strips vss 0
-
-    set gates [list vss]
-    set strips [list vss vss]
-    foreach unit [centroid_order $units [dict get $inverter_unit fingers]] {
-        lappend gates $diode
-        lappend strips ${diode}_x$unit ${diode}_r$unit
-    }
-    lappend gates vss
-    lappend strips vss vss
-    place_mos ${diode}_units sg13_lv_nmos $inverter_unit $gates $strips vss 0
-
-    # two series halves: the first from the unit's source, the second to vss
-    set ends [list {vss vss}]
-    set seen [dict create]
-    foreach unit [centroid_order $units 2] {
-        if {[dict exists $seen $unit]} {
-            lappend ends [list vss ${diode}_m$unit]
-        } else {
-            lappend ends [list ${diode}_r$unit ${diode}_m$unit]
-            dict set seen $unit 1
+    foreach part $order {
+        set gates [list vss]
+        set strips [list vss vss]
+        switch $part {
+            cascodes {
+                foreach unit [centroid_order $units [dict get $inverter_cascode fingers]] {
+                    lappend gates icasc
+                    lappend strips [lindex $outputs $unit] ${diode}_x$unit
+                }
+                lappend gates vss
+                lappend strips vss vss
+                place_mos ${diode}_cascodes sg13_lv_nmos $inverter_cascode $gates $strips vss 0
+            }
+            units {
+                foreach unit [centroid_order $units [dict get $inverter_unit fingers]] {
+                    lappend gates $diode
+                    lappend strips ${diode}_x$unit ${diode}_r$unit
+                }
+                lappend gates vss
+                lappend strips vss vss
+                place_mos ${diode}_units sg13_lv_nmos $inverter_unit $gates $strips vss 0
+            }
+            resistors {
+                # two series halves: the first from the unit's source, the second to vss
+                set r_len [expr {[dict get $inverter_resistor l] / 2.0}]
+                set ends [list {vss vss}]
+                set seen [dict create]
+                foreach unit [centroid_order $units 2] {
+                    if {[dict exists $seen $unit]} {
+                        lappend ends [list vss ${diode}_m$unit]
+                    } else {
+                        lappend ends [list ${diode}_r$unit ${diode}_m$unit]
+                        dict set seen $unit 1
+                    }
+                }
+                lappend ends {vss vss}
+                resistor_row ${diode}_resistors [dict get $inverter_resistor w] $r_len $ends $rows_x0 \
+                    [expr {$y - $r_len - 6.0}] 2.5
+                dict set row_stack ${diode}_resistors $stack
+                set y [expr {[dict get $rows ${diode}_resistors bottom] - $row_gap}]
+            }
         }
     }
-    lappend ends {vss vss}
-    resistor_row ${diode}_resistors [dict get $inverter_resistor w] $r_len $ends $rows_x0 \
-        [expr {$y - $r_len - 6.0}] 2.5
-    dict set row_stack ${diode}_resistors $stack
-    set y [expr {[dict get $rows ${diode}_resistors bottom] - $row_gap}]
+}
+
+# The cascodes and inverters form their own stack, right of everything drawn
+# so far.  The pMOS cascodes sit under the first inverter, whose rows are
+# stacked upside down, so that every inverter diode's trunk stays short.
+start_stack right [expr {[lindex [stack_span left] 1] + 4.0}]
+set first 1
+foreach {diode outputs} $inverters {
+    if {!$first} {
+        place_inverter $diode $outputs {cascodes units resistors}
+        continue
+    }
+    place_inverter $diode $outputs {resistors units cascodes}
+    set first 0
+
+    # pMOS cascodes: separate diffusion, one finger each per pass.  Every
+    # other finger is drawn mirrored, so drains face in pairs.  A shielded
+    # drain comes first and faces a dummy's drain instead of another
+    # cascode's.
+    set gates [list vdd]
+    set strips [list vdd vdd]
+    set units {}
+    dict for {unit drain} $pmos_cascodes {
+        if {[lsearch -exact $shielded_nets $drain] < 0} {
+            lappend units $unit
+            continue
+        }
+        lappend gates pcasc vdd
+        lappend strips $drain $unit vdd vdd
+    }
+    foreach unit [centroid_order $units [dict get $pmos_cascode fingers]] {
+        lappend gates pcasc
+        lappend strips [dict get $pmos_cascodes $unit] $unit
+    }
+    lappend gates vdd
+    lappend strips vdd vdd
+    place_mos pmos_cascodes sg13_lv_pmos $pmos_cascode $gates $strips vdd 0
 }
 
 dict set stack_y $stack $y
@@ -865,18 +887,22 @@ dict for {net members} $net_rows {
 set trunk_next [dict create left [expr {[dict get $stack_x0 left] - 2.0}] \
     right [expr {[lindex [stack_span right] 1] + 2.0}]]
 set trunk_side [dict create]
+set trunk_at [dict create]
 dict for {side nets} $trunk_nets {
     set order {}
     set guarded {}
+    foreach net [concat $guarded_nets $shielded_nets] {
+        if {[lsearch -exact $nets $net] >= 0} { lappend guarded $net }
+    }
     foreach net $nets {
-        if {[lsearch -exact $shielded_nets $net] >= 0} { lappend guarded $net; continue }
-        if {$net ne $shield_net || [llength $guarded] == 0} { lappend order $net }
+        if {[lsearch -exact $guarded $net] < 0 && ($net ne $shield_net || [llength $guarded] == 0)} { lappend order $net }
     }
     foreach net $guarded { lappend order $shield_net $net }
     if {[llength $guarded]} { lappend order $shield_net }
     foreach net $order {
         set x [next_trunk $side]
         dict lappend trunk_of $net $x
+        dict set trunk_at $x [list $net $side]
         if {![dict exists $trunk_side $net $side]} { dict set trunk_side $net $side $x }
         foreach row [dict get $net_rows $net] {
             if {[dict get $row_stack $row] eq $side} { tap_track $row $net $x }
@@ -890,13 +916,14 @@ dict for {row info} $rows {
     set tie [dict get $info tie]
     set reach ""
     foreach track [dict get $info tracks] {
-        lassign $track net y x1
-        if {[lsearch -exact $shielded_nets $net] >= 0} { set reach $x1 }
-        if {$net eq $tie} { set tie_y $y; set tie_x1 $x1 }
+        lassign $track net y x1 x2
+        if {[lsearch -exact $shielded_nets $net] >= 0} { set reach [list $x1 $x2] }
+        if {$net eq $tie} { set tie_y $y; set tie_x1 $x1; set tie_x2 $x2 }
     }
-    if {$reach ne "" && $reach < $tie_x1} {
-        rect metal3 $reach [expr {$tie_y - 0.22}] $tie_x1 [expr {$tie_y + 0.22}]
-    }
+    if {$reach eq ""} continue
+    lassign $reach x1 x2
+    if {$x1 < $tie_x1} { rect metal3 $x1 [expr {$tie_y - 0.22}] $tie_x1 [expr {$tie_y + 0.22}] }
+    if {$x2 > $tie_x2} { rect metal3 $tie_x2 [expr {$tie_y - 0.22}] $x2 [expr {$tie_y + 0.22}] }
 }
 
 # PLATE ARRAY
@@ -1021,20 +1048,25 @@ foreach kind {c trim ring} {
 puts [format "mim total: %.0f um2" $mim_total]
 
 # LINES, TRUNKS AND PORTS
-# The node lines of all columns meet on metal3 links under the array.
-# Nets with rows in both stacks join their two trunks the same way.
-set link_y [expr {min($core_y0, $block_y0) - 1.0}]
-set links {}
-foreach net $nodes { lappend links [dict get $lines $net] }
-dict for {net sides} $trunk_side {
-    if {[dict size $sides] > 1} { lappend links [lsort -real [dict values $sides]] }
-}
-foreach xs $links {
-    rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$link_y - 0.22}] [expr {[lindex $xs end] + 0.3}] [expr {$link_y + 0.22}]
+# Nets with rows in both stacks join their two trunks on metal3 links just
+# below the stacks, spaced wider than tracks since they run side by side.
+# The node lines of all columns meet the same way under the array.
+proc link {xs y} {
+    rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.22}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.22}]
     foreach x $xs {
-        via via3 $x $link_y
-        trunk_span $x $link_y
+        via via3 $x $y
+        trunk_span $x $y
     }
+}
+set link_y [expr {$block_y0 - 2.0}]
+dict for {net sides} $trunk_side {
+    if {[dict size $sides] < 2} continue
+    link [lsort -real [dict values $sides]] $link_y
+    set link_y [expr {$link_y - $link_pitch}]
+}
+set link_y [expr {min($core_y0, $link_y) - 1.0}]
+foreach net $nodes {
+    link [dict get $lines $net] $link_y
     set link_y [expr {$link_y - $track_pitch}]
 }
 set bottom_y [expr {$link_y - 1.0}]
@@ -1046,12 +1078,17 @@ foreach net $ports {
         trunk_span [lindex [dict get $lines $net] 0] $bottom_y
     }
 }
-# shield trunks cover the whole length of the trunk they guard
-foreach net $shielded_nets {
-    lassign [dict get $trunks [dict get $trunk_of $net]] y1 y2
-    foreach x [dict get $trunk_of $shield_net] {
-        trunk_span $x $y1
-        trunk_span $x $y2
+# shield trunks cover the whole length of the trunks they guard
+foreach net [concat $shielded_nets $guarded_nets] {
+    if {![dict exists $trunk_of $net]} continue
+    foreach x [dict get $trunk_of $net] {
+        lassign [dict get $trunks $x] y1 y2
+        set side [lindex [dict get $trunk_at $x] 1]
+        foreach shield [dict get $trunk_of $shield_net] {
+            if {[lindex [dict get $trunk_at $shield] 1] ne $side} continue
+            trunk_span $shield $y1
+            trunk_span $shield $y2
+        }
     }
 }
 dict for {x span} $trunks {
