@@ -4,7 +4,7 @@ set pmos_cascode {w 8 l 2 fingers 1}           ;# sg13_lv_pmos 8u/2u on pcasc
 set output_trim {w 20 l 20 fingers 1}          ;# sg13_lv_pmos beside the output copy
 set prebias_switch {w 0.5 l 0.13 fingers 1}    ;# sg13_lv_pmos from pstart
 set inverter_unit {w 1.24 l 8 fingers 1}       ;# sg13_lv_nmos, source on rhigh
-set inverter_cascode {w 4 l 2 fingers 1}       ;# sg13_lv_nmos on icasc
+set inverter_cascode {w 2.5 l 2 fingers 1}     ;# sg13_lv_nmos on icasc
 set inverter_resistor {w 1 l 147}              ;# rhigh, drawn as two series halves
 set sink_unit {w 12 l 12 fingers 1}            ;# sg13_hv_nmos on nbias
 set sink_cascode {w 4 l 1 fingers 1}           ;# sg13_lv_nmos on ncasc
@@ -13,11 +13,11 @@ set sink_cascode {w 4 l 1 fingers 1}           ;# sg13_lv_nmos on ncasc
 # Whole unit plates and the trim plate side (0 for none) of C1 to C5.
 set plate_side 67.3
 set plates {
-    iin   3 62.0
-    int2  3 40.0
-    int3  9 55.0
-    int4  3 35.0
-    int5  8 60.0
+    iin   2 63.67
+    int2  3 47.90
+    int3  8 61.56
+    int4  3 40.56
+    int5 10 67.05
 }
 set array_columns 5
 set array_rows 7
