@@ -47,6 +47,7 @@ set pmos_cascodes {
     iout_copy iout
 }
 set output_trim_drain iout_copy
+set output_mirror int5
 set prebias_nodes {iin int2 int3 int4 int5}
 # NMOS inverters: diode node and the output of every unit, diode first.
 set inverters {
@@ -60,9 +61,13 @@ set sinks {int2 int2 int4 int4 source}
 # The output trunk runs between two vss trunks, furthest from the rows.
 set shield_net vss
 set shielded_nets {iout}
+# The output path takes the first tracks of its rows, the copy's drain
+# outermost, so that it lies beside iout only.  Any supply capacitance on
+# that drain turns the signal of the shared pcasc line into output current.
+set output_nets {iout_copy iout}
 # Nets whose trunks get a shield trunk on either side: the inverter diodes,
 # which are high-impedance, and the copies that cross between the stacks.
-set guarded_nets {inv2 inv3 inv4 int2_copy int3_copy int4_copy iout_copy}
+set guarded_nets {int2_copy int3_copy int4_copy}
 
 set nodes {iin int2 int3 int4 int5}
 set ports {iin iout nbias ncasc icasc pcasc pstart start_b vdd vss}
@@ -216,10 +221,10 @@ proc track {net y xs} {
     return [list $net $y $x1 $x2]
 }
 
-# One metal3 track per net below the ring, the gate bus on top.  A
-# shielded net takes the first track, with the tie net's track next to it.
+# One metal3 track per net below the ring, the gate bus on top.  The output
+# nets take the first tracks, with the tie net's track next to them.
 proc row_wire {row} {
-    global rows track_pitch shielded_nets
+    global rows track_pitch output_nets
     set r [dict get $rows $row]
     lassign [dict get $r bbox] left bottom
     set ymid [dict get $r ymid]
@@ -229,8 +234,8 @@ proc row_wire {row} {
     set ringx [expr {$left + 0.46}]
     set ringy [expr {$bottom + 0.46}]
     set nets {}
-    foreach pin $pins {
-        if {[lsearch -exact $shielded_nets [lindex $pin 1]] >= 0} { lappend nets [lindex $pin 1] }
+    foreach net $output_nets {
+        if {[lsearch -exact -index 1 $pins $net] >= 0} { lappend nets $net }
     }
     lappend nets $tie
     foreach pin $pins { lappend nets [lindex $pin 1] }
@@ -635,7 +640,7 @@ proc line_of {net column} {
 # stack (inverters) rightwards from its own.  Trunks keep clear of the vdd
 # lines and far from the node lines.
 set top_y [expr {$array_y1 - 30.0}]
-set stack_x0 [dict create left [expr {$array_x0 + 2 * $pitch_x + 14.0}]]
+set stack_x0 [dict create left [expr {$array_x0 + $pitch_x + 40.0}]]
 set stack_y [dict create]
 set stack left
 set rows_x0 [dict get $stack_x0 left]
@@ -652,7 +657,7 @@ proc start_stack {name x0} {
 }
 
 proc next_trunk {side} {
-    global trunk_next line_x node_line_x trunk_pitch trunk_width node_clearance
+    global trunk_next line_x node_line_x trunk_pitch trunk_width node_clearance core_x1
     set step [expr {$side eq "left" ? -$trunk_pitch : $trunk_pitch}]
     set far [expr {$node_clearance + $trunk_width - 1e-6}]
     while 1 {
@@ -665,7 +670,10 @@ proc next_trunk {side} {
         foreach lx $node_line_x {
             if {abs($lx - $x) < $far} { set clear 0; break }
         }
-        if {$clear} { return $x }
+        if {$clear} {
+            if {$x < 0 || $x > $core_x1} { error "trunks run out of room on the $side" }
+            return $x
+        }
     }
 }
 
@@ -695,8 +703,8 @@ proc stack_span {name} {
 }
 
 # pMOS mirrors: pairs of fingers share a drain, dummies at both ends
-set w [dict get $integrator_unit w]
-foreach {gate drains} $pmos_mirrors {
+proc place_mirror {gate drains} {
+    global integrator_unit
     set units {}
     set index 0
     foreach drain $drains { lappend units $index; incr index }
@@ -713,9 +721,11 @@ foreach {gate drains} $pmos_mirrors {
     puts "row mirror_$gate: dummy $order dummy"
 }
 
-# output trim device, a single long finger beside the output copy
-place_mos output_trim sg13_lv_pmos $output_trim [list vdd int5 vdd] \
-    [list vdd vdd $output_trim_drain vdd vdd vdd] vdd 0
+# The output copy's mirror goes with the cascodes into the other stack, so
+# that its drain never crosses a node line.
+foreach {gate drains} $pmos_mirrors {
+    if {$gate ne $output_mirror} { place_mirror $gate $drains }
+}
 
 # pre-bias switches
 set gates [list vdd]
@@ -803,8 +813,9 @@ proc place_inverter {diode outputs order} {
 }
 
 # The cascodes and inverters form their own stack, right of everything drawn
-# so far.  The pMOS cascodes sit under the first inverter, whose rows are
-# stacked upside down, so that every inverter diode's trunk stays short.
+# so far.  The output mirror and the pMOS cascodes sit under the first
+# inverter, whose rows are stacked upside down, so that every inverter
+# diode's trunk stays short.
 start_stack right [expr {[lindex [stack_span left] 1] + 4.0}]
 set first 1
 foreach {diode outputs} $inverters {
@@ -814,6 +825,12 @@ foreach {diode outputs} $inverters {
     }
     place_inverter $diode $outputs {resistors units cascodes}
     set first 0
+
+    place_mirror $output_mirror [dict get $pmos_mirrors $output_mirror]
+
+    # output trim device, a single long finger beside the output copy
+    place_mos output_trim sg13_lv_pmos $output_trim [list vdd $output_mirror vdd] \
+        [list vdd vdd $output_trim_drain vdd vdd vdd] vdd 0
 
     # pMOS cascodes: separate diffusion, one finger each per pass.  Every
     # other finger is drawn mirrored, so drains face in pairs.  A shielded
@@ -1058,10 +1075,22 @@ proc link {xs y} {
         trunk_span $x $y
     }
 }
-set link_y [expr {$block_y0 - 2.0}]
+# A shielded net's link comes last, below the shield net's.
+set crossing {}
 dict for {net sides} $trunk_side {
-    if {[dict size $sides] < 2} continue
-    link [lsort -real [dict values $sides]] $link_y
+    if {[dict size $sides] > 1} { lappend crossing $net }
+}
+set last {}
+foreach net [concat $shield_net $shielded_nets] {
+    if {[lsearch -exact $crossing $net] >= 0} { lappend last $net }
+}
+set order {}
+foreach net $crossing {
+    if {$net ni $last} { lappend order $net }
+}
+set link_y [expr {$block_y0 - 2.0}]
+foreach net [concat $order $last] {
+    link [lsort -real [dict values [dict get $trunk_side $net]]] $link_y
     set link_y [expr {$link_y - $link_pitch}]
 }
 set link_y [expr {min($core_y0, $link_y) - 1.0}]
