@@ -446,11 +446,13 @@ proc plate_wiring {bbox cell_bottom line_x vdd_x {vdd_y ""}} {
 
 # PLATE MAP
 # Cells have integer coordinates about the array centre.  Point-symmetric
-# pairs of cells keep a capacitor's centroid at the centre.  An odd count
-# takes the centre cell or one of two complementary zero-sum triples.  Trim
-# plates sit nearest the centre, where their offset matters least.  No
-# cell takes a net that is kept apart from a neighbour's.
+# pairs of cells keep a capacitor's centroid at the centre, and an odd
+# count takes a zero-sum triple.  The trim plate that is the largest share
+# of its capacitor takes the centre cell, the others sit nearest to it,
+# where their offset matters least.  No cell takes a net that is kept apart
+# from a neighbour's.
 proc plate_map {columns rows plates apart} {
+    global plate_side
     set a [expr {($columns - 1) / 2}]
     set b [expr {($rows - 1) / 2}]
     set pairs {}
@@ -465,30 +467,34 @@ proc plate_map {columns rows plates apart} {
     foreach pair $pairs { lappend free [lrange $pair 1 2] }
 
     set map [dict create]
+    set spare {}
     set odd {}
     set need [dict create]
+    set shares {}
     foreach {net whole trim} $plates {
         dict set need $net $whole
         if {$whole % 2} { lappend odd $net }
+        if {$trim == 0} continue
+        lappend shares [list $net [expr {$trim * $trim / ($whole * $plate_side * $plate_side + $trim * $trim)}]]
     }
-    if {[llength $odd] % 2} {
-        dict set map "0 0" [lindex $odd 0]
+    set trims {}
+    set small {}
+    foreach entry [lsort -real -decreasing -index 1 $shares] {
+        lassign $entry net share
+        if {$share < 0.01} { lappend small $net } else { lappend trims $net }
+    }
+    if {[llength $trims]} {
+        dict set map {0 0} "[lindex $trims 0] trim"
+        set trims [lrange $trims 1 end]
+    } elseif {[llength $odd] % 2} {
+        dict set map {0 0} [lindex $odd 0]
         dict incr need [lindex $odd 0] -1
         set odd [lrange $odd 1 end]
+    } else {
+        lappend spare {0 0}
     }
-    set spare {}
-    if {![dict exists $map "0 0"]} { lappend spare {0 0} }
 
-    # trim plates take the centre if it is free, then the innermost pairs
-    set trims {}
-    foreach {net whole trim} $plates {
-        if {$trim != 0} { lappend trims $net }
-    }
-    if {[llength $trims] && [lsearch -exact $spare {0 0}] >= 0} {
-        dict set map {0 0} "[lindex $trims 0] trim"
-        set spare {}
-        set trims [lrange $trims 1 end]
-    }
+    # the other trim plates take the innermost pairs
     while {[llength $trims]} {
         lassign [lindex $free 0] i j
         set free [lrange $free 1 end]
@@ -505,16 +511,20 @@ proc plate_map {columns rows plates apart} {
         }
     }
 
-    foreach {first second} $odd {
-        set triple [zero_triple $free]
-        foreach cell $triple {
+    # odd counts in pairs, the second on the mirror image of the first's
+    # triple, whose mirror stays empty when no second is left
+    while {[llength $odd]} {
+        lassign $odd first second
+        set odd [lrange $odd 2 end]
+        foreach cell [zero_triple $free] {
             lassign $cell i j
+            set mirror [list [expr {-$i}] [expr {-$j}]]
             dict set map $cell $first
-            dict set map [list [expr {-$i}] [expr {-$j}]] $second
+            if {$second ne ""} { dict set map $mirror $second } else { lappend spare $mirror }
             set free [drop_pair $free $cell]
         }
         dict incr need $first -3
-        dict incr need $second -3
+        if {$second ne ""} { dict incr need $second -3 }
     }
 
     # deal the pairs, inner first, to whichever capacitor is furthest behind
@@ -540,6 +550,19 @@ proc plate_map {columns rows plates apart} {
     }
     dict for {net count} $need {
         if {$count != 0} { error "plate map: $net is $count plates short" }
+    }
+
+    # A trim plate under 1 % of its capacitor takes any cell left over.
+    foreach net $small {
+        set placed 0
+        foreach cell $spare {
+            if {[clash $map $cell $net $apart]} continue
+            dict set map $cell "$net trim"
+            set spare [lsearch -all -inline -not -exact $spare $cell]
+            set placed 1
+            break
+        }
+        if {!$placed} { error "plate map: no cell left for the trim plate of $net" }
     }
 
     foreach cell $spare { dict set map $cell dummy }
