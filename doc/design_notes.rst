@@ -872,6 +872,210 @@ Both planted faults of the core still act on the revised script. With
 ripple of 3.14 dB against the row's 1.5 dB. With ``tests/faults/sink_cascode_on_one_unit.patch``,
 ``signoff extract`` reported that the layout does not match the schematic.
 
+Less-capacitance core
+~~~~~~~~~~~~~~~~~~~~~
+
+The script now draws the core of the less-capacitance revision: six pMOS mirror rows (the five
+integrators and the INT3 source with its own diode), five sink units in one row (two at INT2, two at
+INT4 and the source's diode), three inverters of 1.24u/8u units with 2.5u/2u cascodes and 1u by 147u
+rhigh, and 26 unit plates with five trims. Unless said otherwise the figures come from ``signoff
+extract signoff/ladder_core.toml ladder_core`` on the GDS of ``make layout``, with the netlist of the
+core at commit 2808727, and the MIM areas from KLayout over layer 36/0 of
+``build/layout/ladder_core.gds``, split per plate instance.
+
+The plates form a 5 by 7 array. Every capacitor keeps the 2 um ring and the frame-only inner dummy
+cells of the previous core, and no INT1 plate shares an edge with an INT5 plate.
+
+.. list-table:: Plate map, top row first (t marks a trim plate, a dot a dummy cell)
+   :header-rows: 0
+
+   * - C5
+     - C3
+     - C5
+     - C4
+     - .
+   * - C5
+     - C5
+     - C2
+     - C5
+     - C3
+   * - C3
+     - t5
+     - t2
+     - C2
+     - C3
+   * - C1
+     - .
+     - t1
+     - t3
+     - C1
+   * - C3
+     - C4
+     - t4
+     - .
+     - C3
+   * - C3
+     - C5
+     - C4
+     - C5
+     - C5
+   * - .
+     - C2
+     - C5
+     - C3
+     - C5
+
+The trim plate that is the largest share of its capacitor (C1's, 31 %) takes the centre cell, the
+others the cells nearest to it. Each centroid lies within 0.15 cells of the array centre (C2 0.14, C4
+0.11, C3 0.09, C5 0.13 along the diagonal, C1 0). A trim plate under 1 % of its capacitor would take a
+leftover cell instead, and an odd plate count with no partner takes a zero-sum triple of its own.
+
+.. list-table:: cap_cmim of the drawn core
+   :header-rows: 1
+
+   * - Part
+     - Previous core, um2
+     - Revised core, um2
+   * - Unit plates
+     - 203818 (45)
+     - 117762 (26)
+   * - Trim plates
+     - 15554 (5)
+     - 16279 (5)
+   * - Edge ring
+     - 4323
+     - 3246
+   * - Total
+     - 223696
+     - 137287
+
+The total is 37513 um2 under MIM.gR, and ``signoff run signoff/ladder_core.toml --only drc`` finds
+no violation. It reports only that the pending MIM.gR row of ``signoff/pending`` no longer matches a
+failure. The outline shrank from 357.9 by 836.6 um to 357.9 by 541.3 um (0.194 mm2), with every
+transistor under the plates.
+
+Failures met while drawing it:
+
+- **Rows taller than the array.** Stacked as before, the rows of the revised core came to 652 um
+  against about 512 um of plate array, mostly because of the longer rhigh. The rows now stand in two
+  stacks under the array: the pMOS mirrors, pre-bias switches and sinks on the left with their
+  trunks packed leftwards, the inverters, pMOS cascodes and output copy on the right with their
+  trunks packed rightwards (208 and 440 um tall). A net with rows in both stacks gets a trunk in each,
+  joined by a metal3 link just below the stacks at a 3 um pitch.
+- **Inverter diodes coupled through the stack links.** With the pMOS cascodes in the left stack, each
+  inverter diode ran on two trunks and a 250 um link beside the others. A first drawing, checked by
+  LVS against a draft of the revised netlist with the same devices and connections, extracted 78 fF
+  from inv2 to inv3 and 65 fF from inv2 to inv4, with 0.20 to 0.26 pF of wiring on each diode node.
+  The cascodes now sit in the inverter stack under INV2, whose rows are drawn upside down, so every
+  diode trunk stays inside its stack and short. Only the copies into the inverters cross between the
+  stacks, each between two vss trunks.
+- **Trim plates off centre.** Placed after the odd counts' triples, the trims landed two cells out
+  and C2's centroid sat 0.21 cells off. They are now placed first, as described above.
+- **Stop band held by the output copy's drain.** The first extraction on the committed netlist gave
+  84.2 dB at 1 MHz (``ac``, tt) against 90.7 dB with the schematic core in the same deck. In hand runs
+  of the bench's deck with parts of the extracted capacitance removed, the 0.23 pF on the output
+  copy's drain (int5_to_iout_drain) accounted for it: removing only its capacitance to vdd and vss
+  gave 91.2 dB, removing only its couplings to signal nets did not help (82.7 dB), and holding pcasc
+  with 1 nF in the deck gave 89.9 dB. The other three cascodes put the earlier states' signal on
+  pcasc, and the supply capacitance at the output cascode's source turns it into output current. The
+  drain had crossed to the right stack on a trunk and link between vss trunks. The
+  output mirror and its trim device now stand in the right stack next to the cascodes, and the drain
+  takes the outermost track of its rows with iout beside it and no shield, which leaves 79 fF on it
+  and gives 88.1 dB. The inverter diodes lost their shield trunks too, which had added up to 25 fF
+  of vss each.
+
+.. list-table:: Extracted wiring of the revised core, pF (largest couplings in fF)
+   :header-rows: 1
+
+   * - Node
+     - Total
+     - To vdd
+     - To vss
+     - Largest couplings
+   * - iin
+     - 0.427
+     - 0.258
+     - 0.077
+     - int2 52.5, int3 18.5, icasc 5.1, int5 2.2
+   * - int2
+     - 0.468
+     - 0.241
+     - 0.054
+     - int3 59.5, iin 52.5, int5 19.4, own copy drain 12.3
+   * - int3
+     - 0.861
+     - 0.513
+     - 0.118
+     - int2 59.5, int4 58.8, int5 38.9, source 23.1
+   * - int4
+     - 0.524
+     - 0.277
+     - 0.063
+     - int5 75.2, int3 58.8, own copy drain 12.6, int2 11.0
+   * - int5
+     - 0.772
+     - 0.495
+     - 0.102
+     - int4 75.2, int3 38.9, int2 19.4, output copy drain 11.4
+   * - inv2
+     - 0.076
+     - 0.011
+     - 0.022
+     - icasc 8.5, own devices' drains 5 to 6
+   * - inv3
+     - 0.068
+     - 0.018
+     - 0.013
+     - own devices' drains 8 to 9, inv2 3.5
+   * - inv4
+     - 0.097
+     - 0.021
+     - 0.021
+     - pcasc 12.6, own devices' drains 8 to 9
+   * - iout
+     - 0.104
+     - 0.034
+     - 0.060
+     - output copy drain 8.9, pcasc 0.5, others under 0.3
+
+The integrator nodes carry 0.43 to 0.86 pF of wiring against 0.74 to 1.07 pF on the previous core,
+so the trims set from the old figures leave the edge high (104.21 kHz at tt). ``WIRING_PF`` in
+``scripts/synth.py`` now holds these totals. The inverter diodes carry 76, 68 and 97 fF, more than the
+60 and 40 fF with which the lags in ``LAG_NS`` were measured. iin to int5 is 2.2 fF.
+
+.. list-table:: ac bench on the extracted core (``signoff sim signoff/batten_ladder.toml ac --corner C --samples 0``)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Ripple, dB
+     - Edge, kHz
+     - 300 kHz, dB
+     - 500 kHz, dB
+     - 1 MHz, dB
+   * - tt
+     - 27
+     - 0.958
+     - 104.21
+     - 64.2
+     - 84.7
+     - 88.1
+   * - ff_hot
+     - 28
+     - 0.939
+     - 106.60
+     - 63.2
+     - 84.3
+     - 89.5
+
+Magic gives each of the 26 rhigh segments a body node of its own, as before, so 26 ``rfloat``
+resistors remain in the extracted core.
+
+Both planted faults of the core were rebased. With ``tests/faults/short_centre_capacitor.patch`` (C3
+drawn with 5 of its 8 plates), ``signoff sim ... ac --corner tt`` gave a ripple of 3.41 dB against
+the row's 1.5 dB. With ``tests/faults/sink_cascode_on_one_unit.patch`` (every sink cascode on the
+first sink unit's drain), ``signoff extract`` reported that the layout does not match the schematic.
+
 Tools
 -----
 
