@@ -65,8 +65,8 @@ set shielded_nets {iout}
 # outermost, so that it lies beside iout only.  Any supply capacitance on
 # that drain turns the signal of the shared pcasc line into output current.
 set output_nets {iout_copy iout}
-# Nets whose trunks get a shield trunk on either side: the inverter diodes,
-# which are high-impedance, and the copies that cross between the stacks.
+# The copies into the inverters cross between the stacks, so their trunks
+# get a shield trunk on either side.
 set guarded_nets {int2_copy int3_copy int4_copy}
 
 set nodes {iin int2 int3 int4 int5}
@@ -659,9 +659,10 @@ proc line_of {net column} {
 
 # TRANSISTOR BLOCK
 # Rows are stacked under the plate array in two columns.  The left stack
-# (pMOS rows and sinks) packs its trunks leftwards from its rows, the right
-# stack (inverters) rightwards from its own.  Trunks keep clear of the vdd
-# lines and far from the node lines.
+# (pMOS mirrors, pre-bias switches and sinks) packs its trunks leftwards
+# from its rows, the right stack (inverters, pMOS cascodes and the output
+# mirror) rightwards from its own.  Trunks keep clear of the vdd lines and
+# far from the node lines.
 set top_y [expr {$array_y1 - 30.0}]
 set stack_x0 [dict create left [expr {$array_x0 + $pitch_x + 40.0}]]
 set stack_y [dict create]
@@ -715,7 +716,7 @@ proc stack_span {name} {
     dict for {row info} $rows {
         if {[dict get $row_stack $row] ne $name} continue
         set xs {}
-        if {[dict exists $info bbox]} { lappend xs {*}[lrange [dict get $info bbox] 0 0] [lindex [dict get $info bbox] 2] }
+        if {[dict exists $info bbox]} { lappend xs [lindex [dict get $info bbox] 0] [lindex [dict get $info bbox] 2] }
         foreach track [dict get $info tracks] { lappend xs {*}[lrange $track 2 3] }
         foreach x $xs {
             if {$x1 eq "" || $x < $x1} { set x1 $x }
@@ -745,7 +746,7 @@ proc place_mirror {gate drains} {
 }
 
 # The output copy's mirror goes with the cascodes into the other stack, so
-# that its drain never crosses a node line.
+# that its drain stays short and off the links between the stacks.
 foreach {gate drains} $pmos_mirrors {
     if {$gate ne $output_mirror} { place_mirror $gate $drains }
 }
