@@ -1067,6 +1067,13 @@ so the trims set from the old figures leave the edge high (104.21 kHz at tt). ``
      - 63.2
      - 84.3
      - 89.5
+   * - ss_cold
+     - 26
+     - 0.990
+     - 103.25
+     - 64.5
+     - 84.1
+     - 86.4
 
 Magic gives each of the 26 rhigh segments a body node of its own, as before, so 26 ``rfloat``
 resistors remain in the extracted core.
