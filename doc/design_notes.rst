@@ -880,7 +880,7 @@ integrators and the INT3 source with its own diode), five sink units in one row 
 INT4 and the source's diode), three inverters of 1.24u/8u units with 2.5u/2u cascodes and 1u by 147u
 rhigh, and 26 unit plates with five trims. Unless said otherwise the figures come from ``signoff
 extract signoff/ladder_core.toml ladder_core`` on the GDS of ``make layout``, with the netlist of the
-core at commit 2808727, and the MIM areas from KLayout over layer 36/0 of
+core at commit 2808727 (unchanged at 0057a59, on whose tree the ac figures below were run), and the MIM areas from KLayout over layer 36/0 of
 ``build/layout/ladder_core.gds``, split per plate instance.
 
 The plates form a 5 by 7 array. Every capacitor keeps the 2 um ring and the frame-only inner dummy
@@ -1039,7 +1039,7 @@ Failures met while drawing it:
      - output copy drain 8.9, pcasc 0.5, others under 0.3
 
 The integrator nodes carry 0.43 to 0.86 pF of wiring against 0.74 to 1.07 pF on the previous core,
-so the trims set from the old figures leave the edge high (104.21 kHz at tt). ``WIRING_PF`` in
+so the trims set from the old figures leave the edge high (104.24 kHz at tt). ``WIRING_PF`` in
 ``scripts/synth.py`` now holds these totals. The inverter diodes carry 76, 68 and 97 fF, more than the
 60 and 40 fF with which the lags in ``LAG_NS`` were measured. iin to int5 is 2.2 fF.
 
@@ -1056,21 +1056,21 @@ so the trims set from the old figures leave the edge high (104.21 kHz at tt). ``
    * - tt
      - 27
      - 0.958
-     - 104.21
+     - 104.24
      - 64.2
      - 84.7
      - 88.1
    * - ff_hot
      - 28
      - 0.939
-     - 106.60
+     - 106.64
      - 63.2
      - 84.3
      - 89.5
    * - ss_cold
      - 26
      - 0.990
-     - 103.25
+     - 103.27
      - 64.5
      - 84.1
      - 86.4
