@@ -880,8 +880,8 @@ integrators and the INT3 source with its own diode), five sink units in one row 
 INT4 and the source's diode), three inverters of 1.24u/8u units with 2.5u/2u cascodes and 1u by 147u
 rhigh, and 26 unit plates with five trims. Unless said otherwise the figures come from ``signoff
 extract signoff/ladder_core.toml ladder_core`` on the GDS of ``make layout``, with the netlist of the
-core at commit 2808727 (unchanged at 0057a59, on whose tree the ac figures below were run), and the MIM areas from KLayout over layer 36/0 of
-``build/layout/ladder_core.gds``, split per plate instance.
+core at commit 2808727 (unchanged at 0057a59, whose tree the ac figures below ran on), and the MIM
+areas from KLayout over layer 36/0 of ``build/layout/ladder_core.gds``, split per plate instance.
 
 The plates form a 5 by 7 array. Every capacitor keeps the 2 um ring and the frame-only inner dummy
 cells of the previous core, and no INT1 plate shares an edge with an INT5 plate.
