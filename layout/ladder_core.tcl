@@ -83,6 +83,7 @@ set line_offset 3.0
 set line_pitch 4.0
 set trunk_width 0.44
 set link_pitch 3.0
+set right_stack_width 65.0                     ;# the output mirror row, the widest there
 set node_clearance 2.5                         ;# least gap from a trunk to a node line
 set top_plate_inset 0.8                        ;# TopMetal1 inside a unit plate's Metal5
 set dummy_frame 20.0                           ;# band of a dummy cell's metal frame
@@ -172,7 +173,7 @@ proc symmetric_order {nets} {
 # net of every diffusion strip (shared) or the drain and source of every
 # finger (separate).  A finger whose gate is the tie net is a dummy.
 proc mos_row {row kind w l gates strips x y tie {shared 1}} {
-    global rows guard_y
+    global rows guard_y align_right
     set nf [llength $gates]
     box values [um $x] [um $y] [um $x] [um $y]
     # Short gates get no via on their contact: its metal2 would sit too
@@ -181,6 +182,15 @@ proc mos_row {row kind w l gates strips x y tie {shared 1}} {
     magic::gencell sg13g2::$kind $row w $w l $l nf $nf guard 1 botc 0 \
         doverlap $shared set_y_to_guard $guard_y viagate [expr {$raised ? 0 : 100}]
     set bb [bbox_of $row]
+    if {$align_right ne ""} {
+        set shift [expr {round(($align_right - [lindex $bb 2]) * 100) / 100.0}]
+        if {$shift > 0} {
+            select cell $row
+            move e [um $shift]
+            select clear
+            set bb [bbox_of $row]
+        }
+    }
     set pins {}
     if {$nf > 1} { set suffix 0 } else { set suffix "" }
     if {$shared} {
@@ -670,6 +680,7 @@ set stack left
 set rows_x0 [dict get $stack_x0 left]
 set y $top_y
 set row_stack [dict create]
+set align_right ""
 
 proc start_stack {name x0} {
     global stack stack_x0 stack_y rows_x0 y top_y
@@ -787,7 +798,7 @@ place_mos sinks sg13_hv_nmos $sink_finger $gates $strips vss 0
 
 # NMOS inverters: cascode row, unit row and resistor row for each
 proc place_inverter {diode outputs order} {
-    global inverter_cascode inverter_unit inverter_resistor rows rows_x0 y row_gap row_stack stack
+    global inverter_cascode inverter_unit inverter_resistor rows rows_x0 y row_gap row_stack stack align_right
     set units {}
     set index 0
     foreach out $outputs { lappend units $index; incr index }
@@ -827,7 +838,9 @@ proc place_inverter {diode outputs order} {
                     }
                 }
                 lappend ends {vss vss}
-                resistor_row ${diode}_resistors [dict get $inverter_resistor w] $r_len $ends $rows_x0 \
+                set x $rows_x0
+                if {$align_right ne ""} { set x [expr {max($x, $align_right - 2.5 * [llength $ends])}] }
+                resistor_row ${diode}_resistors [dict get $inverter_resistor w] $r_len $ends $x \
                     [expr {$y - $r_len - 6.0}] 2.5
                 dict set row_stack ${diode}_resistors $stack
                 set y [expr {[dict get $rows ${diode}_resistors bottom] - $row_gap}]
@@ -837,10 +850,12 @@ proc place_inverter {diode outputs order} {
 }
 
 # The cascodes and inverters form their own stack, right of everything drawn
-# so far.  The output mirror and the pMOS cascodes sit under the first
+# so far, with their rows flush right, so that tracks to its trunks stay
+# short.  The output mirror and the pMOS cascodes sit under the first
 # inverter, whose rows are stacked upside down, so that every inverter
 # diode's trunk stays short.
 start_stack right [expr {[lindex [stack_span left] 1] + 4.0}]
+set align_right [expr {$rows_x0 + $right_stack_width}]
 set first 1
 foreach {diode outputs} $inverters {
     if {!$first} {
