@@ -981,9 +981,12 @@ Failures met while drawing it:
   pcasc, and the supply capacitance at the output cascode's source turns it into output current. The
   drain had crossed to the right stack on a trunk and link between vss trunks. The
   output mirror and its trim device now stand in the right stack next to the cascodes, and the drain
-  takes the outermost track of its rows with iout beside it and no shield, which leaves 79 fF on it
-  and gives 88.1 dB. The inverter diodes lost their shield trunks too, which had added up to 25 fF
+  takes the outermost track of its rows with iout beside it and no shield, which left 79 fF on it
+  and gave 88.1 dB. The inverter diodes lost their shield trunks too, which had added up to 25 fF
   of vss each.
+- **Long tracks in the inverter stack.** Its rows stood flush left, so the tracks of its narrow rows
+  ran 50 to 120 um side by side to the trunks, and inv3 and inv4 carried 68 and 97 fF. The rows of
+  that stack now stand flush right, which gives 50 and 82 fF, and 89.7 dB at 1 MHz (tt).
 
 .. list-table:: Extracted wiring of the revised core, pF (largest couplings in fF)
    :header-rows: 1
@@ -994,55 +997,60 @@ Failures met while drawing it:
      - To vss
      - Largest couplings
    * - iin
-     - 0.427
-     - 0.258
-     - 0.077
-     - int2 52.5, int3 18.5, icasc 5.1, int5 2.2
+     - 0.399
+     - 0.238
+     - 0.074
+     - int2 52.9, int3 16.8, inverter copy drains 2.4
    * - int2
-     - 0.468
-     - 0.241
-     - 0.054
-     - int3 59.5, iin 52.5, int5 19.4, own copy drain 12.3
+     - 0.518
+     - 0.269
+     - 0.072
+     - int3 62.5, iin 52.9, int5 18.7, own copy drain 12.4
    * - int3
-     - 0.861
-     - 0.513
-     - 0.118
-     - int2 59.5, int4 58.8, int5 38.9, source 23.1
+     - 0.848
+     - 0.498
+     - 0.114
+     - int2 62.5, int4 59.3, int5 37.6, source 23.1
    * - int4
-     - 0.524
-     - 0.277
-     - 0.063
-     - int5 75.2, int3 58.8, own copy drain 12.6, int2 11.0
+     - 0.551
+     - 0.293
+     - 0.071
+     - int5 76.5, int3 59.3, own copy drain 12.6, int2 11.3
    * - int5
-     - 0.772
-     - 0.495
-     - 0.102
-     - int4 75.2, int3 38.9, int2 19.4, output copy drain 11.4
+     - 0.767
+     - 0.497
+     - 0.104
+     - int4 76.5, int3 37.6, int2 18.7, output copy drain 11.3
    * - inv2
      - 0.076
-     - 0.011
-     - 0.022
-     - icasc 8.5, own devices' drains 5 to 6
+     - 0.015
+     - 0.023
+     - icasc 8.5, own devices' drains about 5
    * - inv3
-     - 0.068
-     - 0.018
+     - 0.050
      - 0.013
-     - own devices' drains 8 to 9, inv2 3.5
+     - 0.012
+     - own devices' drains about 5, inv2 3.5
    * - inv4
-     - 0.097
+     - 0.082
+     - 0.018
      - 0.021
-     - 0.021
-     - pcasc 12.6, own devices' drains 8 to 9
+     - pcasc 12.6, own devices' drains about 5
+   * - output copy drain
+     - 0.078
+     - 0.042
+     - 0.011
+     - int5 11.3, iout 5.8, icasc 4.4, pcasc 1.2
    * - iout
-     - 0.104
-     - 0.034
-     - 0.060
-     - output copy drain 8.9, pcasc 0.5, others under 0.3
+     - 0.097
+     - 0.030
+     - 0.059
+     - output copy drain 5.8, pcasc 0.5, others under 0.2
 
-The integrator nodes carry 0.43 to 0.86 pF of wiring against 0.74 to 1.07 pF on the previous core,
-so the trims set from the old figures leave the edge high (104.24 kHz at tt). ``WIRING_PF`` in
-``scripts/synth.py`` now holds these totals. The inverter diodes carry 76, 68 and 97 fF, more than the
-60 and 40 fF with which the lags in ``LAG_NS`` were measured. iin to int5 is 2.2 fF.
+The integrator nodes carry 0.40 to 0.85 pF of wiring against 0.74 to 1.07 pF on the previous core,
+so the trims set from the old figures leave the edge high (104.31 kHz at tt). ``WIRING_PF`` in
+``scripts/synth.py`` now holds these totals. The inverter diodes carry 76, 50 and 82 fF, against the
+60, 40 and 60 fF with which the lags in ``LAG_NS`` were measured. iin to int5 is 1.5 fF.
 
 .. list-table:: ac bench on the extracted core (``signoff sim signoff/batten_ladder.toml ac --corner C --samples 0``)
    :header-rows: 1
@@ -1056,25 +1064,25 @@ so the trims set from the old figures leave the edge high (104.24 kHz at tt). ``
      - 1 MHz, dB
    * - tt
      - 27
-     - 0.958
-     - 104.24
+     - 0.945
+     - 104.31
      - 64.2
-     - 84.7
-     - 88.1
+     - 85.7
+     - 89.7
    * - ff_hot
      - 28
-     - 0.939
-     - 106.64
+     - 0.949
+     - 106.68
      - 63.2
-     - 84.3
-     - 89.5
+     - 85.1
+     - 91.5
    * - ss_cold
      - 26
-     - 0.990
-     - 103.27
+     - 0.966
+     - 103.37
      - 64.5
-     - 84.1
-     - 86.4
+     - 85.1
+     - 87.6
 
 Magic gives each of the 26 rhigh segments a body node of its own, as before, so 26 ``rfloat``
 resistors remain in the extracted core.

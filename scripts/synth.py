@@ -20,7 +20,7 @@ RIPPLE_BAND_HZ = (1.0, 90e3)
 LAG_NS = (112.6, 74.0, 112.6)
 UNIT_PF = 24.2
 DEVICE_PF = (1.72, 1.99, 4.03, 1.99, 3.75)
-WIRING_PF = (0.427, 0.468, 0.861, 0.524, 0.772)
+WIRING_PF = (0.399, 0.518, 0.848, 0.551, 0.767)
 NODE_PF = tuple(round(device + wire, 3) for device, wire in zip(DEVICE_PF, WIRING_PF))
 # Tone peak over the least calibrated branch current (50 nA on about 0.4 uA at ff_cold), at which
 # the fits are ranked by THD.
