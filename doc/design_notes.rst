@@ -1088,7 +1088,7 @@ Magic gives each of the 26 rhigh segments a body node of its own, as before, so 
 resistors remain in the extracted core.
 
 Both planted faults of the core were rebased. With ``tests/faults/short_centre_capacitor.patch`` (C3
-drawn with 5 of its 8 plates), ``signoff sim ... ac --corner tt`` gave a ripple of 3.41 dB against
+drawn with 5 of its 8 plates), ``signoff sim ... ac --corner tt`` gave a ripple of 3.42 dB against
 the row's 1.5 dB. With ``tests/faults/sink_cascode_on_one_unit.patch`` (every sink cascode on the
 first sink unit's drain), ``signoff extract`` reported that the layout does not match the schematic.
 
