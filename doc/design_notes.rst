@@ -973,17 +973,16 @@ Failures met while drawing it:
 - **Trim plates off centre.** Placed after the odd counts' triples, the trims landed two cells out
   and C2's centroid sat 0.21 cells off. They are now placed first, as described above.
 - **Stop band held by the output copy's drain.** The first extraction on the committed netlist gave
-  84.2 dB at 1 MHz (``ac``, tt) against 90.7 dB with the schematic core in the same deck. In hand runs
-  of the bench's deck with parts of the extracted capacitance removed, the 0.23 pF on the output
-  copy's drain (int5_to_iout_drain) accounted for it: removing only its capacitance to vdd and vss
-  gave 91.2 dB, removing only its couplings to signal nets did not help (82.7 dB), and holding pcasc
-  with 1 nF in the deck gave 89.9 dB. The other three cascodes put the earlier states' signal on
-  pcasc, and the supply capacitance at the output cascode's source turns it into output current. The
-  drain had crossed to the right stack on a trunk and link between vss trunks. The
-  output mirror and its trim device now stand in the right stack next to the cascodes, and the drain
-  takes the outermost track of its rows with iout beside it and no shield, which left 79 fF on it
-  and gave 88.1 dB. The inverter diodes lost their shield trunks too, which had added up to 25 fF
-  of vss each.
+  84.2 dB at 1 MHz (``ac``, tt) against 90.7 dB with the schematic core in the same deck. We reran the
+  bench's deck by hand (tt, code 27) with parts of the extracted capacitance removed. Removing only
+  the 0.23 pF from the output copy's drain (int5_to_iout_drain) to vdd and vss gave 91.2 dB, removing
+  only its couplings to signal nets did not help (82.7 dB), and holding pcasc with 1 nF gave 89.9 dB.
+  This points to pcasc, on which the other three cascodes put the earlier states' signal, and which
+  the supply capacitance at the output cascode's source turns into output current. The drain had
+  crossed to the right stack on a trunk and link between vss trunks. The output mirror and its trim
+  device now stand in the right stack next to the cascodes, and the drain takes the outermost track of
+  its rows with iout beside it and no shield, which left 79 fF on it and gave 88.1 dB. The inverter
+  diodes lost their shield trunks too, which had added up to 25 fF of vss each.
 - **Long tracks in the inverter stack.** Its rows stood flush left, so the tracks of its narrow rows
   ran 50 to 120 um side by side to the trunks, and inv3 and inv4 carried 68 and 97 fF. The rows of
   that stack now stand flush right, which gives 50 and 82 fF, and 89.7 dB at 1 MHz (tt).
