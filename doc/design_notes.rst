@@ -1014,12 +1014,12 @@ Failures met while drawing it:
    * - int4
      - 0.551
      - 0.293
-     - 0.071
+     - 0.073
      - int5 76.5, int3 59.3, own copy drain 12.6, int2 11.3
    * - int5
      - 0.767
      - 0.497
-     - 0.104
+     - 0.111
      - int4 76.5, int3 37.6, int2 18.7, output copy drain 11.3
    * - inv2
      - 0.076
