@@ -1543,8 +1543,16 @@ Failures met while building it:
   options tt converged (0.192 %, below) but ff_cold then failed, and without it ff_cold gave 0.244 %.
   The bench is left as it was, so ``thd`` fails at tt on this netlist. Nodesets on the states did not
   help, and a nodeset on the source's diode alone did in the tt deck, which points at the source's
-  diode starting far from its bias. Every Newton failure seen needs the source's diode fed from nbias;
-  the DC balance itself is well conditioned.
+  diode starting far from its bias. Every Newton failure seen needs the source's diode fed from
+  nbias, and the DC balance itself is well conditioned. With the cascode of the source's feed unit
+  taken out (its drain on the source's diode, commit 9041eb5) every corner converged in plain decks
+  at reltol 1e-5 and the thd bench ran at tt (0.171 % at 50 nA, 0.410 % at 100 nA) and ff_cold
+  (0.209 % and 0.518 %), but the step bench's operating point (reltol 1e-5, vntol 1e-9) then failed
+  at tt. That netlist also gave ripples of 1.116 (tt), 1.080 (ss_cold), 1.115 (ss_hot), 1.136
+  (ff_cold) and 1.234 dB (ff_hot) on the schematic with edges of 103.85 to 108.64 kHz, noise of
+  1.268 nA at ss_hot and 1.132 nA at tt, and 21.9 uA at tt. Its feed unit runs at a Vds near 0.9 V
+  against the sinks' 0.26 V, which raises the source against the sinks. The cascode is back, as the
+  revision asks, so the thd bench fails at tt and the step bench passes.
 - **Fits of equal magnitude dropped.** The first ``predistort`` with the THD choice kept only fits
   within 0.1 % of the best cost and so never saw the fit of least THD, whose cost is 1.3 % higher at
   the same ripple and edge. The tolerance is now 5 %.
@@ -1558,8 +1566,11 @@ Open items:
   fitted on the wired schematic (119.5 ns) already differs from ``LAG_NS`` by 6 %, so the trims and
   ``LAG_NS`` must be set again from the extracted core.
 - ``tests/faults/inverter_copy_half_resistor.patch`` applies to the new netlist (73.5 um against
-  147 um), but whether it still fails model_edge was not run, because that needs the drawn core. INV4
-  now has three copies, so the fault moves the fitted INV4 gain by about a third of one copy's error.
+  147 um). To stand in for the drawn core, the model bench was run at tt on the wired copy and the
+  patch was applied to that copy's schematic after the bench had written its netlist, so the
+  transistors kept the whole resistor and the model lifted the half one. The model's INV4 gain read
+  1.219 and its edge 108.39 kHz against 103.50 kHz, an error of 4.73 % against the row's 3 %. The
+  run on the drawn core is still to be made.
 - The whole IP's MIM is still above 174800 um2 with the replica (76089 um2) and the tree.
 
 Verilog-A model
@@ -1662,8 +1673,8 @@ Failures met while the bench was built:
   to within 0.13 dB and the DC gain to within 0.07 dB.
 
 The planted fault ``tests/faults/inverter_copy_half_resistor.patch`` gives one INV4 copy's resistor in
-the schematic the length of one drawn half. The drawn core is unchanged, the model's INV4 gain reads
-1.31 (1.28 at ff_cold), and the model misses the transistors by 6.89 % at tt and 6.16 % at ff_cold (the
+the schematic the length of one drawn half. On the core at 0.8 uA, with the drawn core unchanged, the
+model's INV4 gain read 1.31 (1.28 at ff_cold), and the model missed the transistors by 6.89 % at tt and 6.16 % at ff_cold (the
 two corners run on a patched copy).
 
 Records on the model
