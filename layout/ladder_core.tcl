@@ -56,9 +56,8 @@ set inverters {
     inv4 {inv4 int3 int4 int5}
 }
 # Sink units: the node each one pulls from.  The last feeds the diode of
-# the pMOS source into INT3 and has no cascode.
+# the pMOS source into INT3.
 set sinks {int2 int2 int4 int4 source}
-set uncascoded_sinks {source}
 # The output trunk runs between two vss trunks, furthest from the rows.
 set shield_net vss
 set shielded_nets {iout}
@@ -774,17 +773,11 @@ lappend gates vdd
 lappend strips vdd vdd
 place_mos prebias sg13_lv_pmos $prebias_switch $gates $strips vdd 0
 
-# sinks, the units of each node placed symmetrically about the row centre,
-# with a dummy cascode over an uncascoded unit
+# sinks, the units of each node placed symmetrically about the row centre
 set units [symmetric_order $sinks]
 set gates [list vss]
 set strips [list vss vss]
 foreach unit $units {
-    if {[lindex $sinks $unit] in $uncascoded_sinks} {
-        lappend gates vss
-        lappend strips vss vss
-        continue
-    }
     lappend gates ncasc
     lappend strips [lindex $sinks $unit] sink_y$unit
 }
@@ -796,10 +789,8 @@ set sink_finger [dict create w [expr {double([dict get $sink_unit w]) / [dict ge
 set gates [list vss]
 set strips [list vss vss]
 foreach unit $units {
-    set drain sink_y$unit
-    if {[lindex $sinks $unit] in $uncascoded_sinks} { set drain [lindex $sinks $unit] }
     lappend gates nbias
-    lappend strips $drain vss
+    lappend strips sink_y$unit vss
 }
 lappend gates vss
 lappend strips vss vss
