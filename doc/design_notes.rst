@@ -878,12 +878,11 @@ Less-capacitance core
 
 The script now draws the core of the less-capacitance revision: six pMOS mirror rows (the five
 integrators and the INT3 source with its own diode), five sink units in one row (two at INT2, two at
-INT4 and the source's diode, whose unit has no cascode and a dummy above it), three inverters of
-1.24u/8u units with 2.5u/2u cascodes and 1u by 147u rhigh, and 26 unit plates with five trims. Unless
-said otherwise the figures come from ``signoff extract signoff/ladder_core.toml ladder_core`` on the
-GDS of ``make layout``, with the netlist of the core at commit 9041eb5, and the MIM areas from
-KLayout over layer 36/0 of ``build/layout/ladder_core.gds``, split per plate instance. The steps
-below were drawn on the netlist as it stood then (267a75c, with a cascode on the source's sink).
+INT4 and the source's diode), three inverters of 1.24u/8u units with 2.5u/2u cascodes and 1u by 147u
+rhigh, and 26 unit plates with five trims. Unless said otherwise the figures come from ``signoff
+extract signoff/ladder_core.toml ladder_core`` on the GDS of ``make layout``, with the netlist of the
+core at commit fbda00f (the same core as 267a75c), and the MIM areas from KLayout over layer 36/0 of
+``build/layout/ladder_core.gds``, split per plate instance.
 
 The plates form a 5 by 7 array. Every capacitor keeps the 2 um ring and the frame-only inner dummy
 cells of the previous core, and no INT1 plate shares an edge with an INT5 plate.
@@ -1014,12 +1013,12 @@ Failures met while drawing it:
    * - int4
      - 0.551
      - 0.293
-     - 0.073
+     - 0.071
      - int5 76.5, int3 59.3, own copy drain 12.6, int2 11.3
    * - int5
      - 0.767
      - 0.497
-     - 0.111
+     - 0.104
      - int4 76.5, int3 37.6, int2 18.7, output copy drain 11.3
    * - inv2
      - 0.076
@@ -1048,11 +1047,11 @@ Failures met while drawing it:
      - output copy drain 5.8, pcasc 0.5, others under 0.2
 
 The integrator nodes carry 0.40 to 0.85 pF of wiring against 0.74 to 1.07 pF on the previous core,
-so the trims set from the old figures leave the edge high (104.62 kHz at tt). ``WIRING_PF`` in
+so the trims set from the old figures leave the edge high (104.31 kHz at tt). ``WIRING_PF`` in
 ``scripts/synth.py`` now holds these totals. The inverter diodes carry 76, 50 and 82 fF, against the
 60, 40 and 60 fF with which the lags in ``LAG_NS`` were measured. iin to int5 is 1.5 fF.
 
-.. list-table:: ac bench on the extracted core (``signoff sim signoff/batten_ladder.toml ac --corner C --samples 0``, core at 9041eb5)
+.. list-table:: ac bench on the extracted core (``signoff sim signoff/batten_ladder.toml ac --corner C --samples 0``)
    :header-rows: 1
 
    * - Corner
@@ -1064,34 +1063,31 @@ so the trims set from the old figures leave the edge high (104.62 kHz at tt). ``
      - 1 MHz, dB
    * - tt
      - 27
-     - 1.004
-     - 104.62
-     - 63.9
-     - 85.4
-     - 89.5
+     - 0.945
+     - 104.31
+     - 64.2
+     - 85.7
+     - 89.7
    * - ff_hot
      - 28
      - 0.949
-     - 107.00
-     - 62.9
-     - 84.8
-     - 91.3
+     - 106.68
+     - 63.2
+     - 85.1
+     - 91.5
    * - ss_cold
      - 26
-     - 1.036
-     - 103.66
-     - 64.2
-     - 84.9
-     - 87.4
-
-The same benches on the netlist before the source's sink lost its cascode (2808727) gave a ripple of
-0.945, 0.949 and 0.966 dB and edges of 104.31, 106.68 and 103.37 kHz at tt, ff_hot and ss_cold.
+     - 0.966
+     - 103.37
+     - 64.5
+     - 85.1
+     - 87.6
 
 Magic gives each of the 26 rhigh segments a body node of its own, as before, so 26 ``rfloat``
 resistors remain in the extracted core.
 
 Both planted faults of the core were rebased. With ``tests/faults/short_centre_capacitor.patch`` (C3
-drawn with 5 of its 8 plates), ``signoff sim ... ac --corner tt`` gave a ripple of 3.23 dB against
+drawn with 5 of its 8 plates), ``signoff sim ... ac --corner tt`` gave a ripple of 3.42 dB against
 the row's 1.5 dB. With ``tests/faults/sink_cascode_on_one_unit.patch`` (every sink cascode on the
 first sink unit's drain), ``signoff extract`` reported that the layout does not match the schematic.
 
