@@ -44,14 +44,14 @@ def restoration():
             "dc_restore"]
 
 
-def circuit(code, photodiode=PHOTODIODE, supply=None, restore=None):
+def circuit(code, photodiode=PHOTODIODE, supply=None, restore=None, restoration_block=True):
     """SPICE lines for the whole IP at CODE, with the bench's photodiode, reference and ADC.
 
     PHOTODIODE is the source element between iin and 0, so that each bench picks its own
     stimulus. The replica is held (memories open, no step) and the latch idles, as the
     controller leaves them after calibration. RESTORE gives the source values of the
     restoration's mode, sample, start and boost inputs, each a SPICE source value in volts; by
-    default the mode is off.
+    default the mode is off. RESTORATION_BLOCK False leaves the restoration out of the deck.
     """
     supply = vdd() if supply is None else supply
     edge = 200e-12
@@ -60,9 +60,10 @@ def circuit(code, photodiode=PHOTODIODE, supply=None, restore=None):
     # currents far below the default abstol of 1 pA.
     lines = [".options abstol=1e-15", ""]
     lines += ["* SUPPLY", f"vsupply vdd 0 {supply:.6g}", f"vbench bench 0 {supply:.6g}"]
-    lines += [f"vmeter_{block} vdd vdd_{block} 0" for block in BLOCKS]
+    present = [block for block in BLOCKS if restoration_block or block != "restore"]
+    lines += [f"vmeter_{block} vdd vdd_{block} 0" for block in present]
     lines.append("")
-    lines += blocks() + core() + restoration()
+    lines += blocks() + core() + (restoration() if restoration_block else [])
     lines.append("")
 
     # The reference and the drive cells hang on their own bench rail, so that the
@@ -78,7 +79,7 @@ def circuit(code, photodiode=PHOTODIODE, supply=None, restore=None):
     restore = restore or RESTORE_OFF
     if set(restore) != set(RESTORE_OFF):
         raise SimulationError(f"restoration inputs {sorted(restore)}, {sorted(RESTORE_OFF)} expected")
-    for pin, value in restore.items():
+    for pin, value in (restore.items() if restoration_block else []):
         lines.append(f"vrestore_{pin} restore_{pin}_source 0 {value}")
         lines.append(f"xrestore_{pin} restore_{pin} restore_{pin}_source bench 0 sg13g2_buf_1")
 

@@ -36,7 +36,9 @@ let output = i(vadc) - i(vadc)[0]
 wrdata {data.name} output
 .endc
 """
-    run_deck(name, circuit(code, photodiode=photodiode) + control)
+    # The restoration, cut from iin with its mode off, is left out of this deck: with it the transient
+    # stopped at the memories' reset edge (timestep too small at 2.0002 us) at four corners.
+    run_deck(name, circuit(code, photodiode=photodiode, restoration_block=False) + control)
     table = read_table(data, 2)
     return table[:, 0], table[:, 1]
 

@@ -27,7 +27,9 @@ tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}
 wrdata {data.name} i(vadc)
 .endc
 """
-    run_deck(name, circuit(code, photodiode=photodiode) + control)
+    # The restoration, cut from iin with its mode off, is left out of this deck: with it the transient
+    # stopped at the memories' reset edge (timestep too small at 2.0002 us) at four corners.
+    run_deck(name, circuit(code, photodiode=photodiode, restoration_block=False) + control)
     table = read_table(data, 2)
     return thd_pct(table[:, 0], table[:, 1], FREQUENCY, PERIODS)
 

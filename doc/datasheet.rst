@@ -18,6 +18,9 @@ is then held and appears on six output pins.
 
 ::
 
+     dc_restore (restore, sample, restore_ready): sources the photodiode's mean current
+           |
+           v
                +----------------------- ladder_core ------------------------+
     iin  ----->| INT1 -> INT2/INV2 -> INT3/INV3 -> INT4/INV4 -> INT5 --------+-----> iout
     (10 pF PD) |   five pMOS lossy integrators, three current inverters    |
@@ -70,6 +73,16 @@ between ``vss`` and ``vdd``. The outputs are driven by sg13g2_buf_1 cells.
      - input
      - logic, rising edge
      - Restarts the calibration from hold.
+   * - ``restore``
+     - input
+     - logic, active high
+     - Turns the DC restoration on. Low, the restoration is cut from ``iin`` and the IP is the filter
+       alone.
+   * - ``sample``
+     - input
+     - logic, rising edge
+     - Opens the restoration's sampling window for 256 clock cycles (three cycles of latency). The DC
+       is sampled again on every rising edge, for example with the light source off.
    * - ``code0`` .. ``code5``
      - output
      - logic
@@ -83,6 +96,11 @@ between ``vss`` and ``vdd``. The outputs are driven by sg13g2_buf_1 cells.
      - logic
      - Set with ``done`` when the code ended at 0 or 63, where the edge may lie outside the range that
        the DAC can correct.
+   * - ``restore_ready``
+     - output
+     - logic
+     - High while the restoration holds its sample. Low through the calibration, 256 cycles past
+       ``done`` and 256 cycles after each sample request, while the output is not the filter's.
    * - ``vdd``
      - supply
      - 1.1 to 1.3 V
@@ -109,7 +127,8 @@ Operating conditions
    * - Calibration clock ``clk``
      - 1 MHz, 50 % duty cycle, 200 ps edges, through an sg13g2_buf_1
    * - Input signal
-     - zero-mean photodiode current, 50 nA peak at 20 kHz for the distortion limit
+     - zero-mean photodiode current, 50 nA peak at 20 kHz for the distortion limit, with ``restore``
+       low; with ``restore`` high, 2 uA of DC under the same tone
    * - Source
      - photodiode of 10 pF with 1 GOhm in parallel
    * - Load
@@ -172,6 +191,51 @@ transient of the last signoff run were 28 (tt), 26 (ss_cold), 56 (ss_hot), 9 (ff
    Calibration of the whole circuit at tt, with the logic in ngspice through d_cosim and a 50 nA tone
    on ``iin``. The comparison node and the dummy node (top), the code and ``done`` (middle) and the
    output current (bottom). The run is named under the plot.
+
+DC restoration
+--------------
+
+A photodiode only draws current out of ``iin``, so its signal always sits on DC. Without the
+restoration the ladder runs INT1, INT3, INT4 and INT5 at I_B plus half of the DC and INT2 at I_B less
+half, and the edge rises by about 2.6 % for every 100 nA. With ``restore`` high, a sampled current
+memory sources the photodiode's mean current back into ``iin``. It samples while ``restore_ready`` is
+low and holds on 21.6 pF of cap_cmim while it is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - Largest DC with the edge inside 97 to 110 kHz, ``restore`` low
+     - 137 nA (ff_hot), 259 nA (tt), 400 nA or more (ss_hot)
+     - restore bench, extracted core
+   * - Largest DC with the edge within 1 % of its zero-DC value, ``restore`` high
+     - 4 uA or more (tt, ss_hot, ff_hot)
+     - restore bench, extracted core
+   * - Sampling window
+     - the calibration, then 256 clock cycles past ``done``, and 256 cycles after each rising edge of
+       ``sample``
+     - controller
+   * - Loop phase margin while sampling, 2 uA
+     - 68.3 to 69.2 degrees
+     - restore bench, loop gain by double injection
+   * - DC left at ``iin`` when the window closes, from a supply ramp
+     - 0.05 nA or less (ss_cold, ff_hot)
+     - restore_system bench, whole circuit
+   * - Droop of the held source at 2 uA
+     - -21.0 nA/s (ff_hot), -3.9 nA/s (tt), -0.09 nA/s (ss_hot)
+     - restore bench, hold-node leakage over its capacitance
+   * - Static offset of the restored point
+     - -13 to -39 nA, the same at zero DC and 2 uA
+     - restore bench
+
+About 38 nA at ``iin`` moves the edge by 1 %, so at 70 C the DC must be sampled again at least once a
+second, and after every change of ambient light. While the window is open the output is not the
+filter's (the loop takes out everything below about 20 kHz), so ``restore_ready`` marks the samples
+to be discarded. The figures at ss_cold with 2 uA and at ff_cold are missing, because the restore
+bench finds no operating point of the closed sampling loop there, and the rows stand open in
+``signoff/pending``.
 
 Performance
 -----------

@@ -4,7 +4,9 @@ batten-ladder is a self-calibrating current-mode anti-aliasing filter for the ph
 wearable optical sensor on IHP SG13G2. It is a fifth-order 1 dB Chebyshev lowpass with its -3 dB edge
 at 103 kHz. A photodiode current (with its 10 pF) enters, the filtered current leaves into the
 diode-connected input mirror of an ADC, and a start-up calibration sets every bias current so that the
-edge holds over process, supply (1.1 to 1.3 V) and temperature (0 to 70 C).
+edge holds over process, supply (1.1 to 1.3 V) and temperature (0 to 70 C). A photodiode only draws
+current, so a DC restoration at the input, turned on by the `restore` pin, sources the photodiode's
+mean current back into `iin` and keeps every branch at its zero-input bias.
 
 The ladder is the lossy-integrator synthesis of a doubly terminated LC ladder. Each of the five
 integrators is a weak-inversion sg13_lv pMOS mirror with a cap_cmim capacitor on its gate node, biased
@@ -15,7 +17,17 @@ own DC solution, and each integrator gate is pre-biased during the calibration's
 integrator, stepped once a trial and compared with a StrongARM latch, steers a successive-approximation
 search in SystemVerilog.
 
+The DC restoration (`blocks/dc_restore.spice`) is a sampled current memory. While the controller's
+window is open (through the calibration and 256 cycles past done, and for 256 cycles after each rising
+edge of `sample`), a loop compares a copy of INT1's diode current with a reference from the core's own
+sink units and sets the gate of a thick-oxide pMOS source into `iin`. When the window closes the gate
+is held on 21.6 pF of cap_cmim, and `restore_ready` rises. With `restore` low the block is cut from
+`iin` and the IP is the filter of the specification, which is how every locked row is judged.
+
 ```
+  dc_restore (restore, sample, restore_ready): sources the photodiode's mean current
+        |
+        v
             +----------------------- ladder_core ------------------------+
  iin  ----->| INT1 -> INT2/INV2 -> INT3/INV3 -> INT4/INV4 -> INT5 --------+-----> iout
  (10 pF PD) |   five pMOS lossy integrators, three current inverters    |
@@ -100,9 +112,10 @@ a signoff run folder.
 | `blocks/mirror_tree.spice` | bias distribution | idac fast start_b nbias ncasc icasc pcasc pstart rbias sbias vdd vss |
 | `blocks/replica.spice` | replica, step, 5/8 copy, current memories | rbias sbias ncasc reset reset_b step step_b node dummy vdd vss |
 | `blocks/strongarm.spice` | latch with output latch | inp inn clk out out_b vdd vss |
-| `blocks/batten_ladder.spice` | top level with the logic | iin iout iref clk rst_n recal code0 .. code5 done cal_limit vdd vss |
+| `blocks/dc_restore.spice` | DC restoration, sampled current memory | iin nbias ncasc pcasc mode sample start boost vdd vss |
+| `blocks/batten_ladder.spice` | top level with the logic | iin iout iref clk rst_n recal restore sample code0 .. code5 done cal_limit restore_ready vdd vss |
 | `layout/ladder_core.tcl` | drawn core (Magic), built by `make layout` | the core's ports, labelled on metal4 |
-| `rtl/cal_sar.sv` | calibration controller | clk rst_n recal decision, code[5:0] done cal_limit cal_hold cal_step cal_strobe cal_fast cal_start |
+| `rtl/cal_sar.sv` | calibration controller | clk rst_n recal decision sample, code[5:0] done cal_limit cal_hold cal_step cal_strobe cal_fast cal_start cal_restore |
 | `model/batten_ladder.va` | Verilog-A model of the core (OpenVAF) | iin iout vdd vss |
 
 The design decisions and the failures met on the way are in `doc/design_notes.rst`, and the review of
