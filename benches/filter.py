@@ -44,17 +44,17 @@ def restoration():
             "dc_restore"]
 
 
-def circuit(code, photodiode=PHOTODIODE, supply=None, restore=None, restoration_block=True):
+def circuit(code, photodiode=PHOTODIODE, supply=None, restore=None, restoration_block=True, edge=200e-12):
     """SPICE lines for the whole IP at CODE, with the bench's photodiode, reference and ADC.
 
     PHOTODIODE is the source element between iin and 0, so that each bench picks its own
     stimulus. The replica is held (memories open, no step) and the latch idles, as the
     controller leaves them after calibration. RESTORE gives the source values of the
     restoration's mode, sample, start and boost inputs, each a SPICE source value in volts; by
-    default the mode is off. RESTORATION_BLOCK False leaves the restoration out of the deck.
+    default the mode is off. RESTORATION_BLOCK False leaves the restoration out of the deck, and EDGE
+    is the rise and fall time of the bench's control edges.
     """
     supply = vdd() if supply is None else supply
-    edge = 200e-12
 
     # The bias line hangs on gigaohm pseudo-resistors, so the operating point must resolve
     # currents far below the default abstol of 1 pA.

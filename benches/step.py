@@ -36,9 +36,10 @@ let output = i(vadc) - i(vadc)[0]
 wrdata {data.name} output
 .endc
 """
-    # The restoration, cut from iin with its mode off, is left out of this deck: with it the transient
-    # stopped at the memories' reset edge (timestep too small at 2.0002 us) at four corners.
-    run_deck(name, circuit(code, photodiode=photodiode, restoration_block=False) + control)
+    # The restoration, cut from iin with its mode off, is left out of this deck, and the memories'
+    # reset edge takes 2 ns: with the restoration in, or at ff_hot with a 200 ps edge, the transient
+    # stopped at that edge (timestep too small at 2.0002 us).
+    run_deck(name, circuit(code, photodiode=photodiode, restoration_block=False, edge=2e-9) + control)
     table = read_table(data, 2)
     return table[:, 0], table[:, 1]
 

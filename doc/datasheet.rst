@@ -233,7 +233,9 @@ low and holds on 21.6 pF of cap_cmim while it is high.
 About 38 nA at ``iin`` moves the edge by 1 %, so at 70 C the DC must be sampled again at least once a
 second, and after every change of ambient light. While the window is open the output is not the
 filter's (the loop takes out everything below about 20 kHz), so ``restore_ready`` marks the samples
-to be discarded. The figures at ss_cold with 2 uA and at ff_cold are missing, because the restore
+to be discarded. The figures come from the restore and restore_system benches of the CI run of
+commit 08ff41b (extracted core, other blocks schematic). The figures at ss_cold with 2 uA and at
+ff_cold are missing, because the restore
 bench finds no operating point of the closed sampling loop there, and the rows stand open in
 ``signoff/pending``.
 

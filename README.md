@@ -43,54 +43,81 @@ is held on 21.6 pF of cap_cmim, and `restore_ready` rises. With `restore` low th
 
 ## Results
 
-Every figure below comes from `signoff run signoff/batten_ladder.toml` on the netlists of this
-commit. The filter core is simulated as extracted from its drawn layout (Magic, capacitance
-only), and every other block as its schematic. Corners are tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C),
-ss_hot (1.1 V, 70 C), ff_cold (1.3 V, 0 C) and ff_hot (1.3 V, 70 C), and mismatch runs use 30 fixed
-seeds at tt (20 for the step).
+The figures below come from `.ci/run` on a clean clone of commit 08ff41b with an empty HOME, which ran
+`signoff run signoff/batten_ladder.toml` and ended in SIGNOFF FAIL. In that run the step and
+distortion decks carried the mode-off restoration and stopped at the memories' reset edge (step at four
+corners and 16 of 20 samples, thd at ss_cold). Those decks now leave the restoration out, and their
+figures here come from `signoff sim signoff/batten_ladder.toml step|thd --corner C --samples 0` on the
+next commit, at the corners named. The CI run after this commit is the first whole run of the final
+netlists. The filter core is simulated as extracted from its drawn layout (Magic, capacitance only),
+and every other block as its schematic. Corners are tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C), ss_hot
+(1.1 V, 70 C), ff_cold (1.3 V, 0 C) and ff_hot (1.3 V, 70 C), and mismatch runs use 30 fixed seeds at
+tt (20 for the step). The restoration rows run with `restore` high and 2 uA of photodiode DC, every
+other row with `restore` low.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| -3 dB edge after calibration | 97 to 110 kHz | 107.41 kHz (102.53 to 107.41) | ff_hot | met |
-| Passband ripple, 1 to 90 kHz | 1.5 dB | 1.05 dB | ss_cold | met |
-| Attenuation at 300 kHz | 45 dB | 57.3 dB | ff_hot | met |
-| DC gain over mismatch | -6.02 +-0.5 dB | -6.23 dB (-6.23 to -5.84) | tt sample 22 | met |
-| THD, 50 nA at 20 kHz | 1 % | 0.86 % | ff_cold | met |
+| -3 dB edge after calibration | 97 to 110 kHz | 107.33 kHz (102.49 to 107.33) | ff_hot | met |
+| Passband ripple, 1 to 90 kHz | 1.5 dB | 1.08 dB | ss_cold | met |
+| Attenuation at 300 kHz | 45 dB | 62.7 dB | ff_hot | met |
+| DC gain over mismatch | -6.02 +-0.5 dB | -6.30 dB (-6.30 to -5.77) | tt sample 22 | met |
+| THD, 50 nA at 20 kHz | 1 % | 0.87 % | ff_cold | met (ss_cold 0.76 % after the fix) |
 | THD, 100 nA at 20 kHz (stretch) | 1 % | 1.74 % | ff_cold | missed |
 | Input noise, 10 Hz to 100 kHz | 2 nA | 1.61 nA (1.31 to 1.61) | ss_hot | met |
 | Supply current | 60 uA | 25.5 uA | tt | met |
-| Whole-circuit tone gain | -7.26 to -6.26 dB | -6.67 dB | tt | met |
+| Whole-circuit tone gain | -7.26 to -6.26 dB | -6.68 dB | tt | met |
 | Calibration time | 150 us | 143.5 us | every corner | met |
-| States at done, from a supply ramp | 1 % | 0.50 % | tt | met |
-| Residual ringing after a step | 0.1 % | 0.0003 % | ff_cold | met |
-| Residual ringing over mismatch | 0.1 % | 0.0013 % | tt sample 9 | met |
+| States at done, from a supply ramp | 1 % | 0.49 % | tt | met |
+| Residual ringing after a step | 0.1 % | 0.00005 % at tt after the fix | tt | met at tt; see the pending list |
+| Residual ringing over mismatch | 0.1 % | not measured in the CI run | tt samples | see the pending list |
 | Code after recal (own row) | 1 code | 0 | ss_hot | met |
-| Edge over mismatch (own row) | 97 to 110 kHz | 107.36 kHz (100.87 to 107.36) | tt sample 23 | met |
-| Ripple over mismatch (own row) | 1.5 dB | 1.33 dB | tt sample 18 | met |
+| Edge over mismatch (own row) | 97 to 110 kHz | 107.33 kHz (101.41 to 107.33) | tt sample 14 | met |
+| Ripple over mismatch (own row) | 1.5 dB | 1.48 dB | tt sample 29 | met |
 | Comparison-node headroom (own row) | 0 mV | -56 mV | ff_hot | missed |
 | Logic code against trim search (own row) | 1 code | 1 | tt | met |
-| Bias at done, from power-up (own row) | +-1 % | 0.10 % | tt | met |
+| Bias at done, from power-up (own row) | +-1 % | 0.09 % | tt | met |
 | Decision noise, .noise estimate (own row) | 1 LSB | 0.98 LSB | ss_hot | met |
 | Memory loop ringing (own row) | 5 % | 0 % | every corner | met |
-| Model edge against transistors | 3 % | 0.17 % (0.03 to 0.17) | ff_hot | met |
+| Model edge against transistors | 3 % | 0.19 % (0.02 to 0.19) | ff_hot | met |
 | Logic testbench failures | 0 | 0 | RTL in Icarus | met |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
-| Setup slack, slow and fast, 5 % derate | 0 ns | 797.8 ns | routed logic | met |
+| Setup slack, slow and fast, 5 % derate | 0 ns | 798.0 ns | routed logic | met |
 | Hold slack, slow and fast, 5 % derate | 0 ns | 0.244 ns | routed logic | met |
 | Routing violations | 0 | 0 | routed logic | met |
+| Edge with 2 uA of DC against zero DC (own row) | 1 % | 0.073 % | ff_hot | met at tt, ss_hot, ff_hot; no value at ss_cold, ff_cold |
+| THD, 50 nA on 2 uA of DC (own row) | 1 % | 0.72 % | tt | same |
+| Input noise with 2 uA held, .noise estimate (own row) | 2 nA | 1.71 nA | ss_hot | same |
+| Ripple, 10 Hz to 90 kHz, 2 uA held (own row) | 1.5 dB | 1.10 dB | ss_hot | same |
+| Restoration loop phase margin (own row) | 45 deg | 68.3 deg | tt | same |
+| DC left at iin when the window closes (own rows) | +-10 nA | 0.047 nA | ss_cold | met (ss_cold, ff_hot) |
 
 The codes that the logic reached are 28 (tt), 26 (ss_cold), 56 (ss_hot), 9 (ff_cold) and 29 (ff_hot).
+Attenuation at 500 kHz and 1 MHz on the extracted core is 84.6 and 94.4 dB at tt and 83.6 and 93.1 dB
+at ff_hot, the worst corner (83.6 to 85.2 dB and 93.1 to 95.6 dB over the five corners), against 86.7 to
+88.8 dB and 117.9 to 120.1 dB on the model, which has no coupling between nodes.
 `make crossings` (outside CI) runs the shortest benches at four crossings of process, supply,
-temperature and passives. It ends in CROSSINGS FAIL on node headroom and on the logic's code against
-the trim search (2 codes) at ff, 1.1 V and 70 C, both held in `signoff/pending`.
-At ss_hot the input noise splits into integrator pMOS 1.99 nA2, inverters with their resistors 0.29,
+temperature and passives. It was last run before this change and ended in CROSSINGS FAIL on node
+headroom and on the logic's code against the trim search (2 codes) at ff, 1.1 V and 70 C, both held in
+`signoff/pending`; it now includes the restore bench and has not been run on these netlists.
+At ss_hot the input noise splits into integrator pMOS 2.00 nA2, inverters with their resistors 0.29,
 sinks 0.03, tree 0.16, DAC 0.003 and the ADC diode 0.14. The drawn core
-(`signoff run signoff/ladder_core.toml`) is LVS clean and covers 0.299 mm2. Its DRC runs the kit's KLayout
-deck without the density rules and fails MIM.gR, the kit's recommended total of 174800 um2 of MIM for a
-whole chip: the core holds 223696 um2 of cap_cmim, and the replica and tree add 76089 and 14700 um2 in
-their schematics. Density rules are left to the chip and were not run (the core alone has Metal5 near
-89 % and TopMetal1 near 83 %, against maxima of 60 and 70 %), and antennas are not checked (`start_b`
-reaches five switch gates). Every open item is listed in `signoff/pending`, which CI prints.
+(`signoff run signoff/ladder_core.toml`, SIGNOFF OPEN) is LVS clean and covers 0.300 mm2. Its DRC runs
+the kit's KLayout deck without the density rules and fails MIM.gR, the kit's recommended total of
+174800 um2 of MIM for a whole chip: the core holds 223696 um2 of cap_cmim. The whole IP holds
+328885 um2 (core 223696, replica 76089, tree 14700, restoration 14400, the last three from their
+schematics), against the same goal of 174800 um2. A core at 0.5 uA with a sign table whose second
+harmonics cancel reached 137287 um2 drawn, LVS and DRC clean, but missed ripple over mismatch, so it is
+recorded in `doc/design_notes.rst` and not adopted. Density rules are left to the chip and were not run
+(the core alone has Metal5 near 89 % and TopMetal1 near 83 %, against maxima of 60 and 70 %), and
+antennas are not checked (`start_b` reaches five switch gates). Every open item is listed in
+`signoff/pending`, which CI prints.
+
+With `restore` low the edge stays inside 97 to 110 kHz up to 137 nA of photodiode DC at ff_hot, 259 nA
+at tt and 400 nA or more at ss_hot. With `restore` high it stays within 1 % of its zero-DC value up to
+4 uA or more at those corners. The held source droops by 21.0 nA/s at ff_hot and 2 uA, so the DC must
+be sampled again at least once a second (restore bench, extracted core). ss_cold with 2 uA and ff_cold
+give no restoration figures, because the bench finds no operating point of the closed sampling loop
+there.
 
 The Verilog-A model (`model/batten_ladder.va`) takes its parameters at every corner from block
 simulations through the real DAC and tree and from the extracted core's node capacitances, and its
