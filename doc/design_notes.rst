@@ -906,6 +906,16 @@ Extracted core in the benches
   since the wiring no longer slows the core while C_R is unchanged. A C_R retrim from the whole
   circuit's codes would centre it again and is on the pending list.
 
+- **Step and distortion decks stopped at the reset edge.** In the CI run of commit 08ff41b, with the
+  mode-off restoration in every filter deck and the redrawn core, the step bench stopped at the
+  memories' reset edge (timestep too small at 2.0002 us) at four corners and 16 of 20 samples, and
+  the thd bench's operating point failed at ss_cold. With the restoration left out of both decks the
+  step bench ran at tt, ss_cold and ff_cold and thd at ss_cold (0.765 % at 50 nA), but the step bench
+  still stopped at ff_hot. With a 2 ns reset edge in the step deck it ran at ff_hot (5.4e-5 %) and tt
+  (5.2e-5 %). The restoration stays in the ac, noise, supply, trim and whole-circuit decks, so the
+  locked rows of those benches see its mode-off load on iin. Found late, so the cause inside the
+  restoration was not looked for.
+
 Less capacitance
 ----------------
 

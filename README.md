@@ -47,8 +47,8 @@ The figures below come from `.ci/run` on a clean clone of commit 08ff41b with an
 `signoff run signoff/batten_ladder.toml` and ended in SIGNOFF FAIL. In that run the step and
 distortion decks carried the mode-off restoration and stopped at the memories' reset edge (step at four
 corners and 16 of 20 samples, thd at ss_cold). Those decks now leave the restoration out, and their
-figures here come from `signoff sim signoff/batten_ladder.toml step|thd --corner C --samples 0` on the
-next commit, at the corners named. The CI run after this commit is the first whole run of the final
+figures here come from `signoff sim signoff/batten_ladder.toml step|thd` on the next commits (step at
+the five corners and the 20 samples, thd at ss_cold and ff_hot). The CI run after this commit is the first whole run of the final
 netlists. The filter core is simulated as extracted from its drawn layout (Magic, capacitance only),
 and every other block as its schematic. Corners are tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C), ss_hot
 (1.1 V, 70 C), ff_cold (1.3 V, 0 C) and ff_hot (1.3 V, 70 C), and mismatch runs use 30 fixed seeds at
@@ -61,15 +61,15 @@ other row with `restore` low.
 | Passband ripple, 1 to 90 kHz | 1.5 dB | 1.08 dB | ss_cold | met |
 | Attenuation at 300 kHz | 45 dB | 62.7 dB | ff_hot | met |
 | DC gain over mismatch | -6.02 +-0.5 dB | -6.30 dB (-6.30 to -5.77) | tt sample 22 | met |
-| THD, 50 nA at 20 kHz | 1 % | 0.87 % | ff_cold | met (ss_cold 0.76 % after the fix) |
+| THD, 50 nA at 20 kHz | 1 % | 0.87 % | ff_cold | met (ss_cold 0.76 % and ff_hot 0.67 % after the fix) |
 | THD, 100 nA at 20 kHz (stretch) | 1 % | 1.74 % | ff_cold | missed |
 | Input noise, 10 Hz to 100 kHz | 2 nA | 1.61 nA (1.31 to 1.61) | ss_hot | met |
 | Supply current | 60 uA | 25.5 uA | tt | met |
 | Whole-circuit tone gain | -7.26 to -6.26 dB | -6.68 dB | tt | met |
 | Calibration time | 150 us | 143.5 us | every corner | met |
 | States at done, from a supply ramp | 1 % | 0.49 % | tt | met |
-| Residual ringing after a step | 0.1 % | 0.00005 % at tt after the fix | tt | met at tt; see the pending list |
-| Residual ringing over mismatch | 0.1 % | not measured in the CI run | tt samples | see the pending list |
+| Residual ringing after a step | 0.1 % | 0.00008 % (0.00005 to 0.00008) | ff_cold | met (after the fix) |
+| Residual ringing over mismatch | 0.1 % | 0.0017 % | tt sample 2 | met (after the fix) |
 | Code after recal (own row) | 1 code | 0 | ss_hot | met |
 | Edge over mismatch (own row) | 97 to 110 kHz | 107.33 kHz (101.41 to 107.33) | tt sample 14 | met |
 | Ripple over mismatch (own row) | 1.5 dB | 1.48 dB | tt sample 29 | met |
