@@ -48,7 +48,7 @@ The figures below come from `.ci/run` on a clean clone of commit 08ff41b with an
 distortion decks carried the mode-off restoration and stopped at the memories' reset edge (step at four
 corners and 16 of 20 samples, thd at ss_cold). Those decks now leave the restoration out, and their
 figures here come from `signoff sim signoff/batten_ladder.toml step|thd` on the next commits (step at
-the five corners and the 20 samples, thd at ss_cold and ff_hot). The CI run after this commit is the first whole run of the final
+the five corners and the 20 samples, thd at the five corners). The CI run after this commit is the first whole run of the final
 netlists. The filter core is simulated as extracted from its drawn layout (Magic, capacitance only),
 and every other block as its schematic. Corners are tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C), ss_hot
 (1.1 V, 70 C), ff_cold (1.3 V, 0 C) and ff_hot (1.3 V, 70 C), and mismatch runs use 30 fixed seeds at
@@ -61,7 +61,7 @@ other row with `restore` low.
 | Passband ripple, 1 to 90 kHz | 1.5 dB | 1.08 dB | ss_cold | met |
 | Attenuation at 300 kHz | 45 dB | 62.7 dB | ff_hot | met |
 | DC gain over mismatch | -6.02 +-0.5 dB | -6.30 dB (-6.30 to -5.77) | tt sample 22 | met |
-| THD, 50 nA at 20 kHz | 1 % | 0.87 % | ff_cold | met (ss_cold 0.76 % and ff_hot 0.67 % after the fix) |
+| THD, 50 nA at 20 kHz | 1 % | 0.87 % (0.60 to 0.87 after the fix) | ff_cold | met |
 | THD, 100 nA at 20 kHz (stretch) | 1 % | 1.74 % | ff_cold | missed |
 | Input noise, 10 Hz to 100 kHz | 2 nA | 1.61 nA (1.31 to 1.61) | ss_hot | met |
 | Supply current | 60 uA | 25.5 uA | tt | met |
