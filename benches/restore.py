@@ -11,6 +11,7 @@ from measure import NOISE_BAND, MeasureError, f3db_khz, rms_noise, ripple_db, th
 from model import subcircuit
 from noise import core_devices, device_totals, noise_groups
 from system import RELEASE, code_measures, fixture, prepare_logic, read_code
+from thd import tone_transient
 from trim import search
 
 CELL = "dc_restore"
@@ -300,9 +301,6 @@ def held_distortion(code, level, name):
     would stall the transient, since L/dt swamps the matrix. The operating point of the closed loop
     fails at the thd bench's reltol of 1e-5, so this deck runs at 1e-4.
     """
-    folder = Path(environment()["SIGNOFF_DIR"])
-    data = folder / f"{name}.txt"
-    data.unlink(missing_ok=True)
     supply = vdd()
     start = WINDOW_END + TONE_DELAY
     stop = start + TONE_SETTLE + TONE_PERIODS / TONE_FREQUENCY
@@ -314,18 +312,8 @@ def held_distortion(code, level, name):
         "boost": "0",
     }
     body = circuit(code, photodiode=photodiode, restore=restore) + nodeset(level)
-    body += f"""
-.options method=gear reltol=1e-4 abstol=1e-15
-.control
-set wr_singlescale
-save i(vadc)
-tran {TONE_STEP:g} {stop:g} 0 {TONE_STEP:g}
-wrdata {data.name} i(vadc)
-.endc
-"""
-    run_deck(name, body)
-    table = read_table(data, 2)
-    return thd_pct(table[:, 0], table[:, 1], TONE_FREQUENCY, TONE_PERIODS)
+    time, current = tone_transient(body, name, TONE_STEP, stop, 1e-4)
+    return thd_pct(time, current, TONE_FREQUENCY, TONE_PERIODS)
 
 
 def held_noise(netlist, code, level, name):
