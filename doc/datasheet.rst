@@ -72,7 +72,9 @@ between ``vss`` and ``vdd``. The outputs are driven by sg13g2_buf_1 cells.
    * - ``recal``
      - input
      - logic, rising edge
-     - Restarts the calibration from hold.
+     - Restarts the calibration from hold. The held code does not follow temperature, and the edge
+       falls by 0.2 to 0.3 % per degree as the die warms, so pulse ``recal`` after the die temperature
+       has moved by more than about 8 C since the last calibration (see Calibration).
    * - ``restore``
      - input
      - logic, active high
@@ -186,6 +188,15 @@ start-up, with ``done`` low until the new code is held. The codes reached in the
 transient of the last signoff run were 28 (tt), 26 (ss_cold), 56 (ss_hot), 9 (ff_cold) and
 29 (ff_hot).
 
+The calibration holds the edge at the temperature and supply where it ran. The held code does not
+follow temperature: gm = I/(n U_T) falls as the die warms, so at a held code the edge falls by 0.2 to
+0.3 % per degree. On the model, code 27 gives 103.6 kHz at ss_cold and 82.8 kHz at ss_hot (-0.29 % per
+degree), and 126.1 and 105.5 kHz at ff_cold and ff_hot (-0.23 % per degree), each pair at one supply
+and 70 C apart (``doc/spread.rst``). The edges calibrated in the CI run of commit 08ff41b lie 2.5 %
+below 110 kHz (107.33 kHz, ff_hot) and 5.7 % above 97 kHz (102.49 kHz), so at 0.3 % per degree a die
+that cools by about 8 C after its calibration can take the edge above 110 kHz. Pulse ``recal`` after
+the die temperature has moved by more than about 8 C since the last calibration.
+
 .. figure:: calibration_tt.png
 
    Calibration of the whole circuit at tt, with the logic in ngspice through d_cosim and a 50 nA tone
@@ -197,9 +208,9 @@ DC restoration
 
 A photodiode only draws current out of ``iin``, so its signal always sits on DC. Without the
 restoration the ladder runs INT1, INT3, INT4 and INT5 at I_B plus half of the DC and INT2 at I_B less
-half, and the edge rises by about 2.6 % for every 100 nA. With ``restore`` high, a sampled current
-memory sources the photodiode's mean current back into ``iin``. It samples while ``restore_ready`` is
-low and holds on 21.6 pF of cap_cmim while it is high.
+half, and the edge rises by about 2.6 % for every 100 nA at tt and by about 3 % at ff_cold. With
+``restore`` high, a sampled current memory sources the photodiode's mean current back into ``iin``. It
+samples while ``restore_ready`` is low and holds on 21.6 pF of cap_cmim while it is high.
 
 .. list-table::
    :header-rows: 1
@@ -208,8 +219,10 @@ low and holds on 21.6 pF of cap_cmim while it is high.
      - Value
      - Source
    * - Largest DC with the edge inside 97 to 110 kHz, ``restore`` low
-     - 137 nA (ff_hot), 259 nA (tt), 400 nA or more (ss_hot)
-     - restore bench, extracted core
+     - Not stated. At the held code, 137 nA takes the edge above 110 kHz at ff_hot (110.81 kHz, code
+       29) and ff_cold (111.59 kHz, code 9), and 90 nA already gives 110.18 kHz at ff_cold. No smaller
+       DC was run at ff_cold, so a photodiode that carries DC needs ``restore`` high.
+     - whole circuit from a supply ramp, then AC with ``restore`` low, extracted core, run outside CI
    * - Largest DC with the edge within 1 % of its zero-DC value, ``restore`` high
      - 4 uA or more (tt, ss_hot, ff_hot)
      - restore bench, extracted core
@@ -230,14 +243,13 @@ low and holds on 21.6 pF of cap_cmim while it is high.
      - -13 to -39 nA, the same at zero DC and 2 uA
      - restore bench
 
-About 38 nA at ``iin`` moves the edge by 1 %, so at 70 C the DC must be sampled again at least once a
-second, and after every change of ambient light. While the window is open the output is not the
-filter's (the loop takes out everything below about 20 kHz), so ``restore_ready`` marks the samples
-to be discarded. The figures come from the restore and restore_system benches of the CI run of
-commit 08ff41b (extracted core, other blocks schematic). The figures at ss_cold with 2 uA and at
-ff_cold are missing, because the restore
-bench finds no operating point of the closed sampling loop there, and the rows stand open in
-``signoff/pending``.
+About 38 nA at ``iin`` moves the edge by 1 % at tt, so at 70 C the DC must be sampled again at least
+once a second, and after every change of ambient light. While the window is open the output is not
+the filter's (the loop takes out everything below about 20 kHz), so ``restore_ready`` marks the
+samples to be discarded. The figures with ``restore`` high come from the restore and restore_system
+benches of the CI run of commit 08ff41b (extracted core, other blocks schematic). The figures at
+ss_cold with 2 uA and at ff_cold are missing, because the restore bench finds no operating point of
+the closed sampling loop there, and the rows stand open in ``signoff/pending``.
 
 Performance
 -----------

@@ -2079,9 +2079,10 @@ Every figure below is from the extracted core with the other blocks as schematic
      - no value
      - 0.110
 
-For the datasheet, from the corners that gave values: the mode-off DC range (largest DC with the edge
-inside 97 to 110 kHz) is 137 nA, set by ff_hot; with the mode on the edge stays within 1 % of its
-zero-DC value up to 4 uA, the largest DC run. The droop at 2 uA is -0.09 nA/s at ss_hot and
+For the datasheet, from the corners that gave values: with the mode on the edge stays within 1 % of
+its zero-DC value up to 4 uA, the largest DC run. The bench's mode-off runs take the trim search's
+code, not the code that the whole circuit holds, so the datasheet takes no mode-off DC range from
+them. The droop at 2 uA is -0.09 nA/s at ss_hot and
 -21.0 nA/s at ff_hot (negative: ``hold`` rises and the source sources less), so one second of hold at
 ff_hot moves 21 nA, about 0.55 % of edge; the datasheet's rule is to sample again at least once a
 second and after every change of ambient light, which is the re-sample rate of ``noise_dc``. The

@@ -704,6 +704,11 @@ cases below. The loop-gain analysis was not rerun, and nothing ran on the extrac
      - low
      - None. The edge_dc AC takes nbias from its own operating point and states the offset.
      - ``edge_dc``
+   * - Restore-low DC range taken at the trim code (137 nA gives 110.81 kHz at ff_hot's held code);
+       the held code's temperature drift unstated.
+     - medium
+     - Range withdrawn; ``recal`` after 8 C stated.
+     - none (documents)
 
 Found sound: charge injection with the dummy (+0.057 nA at 2 uA, ff_hot); the DC range while sampling
 (within 1.7 nA up to 4 uA at ss_cold code 63 and up to 6 uA at ff_hot code 0, 0.182 V of drain room

@@ -3,8 +3,11 @@
 batten-ladder is a self-calibrating current-mode anti-aliasing filter for the photodiode channel of a
 wearable optical sensor on IHP SG13G2. It is a fifth-order 1 dB Chebyshev lowpass with its -3 dB edge
 at 103 kHz. A photodiode current (with its 10 pF) enters, the filtered current leaves into the
-diode-connected input mirror of an ADC, and a start-up calibration sets every bias current so that the
-edge holds over process, supply (1.1 to 1.3 V) and temperature (0 to 70 C). A photodiode only draws
+diode-connected input mirror of an ADC, and a calibration at start-up, and again on each `recal`, sets
+every bias current so that the edge lies within 97 to 110 kHz at the process, supply (1.1 to 1.3 V) and
+temperature (0 to 70 C) where it ran. The code is then held and does not follow temperature: the edge
+falls by 0.2 to 0.3 % per degree of warming, so `recal` must be pulsed after the die temperature has
+moved by more than about 8 C (datasheet, Calibration). A photodiode only draws
 current, so a DC restoration at the input, turned on by the `restore` pin, sources the photodiode's
 mean current back into `iin` and keeps every branch at its zero-input bias.
 
@@ -112,9 +115,15 @@ recorded in `doc/design_notes.rst` and not adopted. Density rules are left to th
 antennas are not checked (`start_b` reaches five switch gates). Every open item is listed in
 `signoff/pending`, which CI prints.
 
-With `restore` low the edge stays inside 97 to 110 kHz up to 137 nA of photodiode DC at ff_hot, 259 nA
-at tt and 400 nA or more at ss_hot. With `restore` high it stays within 1 % of its zero-DC value up to
-4 uA or more at those corners. The held source droops by 21.0 nA/s at ff_hot and 2 uA, so the DC must
+With `restore` low no range of photodiode DC is stated. At the code that the whole circuit holds,
+137 nA of DC takes the edge above 110 kHz at ff_hot (110.81 kHz at code 29) and at ff_cold
+(111.59 kHz at code 9), and at ff_cold 90 nA already gives 110.18 kHz (whole circuit from a supply
+ramp, then AC of the extracted core with `restore` low and the DC on the photodiode, run outside CI).
+No smaller DC was run at ff_cold, so no safe DC is claimed with `restore` low, and a photodiode that
+carries DC is meant to be used with `restore` high. The edge rises by about 2.6 % for every 100 nA at
+tt (AC deck of the extracted core at code 27, in `doc/design_notes.rst`) and by about 3 % at ff_cold.
+With `restore` high the edge stays within 1 % of its zero-DC value up to 4 uA or more at tt, ss_hot
+and ff_hot. The held source droops by 21.0 nA/s at ff_hot and 2 uA, so the DC must
 be sampled again at least once a second (restore bench, extracted core). ss_cold with 2 uA and ff_cold
 give no restoration figures, because the bench finds no operating point of the closed sampling loop
 there.
