@@ -192,7 +192,7 @@ The calibration holds the edge at the temperature and supply where it ran. The h
 follow temperature: gm = I/(n U_T) falls as the die warms, so at a held code the edge falls by 0.2 to
 0.3 % per degree. On the model, code 27 gives 103.6 kHz at ss_cold and 82.8 kHz at ss_hot (-0.29 % per
 degree), and 126.1 and 105.5 kHz at ff_cold and ff_hot (-0.23 % per degree), each pair at one supply
-and 70 C apart (``doc/spread.rst``). The edges calibrated in the CI run of commit 08ff41b lie 2.5 %
+and 70 C apart (model records, table under Calibration range). The edges calibrated in the CI run of commit 08ff41b lie 2.5 %
 below 110 kHz (107.33 kHz, ff_hot) and 5.7 % above 97 kHz (102.49 kHz), so at 0.3 % per degree a die
 that cools by about 8 C after its calibration can take the edge above 110 kHz. Pulse ``recal`` after
 the die temperature has moved by more than about 8 C since the last calibration.

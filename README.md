@@ -115,13 +115,9 @@ recorded in `doc/design_notes.rst` and not adopted. Density rules are left to th
 antennas are not checked (`start_b` reaches five switch gates). Every open item is listed in
 `signoff/pending`, which CI prints.
 
-With `restore` low no range of photodiode DC is stated. At the code that the whole circuit holds,
-137 nA of DC takes the edge above 110 kHz at ff_hot (110.81 kHz at code 29) and at ff_cold
-(111.59 kHz at code 9), and at ff_cold 90 nA already gives 110.18 kHz (whole circuit from a supply
-ramp, then AC of the extracted core with `restore` low and the DC on the photodiode, run outside CI).
-No smaller DC was run at ff_cold, so no safe DC is claimed with `restore` low, and a photodiode that
-carries DC is meant to be used with `restore` high. The edge rises by about 2.6 % for every 100 nA at
-tt (AC deck of the extracted core at code 27, in `doc/design_notes.rst`) and by about 3 % at ff_cold.
+With `restore` low no range of photodiode DC is stated: at the code that the whole circuit holds,
+137 nA of DC takes the edge above 110 kHz at ff_hot and ff_cold, and 90 nA already does at ff_cold
+(datasheet, DC restoration), so a photodiode that carries DC is meant to be used with `restore` high.
 With `restore` high the edge stays within 1 % of its zero-DC value up to 4 uA or more at tt, ss_hot
 and ff_hot. The held source droops by 21.0 nA/s at ff_hot and 2 uA, so the DC must
 be sampled again at least once a second (restore bench, extracted core). ss_cold with 2 uA and ff_cold
